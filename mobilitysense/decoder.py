@@ -1,0 +1,168 @@
+# ==============================================================================
+# decoder.py  codes to temperature and threshold shift
+# ==============================================================================
+"""Temperature from the PTAT code and threshold shift from the code ratio.
+
+The PTAT oscillator runs at f_P = a (T + b) / r(T), with T in kelvin and r(T) the card's curvature of the
+res_xhigh_po body. The two-point trim finds a and b. The threshold channel is read from the ratio of the two
+codes, in which R, C, VREF and r(T) cancel.
+"""
+
+import math
+from dataclasses import dataclass
+
+from . import resistor
+
+# Conversion constants
+CLOCK_HZ = 32768.0
+N_MIN = 4
+N_MAX = 10
+CODE_FULL = 4095
+KELVIN = 273.15
+BOLTZMANN_OVER_Q = 8.617333262e-5
+
+# Bias core ratios
+K_RATIO = 8.0
+R_V_UNITS = 33
+R_P_UNITS = 5
+
+# V(R_P) / U_T of the beta multiplier. The kit's model leaves part of the slope
+# factor in it, so it is 1.19 ln K rather than ln K (refs_dc at tt, 27 C).
+PTAT_VR_OVER_UT = 2.470
+
+# Slope factor of the sense device at its current (refs_dc at tt, 27 C)
+SLOPE_N = 1.59
+
+# Trim points
+TRIM_LOW_C = 10.0
+TRIM_HIGH_C = 60.0
+
+
+class DecodeError(ValueError):
+    pass
+
+
+def periods_per_count(n):
+    _check_n(n)
+    return 2 if n == N_MAX else 1
+
+
+def code_to_frequency(code, n):
+    """Oscillator frequency in Hz that a code stands for."""
+    _check_code(code)
+    return code * periods_per_count(n) * CLOCK_HZ / 2 ** n
+
+
+def frequency_to_code(frequency_hz, n):
+    """Whole code that the logic would return for a frequency, saturated as the counter is."""
+    if not frequency_hz >= 0.0:
+        raise DecodeError(f"frequency {frequency_hz!r} is not a non-negative number")
+    count = math.floor(frequency_hz * 2 ** n / CLOCK_HZ / periods_per_count(n))
+    return min(count, CODE_FULL)
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + KELVIN)
+
+
+def sense_vgs(f_p, f_v, temp_c):
+    """V_GS of the sense device from the frequency ratio: (f_V / f_P) (R_V / R_P) V(R_P)."""
+    _check_frequency(f_p)
+    _check_frequency(f_v)
+    return f_v / f_p * R_V_UNITS / R_P_UNITS * thermal_voltage(temp_c) * PTAT_VR_OVER_UT
+
+
+@dataclass(frozen=True)
+class Trim:
+    gain: float
+    offset_k: float
+    vgs_low: float
+    vgs_high: float
+    res: str = "typical"
+
+    def vgs_line(self, temp_c):
+        slope = (self.vgs_high - self.vgs_low) / (TRIM_HIGH_C - TRIM_LOW_C)
+        return self.vgs_low + slope * (temp_c - TRIM_LOW_C)
+
+
+def trim(low, high, res="typical"):
+    """Two-point trim from (f_p, f_v) pairs in Hz taken at 10 and 60 C, 1.8 V."""
+    f_p_low, f_v_low = low
+    f_p_high, f_v_high = high
+    _check_frequency(f_p_low)
+    _check_frequency(f_p_high)
+    if f_p_low == f_p_high:
+        raise DecodeError(f"trim readings are equal ({f_p_low}); the PTAT channel does not move with temperature")
+    sheet = _sheet(res)
+    x_low = f_p_low * resistor.body_ratio(TRIM_LOW_C, sheet)
+    x_high = f_p_high * resistor.body_ratio(TRIM_HIGH_C, sheet)
+    gain = (x_high - x_low) / (TRIM_HIGH_C - TRIM_LOW_C)
+    if gain <= 0.0:
+        raise DecodeError("PTAT reading falls with temperature at the trim points")
+    offset_k = x_low / gain - (TRIM_LOW_C + KELVIN)
+    return Trim(gain, offset_k,
+                sense_vgs(f_p_low, f_v_low, TRIM_LOW_C),
+                sense_vgs(f_p_high, f_v_high, TRIM_HIGH_C),
+                res)
+
+
+def trim_codes(low, high, n, res="typical"):
+    """Two-point trim from (code_p, code_v) pairs read at N."""
+    return trim(tuple(code_to_frequency(c, n) for c in low), tuple(code_to_frequency(c, n) for c in high), res)
+
+
+def temperature(trim_values, f_p):
+    """Solve gain (T + offset) = f_P r(T) for T in Celsius by Newton steps from the straight-line guess."""
+    _check_frequency(f_p)
+    sheet = _sheet(trim_values.res)
+    temp_c = f_p / trim_values.gain - trim_values.offset_k - KELVIN
+    for _ in range(20):
+        ratio = resistor.body_ratio(temp_c, sheet)
+        slope = resistor.tc1_body(sheet) + 2.0 * resistor.TC2_BODY * (temp_c - resistor.TNOM_C)
+        residue = trim_values.gain * (temp_c + KELVIN + trim_values.offset_k) - f_p * ratio
+        step = residue / (trim_values.gain - f_p * slope)
+        temp_c -= step
+        if abs(step) < 1e-9:
+            return temp_c
+    raise DecodeError(f"temperature did not converge for f_P = {f_p} Hz")
+
+
+def threshold_shift(trim_values, f_p, f_v):
+    """Threshold shift in volts, with the rise of I_V with V_GS taken out."""
+    temp_c = temperature(trim_values, f_p)
+    vgs = sense_vgs(f_p, f_v, temp_c)
+    line = trim_values.vgs_line(temp_c)
+    return (vgs - line) - SLOPE_N * thermal_voltage(temp_c) * math.log(vgs / line)
+
+
+def decode(trim_values, f_p, f_v):
+    """Temperature in C and threshold shift in mV from the two frequencies."""
+    return temperature(trim_values, f_p), 1e3 * threshold_shift(trim_values, f_p, f_v)
+
+
+def decode_codes(trim_values, code_p, code_v, n):
+    """Temperature in C and threshold shift in mV from the two codes read at N."""
+    return decode(trim_values, code_to_frequency(code_p, n), code_to_frequency(code_v, n))
+
+
+def _sheet(res):
+    return resistor.SHEET_OHM_SQ[resistor.res_key(res)]
+
+
+def _check_frequency(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0.0:
+        raise DecodeError(f"frequency {value!r} is not a positive number")
+
+
+def _check_n(n):
+    if not isinstance(n, int) or not N_MIN <= n <= N_MAX:
+        raise DecodeError(f"N = {n!r} is outside {N_MIN} to {N_MAX}")
+
+
+def _check_code(code):
+    if not isinstance(code, (int, float)) or isinstance(code, bool) or code != code:
+        raise DecodeError(f"code {code!r} is not a number")
+    if code <= 0:
+        raise DecodeError(f"code {code} reads a stopped oscillator")
+    if code >= CODE_FULL:
+        raise DecodeError(f"code {code} is saturated")

@@ -1,0 +1,208 @@
+# ==============================================================================
+# trim_bench.py  two-point trim and readings on transistors
+# ==============================================================================
+"""Command bench: trims the monitor at 10 and 60 C, 1.8 V, then reads it at the point's temperature.
+
+Every temperature is an ngspice run of its own, because the card's resistor coefficient is put back through
+the sheet-resistance parameter, which is read once per run. Each run prints one unit resistor against the card.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from . import decoder, netlist, resistor, waveform
+
+# Supplies and shifts
+TRIM_VDD = 1.8
+SUPPLIES = (1.62, 1.8, 1.98)
+SHIFTS = (-0.040, 0.040)
+
+# Guards
+UNIT_TOLERANCE = 1e-3
+SHIFT_GUARD = 1e-3
+
+# Sense device of the threshold reference
+SENSE_CIRCUIT = "vth_ref_core"
+SENSE_INSTANCE = "xm1"
+SENSE_W_UM = 4.0
+SENSE_L_UM = 3.0
+
+# Transient
+CYCLES = 20
+SETTLE_S = 60e-6
+STOP_S = 420e-6
+STEP_S = 20e-9
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "mobilitysense.spice"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data):
+    lines = [
+        f"* trim run at {temp_c:g} C, {vdd:g} V, shift {shift * 1e3:+.0f} mV",
+        f'.include "{header}"',
+        f".temp {temp_c}",
+        resistor.restore_line(temp_c, res),
+        f'.include "{cells}"',
+        f'.include "{TOP}"',
+        "",
+        "* supply, reference and enable",
+        f"vsup      vsup     0      {vdd}",
+        "rsup      vsup     vdda   1",
+        "vref_src  vref_src 0      0.5",
+        "rref      vref_src vref   10k",
+        f"ven       en_src   0      {vdd}",
+        "ren       en_src   en     10k",
+        "",
+        "* logic input loads",
+        "cl_p      osc_p    0      5f",
+        "cl_v      osc_v    0      5f",
+        "",
+        "xdut vdda 0 vref en osc_p osc_v mobilitysense",
+        "",
+        "* unit resistor against the card",
+        f"xunit     runit    0 0    sky130_fd_pr__res_xhigh_po w={resistor.UNIT_W_UM} l={resistor.UNIT_L_UM}",
+        "vunit     runit    0      0.01",
+        "",
+        "* constant-current DC reference",
+        f"xref      gref gref 0 0    sky130_fd_pr__nfet_01v8 w={SENSE_W_UM} l={SENSE_L_UM}"
+        f" ad={0.29 * SENSE_W_UM:.3f} as={0.29 * SENSE_W_UM:.3f} pd={2 * SENSE_W_UM + 0.58:.3f} ps={2 * SENSE_W_UM + 0.58:.3f}",
+        "iref      0        gref   25n",
+        "",
+        ".control",
+        "op",
+        "let r_unit = 0.01 / (-i(vunit))",
+        'echo "r_unit_ohm = $&r_unit"',
+        f"let i_sense = @{sense}[id]",
+        'echo "i_sense_a = $&i_sense"',
+        "alter iref dc = i_sense",
+        "op",
+        "let vgs_before = v(gref)",
+        'echo "vgs_before_v = $&vgs_before"',
+    ]
+    if shift:
+        for index, path in enumerate(nmos + ["m.xref.msky130_fd_pr__nfet_01v8"]):
+            lines += [f"let d{index} = @{path}[delvto] + {shift}", f"alter @{path}[delvto] = d{index}"]
+        lines += ["op"]
+    lines += [
+        "let vgs_after = v(gref)",
+        'echo "vgs_after_v = $&vgs_after"',
+        f"tran {STEP_S} {STOP_S}",
+        f'wrdata "{data}" v(osc_p) v(osc_v)',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(label, folder, header, cells, temp_c, res, vdd, shift, nmos, sense):
+    path = folder / f"{label}.sp"
+    data = folder / f"{label}.txt"
+    path.write_text(deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data))
+    log = folder / f"{label}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode} in {label}; see {log}")
+    for line in text.split("\n"):
+        if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line:
+            raise BenchError(f"ngspice in {label}: {line.strip()}")
+    values = {}
+    for line in text.split("\n"):
+        name, equals, number = line.partition(" = ")
+        if equals and name.strip() in ("r_unit_ohm", "i_sense_a", "vgs_before_v", "vgs_after_v"):
+            values[name.strip()] = float(number)
+    missing = {"r_unit_ohm", "i_sense_a", "vgs_before_v", "vgs_after_v"} - set(values)
+    if missing:
+        raise BenchError(f"{label} printed no {', '.join(sorted(missing))}; see {log}")
+
+    # coefficient restored
+    card = resistor.unit_resistance(temp_c, res)
+    error = values["r_unit_ohm"] / card - 1.0
+    print(f"{label}: unit resistor {values['r_unit_ohm'] / 1e3:.2f} kOhm at {temp_c:g} C, card {card / 1e3:.2f} kOhm")
+    if abs(error) > UNIT_TOLERANCE:
+        raise BenchError(f"{label}: unit resistor is {error * 100:+.3f}% from the card, so the coefficient was not restored")
+
+    # shift applied
+    moved = values["vgs_after_v"] - values["vgs_before_v"]
+    if abs(moved - shift) > SHIFT_GUARD:
+        raise BenchError(f"{label}: DC reference moved {moved * 1e3:+.2f} mV for a {shift * 1e3:+.0f} mV shift")
+
+    signals = waveform.read_wrdata(data, ["osc_p", "osc_v"])
+    f_p = _frequency(label, *signals["osc_p"], vdd)
+    f_v = _frequency(label, *signals["osc_v"], vdd)
+    data.unlink()
+    return f_p, f_v, moved
+
+
+def _frequency(label, time, value, vdd):
+    edges = waveform.crossings(time, value, vdd / 2)
+    edges = edges[edges > SETTLE_S]
+    if edges.size < CYCLES + 1:
+        raise BenchError(f"{label}: {edges.size} oscillator edges after {SETTLE_S * 1e6:g} us, {CYCLES + 1} needed")
+    return waveform.frequency(edges, CYCLES)
+
+
+def spread(values):
+    return max(values) - min(values)
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        cells = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"trim bench needs SIGNOFF_HEADER, _NETLIST, _DIR and _TEMP: {error}")
+    res = resistor.res_key(os.environ.get("SIGNOFF_RES", ""))
+    if res == "typical" and os.environ.get("SIGNOFF_RES", "") not in ("", "None", "nom", "typical"):
+        raise SystemExit(f"unknown SIGNOFF_RES {os.environ['SIGNOFF_RES']!r}")
+
+    text = Path(cells).read_text() + TOP.read_text() + "\nxdut vdda 0 vref en osc_p osc_v mobilitysense\n"
+    nmos = netlist.device_paths(text)
+    sense = netlist.sense_path(text, SENSE_CIRCUIT, SENSE_INSTANCE)
+    print(f"note: resistor coefficient restored from the card for every run (sheet {resistor.SHEET_OHM_SQ[res]:g} Ohm/sq)")
+    print(f"note: {len(nmos)} NMOS shifted in the threshold runs, and the DC reference")
+
+    def point(label, at_c, vdd, shift=0.0):
+        return run(label, folder, header, cells, at_c, res, vdd, shift, nmos, sense)
+
+    try:
+        low = point("trim_10c", decoder.TRIM_LOW_C, TRIM_VDD)
+        high = point("trim_60c", decoder.TRIM_HIGH_C, TRIM_VDD)
+        trim = decoder.trim(low[:2], high[:2], res)
+
+        readings, codes = [], []
+        for vdd in SUPPLIES:
+            f_p, f_v, _ = point(f"read_{vdd:g}v", temp_c, vdd)
+            reading = decoder.temperature(trim, f_p)
+            readings.append(reading)
+            codes += [decoder.frequency_to_code(f_p, 10), decoder.frequency_to_code(f_v, 10)]
+            print(f"f_p_khz = {f_p / 1e3:.4f}")
+            print(f"f_v_khz = {f_v / 1e3:.4f}")
+            print(f"temp_error_c = {reading - temp_c:.4f}")
+        print(f"supply_shift_c = {spread(readings):.4f}")
+
+        for shift in SHIFTS:
+            f_p, f_v, moved = point(f"shift_{shift * 1e3:+.0f}mv", temp_c, TRIM_VDD, shift)
+            reading_c, shift_mv = decoder.decode(trim, f_p, f_v)
+            codes += [decoder.frequency_to_code(f_p, 10), decoder.frequency_to_code(f_v, 10)]
+            print(f"shift {shift * 1e3:+.0f} mV: decoded {reading_c:.3f} C, read {shift_mv:+.3f} mV, DC reference {moved * 1e3:+.3f} mV")
+            print(f"vth_error_mv = {shift_mv - moved * 1e3:.4f}")
+        print(f"code_max_n10 = {max(codes)}")
+    except (BenchError, decoder.DecodeError, waveform.WaveformError, netlist.NetlistError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

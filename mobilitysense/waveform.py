@@ -1,0 +1,126 @@
+# ==============================================================================
+# waveform.py  edges, periods and counts from ngspice output
+# ==============================================================================
+
+import math
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def read_wrdata(path, names):
+    """Read an ngspice `wrdata` file of len(names) vectors into {name: (time, value)}.
+
+    wrdata writes a time and a value column for every vector, so a file of k vectors has 2 k columns.
+    """
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if not fields:
+                    continue
+                if len(fields) != 2 * len(names):
+                    raise WaveformError(f"{path}:{number}: {len(fields)} columns, expected {2 * len(names)}")
+                try:
+                    rows.append([float(field) for field in fields])
+                except ValueError as error:
+                    raise WaveformError(f"{path}:{number}: {error}") from None
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}") from None
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: non-finite sample")
+    signals = {}
+    for index, name in enumerate(names):
+        time = data[:, 2 * index]
+        if np.any(np.diff(time) < 0.0):
+            raise WaveformError(f"{path}: time of {name} runs backwards")
+        signals[name] = (time, data[:, 2 * index + 1])
+    return signals
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level in the given direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise WaveformError("time and value must be equal vectors of two samples or more")
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise WaveformError(f"{edges.size} edges give no period")
+    return np.diff(edges)
+
+
+def mean_period(edges, cycles=20, before=None):
+    """Mean period of the last `cycles` whole periods ending at or before `before` (default: the last edge)."""
+    edges = np.asarray(edges, dtype=float)
+    if before is not None:
+        edges = edges[edges <= before]
+    if edges.size < cycles + 1:
+        raise WaveformError(f"{edges.size} edges, {cycles + 1} needed for {cycles} periods")
+    return (edges[-1] - edges[-1 - cycles]) / cycles
+
+
+def frequency(edges, cycles=20, before=None):
+    return 1.0 / mean_period(edges, cycles, before)
+
+
+def count_between(edges, start, stop):
+    """Rising edges in the half-open interval (start, stop]."""
+    if not stop > start:
+        raise WaveformError(f"empty interval {start} to {stop}")
+    edges = np.asarray(edges, dtype=float)
+    return int(np.count_nonzero((edges > start) & (edges <= stop)))
+
+
+def expected_count(edges, start, stop, per_count=1):
+    """Count that the oscillator's own periods predict for a window: its length over the mean period in it."""
+    inside = np.asarray(edges, dtype=float)
+    inside = inside[(inside >= start) & (inside <= stop)]
+    if inside.size < 2:
+        raise WaveformError("fewer than two edges inside the window")
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    return (stop - start) / period / per_count
+
+
+def average(time, value, start, stop):
+    """Time average of a piecewise-linear signal over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise WaveformError(f"interval {start} to {stop} lies outside the record {time[0]} to {time[-1]}")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    sample = np.interp(grid, time, value)
+    return float(np.trapezoid(sample, grid) / (stop - start))
+
+
+def settle_time(time, value, final, tolerance):
+    """First time after which |value - final| stays within tolerance * |final|."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if final == 0.0 or not math.isfinite(final):
+        raise WaveformError(f"final value {final!r} gives no relative band")
+    outside = np.nonzero(np.abs(value - final) > tolerance * abs(final))[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == time.size - 1:
+        raise WaveformError("the signal is still outside its band at the end of the record")
+    return float(time[last + 1])
