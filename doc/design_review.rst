@@ -1,0 +1,117 @@
+.. ==============================================================================
+.. design_review.rst  review findings and their covers
+.. ==============================================================================
+
+mobilitysense design review
+===========================
+
+1. Findings
+-----------
+
+The plan was reviewed before any circuit was designed, and the fixes are part of the design. The table below
+lists each finding with the case that failed, its severity, the fix, and the test or run that covers it. A
+cover that belongs to work not built yet is marked as such and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - The current-feedback term of the threshold decode was added with the wrong sign, so +40 mV read
+       46 mV at tt and -40 mV at ff_hot, 70 C read 10.6 mV off.
+     - high
+     - The term n U_T ln(V_GS / line(T)) is subtracted.
+     - ``tests/test_decoder.py::test_threshold_shift_known`` (+40 and -40 mV at 0 and 70 C, 0.5 mV band)
+       and the ``vth_error`` row of the trim bench.
+   * - R2
+     - Back-to-back windows overwrote the count before capture, and a stopped oscillator kept its old code.
+     - high
+     - Oscillator-domain hold registers loaded on the fall of the synchronised gate, counters cleared from the
+       clock side, next window only after capture.
+     - ``tests/rtl/tb_ctrl.sv`` through ``tests/test_rtl.py`` (back-to-back conversions at N = 4 and 10,
+       unequal rates, a stopped oscillator) and the ``conversion`` rows.
+   * - R3
+     - ngspice drops the body coefficient of res_xhigh_po, which silicon has, so a straight-line trim would
+       pass in simulation and leave up to 1.36 C in silicon.
+     - high
+     - The decoder fits f proportional to T / r(T) with the card's constants, and the trim bench puts the
+       coefficient back for every run through the sheet-resistance parameter.
+     - Each trim run prints one unit resistor against the card and fails beyond 0.1 %
+       (``mobilitysense/trim_bench.py``), ``tests/test_decoder.py::test_temperature_at_resistor_corners``,
+       ``tests/test_resistor.py``, and the ``temp_error`` and ``code_range`` rows.
+   * - R4
+     - Standard-threshold PMOS need 0.84 to 0.99 V of V_SG at ss_cold, which leaves two stacks without
+       headroom at 1.62 V.
+     - high
+     - pfet_01v8_lvt in the comparator pair and every stacked mirror, a local comparator tail.
+     - The reference block bench ``benches/refs_dc.sp`` prints each stack's saturation margin at ss_cold with
+       every NMOS at +40 mV.
+   * - R5
+     - Comparator and buffer delay moved with VDDA by 100 to 200 ns, 2 to 4 C of supply shift.
+     - high
+     - Regenerative comparator output stage, first buffer stage tripping at an NMOS V_GS.
+     - ``benches/osc.sp`` prints the delay share at 1.62, 1.8 and 1.98 V, and the ``supply_shift`` row.
+   * - R6
+     - The frequency plan had under 20 % margin at both ends of the code range.
+     - medium
+     - About 93 kHz with 0.52 pF, every second period counted at N = 10, units sized from the card's
+       effective width.
+     - ``code_range`` and ``startup_settle`` rows, ``tests/test_decoder.py::test_codes_and_periods_per_count``,
+       and the N = 10 case of the RTL test.
+   * - R7
+     - The start-up timeline left out the reset synchroniser and the reference settling.
+     - medium
+     - 12 warm-up cycles, capture 3 cycles after the close, first codes against the final frequency.
+     - ``benches/startup.sp`` prints each reference's error at 550 us, and the ``startup_time`` and
+       ``startup_settle`` rows.
+   * - R8
+     - The threshold budget used 1.2 mV/K where the decode is sensitive at about 3 mV/K.
+     - medium
+     - Budget at 3 mV/K, temperature error at the shift points held to 1.5 C.
+     - The trim bench prints the decoded temperature beside each threshold reading, and the ``vth_error``
+       row.
+   * - R9
+     - Overriding delvto or the global threshold parameter does not give an exact 40 mV shift.
+     - medium
+     - Each NMOS's evaluated delvto is read and altered by exactly 40 mV, the DC reference included.
+     - The trim bench's guard on the DC reference (R13).
+   * - R10
+     - The CPU estimate left out the longest run.
+     - medium
+     - The conversion run ends shortly after the second done.
+     - Wall time printed by ``.ci/run``.
+   * - R11
+     - The hold registers were never cleared, so a dead oscillator returned its last code.
+     - high
+     - Counters and hold registers are cleared together after capture, and by rst_n.
+     - ``tests/rtl/tb_ctrl.sv`` stops an oscillator after the first conversion and requires 0 at the next
+       done. The reset test that fails on any unknown output belongs to the full logic bench, which is not
+       built yet.
+   * - R12
+     - Nothing checked that the resistor coefficient was restored.
+     - medium
+     - Every temperature is a run of its own, and each run checks one unit against the card.
+     - The printed unit check of the trim bench. The model and mismatch benches are not built yet.
+   * - R13
+     - The applied-shift guard could pass with nothing shifted.
+     - medium
+     - The shift is applied after the last reset, and the guard is the DC reference's measured V_GS change,
+       40 +- 1 mV.
+     - That guard in ``mobilitysense/trim_bench.py``.
+   * - R14
+     - The decks count about 0.2 points easier than silicon at ss_cold, 0 C, N = 4.
+     - low
+     - None in the circuit, the margin is kept.
+     - The model's start-up figure, not built yet.
+   * - S1
+     - With EN low the oscillator outputs lost their bias and could creep to the buffer's trip point, drawing
+       microamps between conversions, and no row measured idle current.
+     - high
+     - EN goes to relax_osc and out_buffer, which clamp their outputs to VSSA while it is low.
+     - The ``idle_current`` row of ``signoff/mobilitysense.toml`` (``conversion.idle_ua``, after en falls,
+       at 0 and 70 C at every corner) and the EN-low part of ``benches/osc.sp``.
