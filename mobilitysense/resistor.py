@@ -50,7 +50,8 @@ def restore_line(temp_c, res="typical"):
 
 
 def res_key(res):
-    key = {"": "typical", "nom": "typical", "typical": "typical", "high": "high", "low": "low"}.get(res or "")
+    key = {"": "typical", "typ": "typical", "nom": "typical", "typical": "typical",
+           "high": "high", "low": "low"}.get(res or "")
     if key is None:
         raise ValueError(f"unknown resistor corner {res!r}")
     return key

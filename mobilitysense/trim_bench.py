@@ -94,7 +94,7 @@ def deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data):
         "let vgs_after = v(gref)",
         'echo "vgs_after_v = $&vgs_after"',
         f"tran {STEP_S} {STOP_S}",
-        f'wrdata "{data}" v(osc_p) v(osc_v)',
+        f"wrdata {data.name} v(osc_p) v(osc_v)",
         ".endc",
         ".end",
     ]
@@ -105,6 +105,7 @@ def run(label, folder, header, cells, temp_c, res, vdd, shift, nmos, sense):
     path = folder / f"{label}.sp"
     data = folder / f"{label}.txt"
     path.write_text(deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data))
+    data.unlink(missing_ok=True)
     log = folder / f"{label}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -162,9 +163,10 @@ def main():
         temp_c = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
         raise SystemExit(f"trim bench needs SIGNOFF_HEADER, _NETLIST, _DIR and _TEMP: {error}")
-    res = resistor.res_key(os.environ.get("SIGNOFF_RES", ""))
-    if res == "typical" and os.environ.get("SIGNOFF_RES", "") not in ("", "None", "nom", "typical"):
-        raise SystemExit(f"unknown SIGNOFF_RES {os.environ['SIGNOFF_RES']!r}")
+    try:
+        res = resistor.res_key(os.environ.get("SIGNOFF_RES", ""))
+    except ValueError as error:
+        raise SystemExit(f"trim bench: {error}")
 
     text = Path(cells).read_text() + TOP.read_text() + "\nxdut vdda 0 vref en osc_p osc_v mobilitysense\n"
     nmos = netlist.device_paths(text)
@@ -179,6 +181,10 @@ def main():
         low = point("trim_10c", decoder.TRIM_LOW_C, TRIM_VDD)
         high = point("trim_60c", decoder.TRIM_HIGH_C, TRIM_VDD)
         trim = decoder.trim(low[:2], high[:2], res)
+        print(f"trim_gain = {trim.gain:.8g}")
+        print(f"trim_offset_k = {trim.offset_k:.8g}")
+        print(f"trim_vgs_low_v = {trim.vgs_low:.8g}")
+        print(f"trim_vgs_high_v = {trim.vgs_high:.8g}")
 
         readings, codes = [], []
         for vdd in SUPPLIES:

@@ -2,6 +2,8 @@
 # test_trim_bench.py  trim bench decks and picks
 # ==============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from mobilitysense import resistor, trim_bench
@@ -10,7 +12,7 @@ NMOS = ["m.xdut.xa.xm1.msky130_fd_pr__nfet_01v8", "m.xdut.xb.xm2.msky130_fd_pr__
 
 
 def make(shift, temp_c=70.0, res="high"):
-    return trim_bench.deck("h.spice", "c.spice", temp_c, res, 1.62, shift, NMOS, NMOS[0], "d.txt")
+    return trim_bench.deck("h.spice", "c.spice", temp_c, res, 1.62, shift, NMOS, NMOS[0], Path("d.txt"))
 
 
 @pytest.mark.parametrize("values", [(1.0, 2.5, 0.5), (0.5, 2.5, 1.0), (2.5, 0.5, 1.0)])
