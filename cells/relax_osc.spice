@@ -1,0 +1,74 @@
+* ==============================================================================
+* relax_osc.spice  MIM-ramp relaxation oscillator
+* ==============================================================================
+
+.subckt relax_osc VDDA VSSA VREF EN IRAMP ICMP OUT
+
+* ------------------------------------------------------------------------------
+* Ramp and reset
+* ------------------------------------------------------------------------------
+XCR   IRAMP VSSA      sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                $ 0.52 pF ramp
+XNRS  IRAMP OUT  VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ reset, small charge, long for low leakage
+
+* ------------------------------------------------------------------------------
+* Local VREF filter
+* ------------------------------------------------------------------------------
+XRF   VREF  VRL  VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=73                                            $ one 0.54 MOhm unit
+XCF   VRL   VSSA      sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                $ 0.2 pF
+
+* ------------------------------------------------------------------------------
+* Comparator bias
+* ------------------------------------------------------------------------------
+XND   ICMP  ICMP VSSA VSSA sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ ICMP diode, 12.5 nA
+XNB   NBC   ICMP VSSA VSSA sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1:2, 6.25 nA
+XNBC  PB    VRL  NBC  VSSA sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ cascode from VRL, V_DS of XNB set apart from VDDA
+XPD   PB    PB   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ local PMOS diode, one unit
+XPT1  TAIL  PB   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ tail unit
+XPT2  TAIL  PB   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ tail unit
+XPT3  TAIL  PB   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ tail unit
+XPT4  TAIL  PB   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ tail unit
+
+* ------------------------------------------------------------------------------
+* Input stage
+* ------------------------------------------------------------------------------
+XPA   XA    IRAMP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ ramp input
+XPB   X     VRL  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=2    l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ reference input
+XNLA  XA    XA   VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.5  l=2   ad=0.15  as=0.15  pd=1.58  ps=1.58   $ load diode
+XNLB  X     XA   VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.5  l=2   ad=0.15  as=0.15  pd=1.58  ps=1.58   $ load mirror, small drain on X
+
+* ------------------------------------------------------------------------------
+* Output latch
+* ------------------------------------------------------------------------------
+* XNF latches OUT high once Y falls past the inverter, and XPR releases it when
+* RB has fallen by one lvt V_SG. RB falls at 0.1 uA and recovers at 6 nA, so XPR
+* holds Y high until OUT has settled.
+XN2   YC    X    VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12  pd=1.42  ps=1.42   $ low-Vt, small gate on X
+XN2C  Y     VDDA YC   VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ cascode, keeps Miller charge off X
+XP2   Y     PB   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ one unit, 6 nA hold
+XNF   Y     OUT  NF   VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ latch
+XNFL  NF    ICMP VSSA VSSA sky130_fd_pr__nfet_01v8     w=16   l=2   ad=4.64  as=4.64  pd=32.58 ps=32.58  $ limits the latch to about 0.1 uA
+XPR   Y     RB   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12  pd=1.42  ps=1.42   $ release
+XPO   OUT   Y    VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.24  as=0.24  pd=2.42  ps=2.42   $ output inverter
+XNO   OUT   Y    NO   VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ output inverter
+XNOL  NO    VDDA VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ limits crowbar to a few uA
+XNXR  X     OUT  VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ clears X during reset
+
+* ------------------------------------------------------------------------------
+* Release delay
+* ------------------------------------------------------------------------------
+XPDL  RB    PB   RC   VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ one unit, 6 nA recharge
+XPD1  RC    OUT  VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ recharge switch
+XND2  RB    ICMP ND   VSSA sky130_fd_pr__nfet_01v8     w=8    l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 0.1 uA discharge
+XND1  ND    OUT  VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ discharge switch
+
+* ------------------------------------------------------------------------------
+* Enable
+* ------------------------------------------------------------------------------
+XPE   ENB   EN   VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ EN inverter
+XNE   ENB   EN   VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ EN inverter
+XNXC  X     ENB  VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ first stage off
+XPPC  PB    EN   VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ tail off
+XNRC  IRAMP ENB  VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ ramp held at VSSA
+XPYC  Y     EN   VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ holds OUT low
+
+.ends relax_osc
