@@ -29,11 +29,15 @@ SENSE_INSTANCE = "xm1"
 SENSE_W_UM = 4.0
 SENSE_L_UM = 3.0
 
-# Transient
+# Transient. The oscillators start from EN as they do under the logic, because
+# with EN high at the operating point the comparator latch can rest in reset.
 CYCLES = 20
+EN_RISE_S = 5e-6
 SETTLE_S = 60e-6
-STOP_S = 420e-6
-STEP_S = 20e-9
+SLOWEST_HZ = 50e3
+MARGIN = 0.8
+STEP_S = 25e-9
+RELTOL = 1e-4
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "mobilitysense.spice"
@@ -43,7 +47,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data):
+def deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data, stop):
     lines = [
         f"* trim run at {temp_c:g} C, {vdd:g} V, shift {shift * 1e3:+.0f} mV",
         f'.include "{header}"',
@@ -57,7 +61,7 @@ def deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data):
         "rsup      vsup     vdda   1",
         "vref_src  vref_src 0      0.5",
         "rref      vref_src vref   10k",
-        f"ven       en_src   0      {vdd}",
+        f"ven       en_src   0      pwl(0 0 {EN_RISE_S} 0 {EN_RISE_S + 20e-9} {vdd})",
         "ren       en_src   en     10k",
         "",
         "* logic input loads",
@@ -93,7 +97,8 @@ def deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data):
     lines += [
         "let vgs_after = v(gref)",
         'echo "vgs_after_v = $&vgs_after"',
-        f"tran {STEP_S} {STOP_S}",
+        f"option reltol={RELTOL}",
+        f"tran {STEP_S} {stop:.4g}",
         f"wrdata {data.name} v(osc_p) v(osc_v)",
         ".endc",
         ".end",
@@ -101,10 +106,15 @@ def deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data):
     return "\n".join(lines) + "\n"
 
 
-def run(label, folder, header, cells, temp_c, res, vdd, shift, nmos, sense):
+def stop_time(slowest_hz):
+    """Long enough for CYCLES whole periods after the settling time, with two spare."""
+    return SETTLE_S + (CYCLES + 2) / slowest_hz
+
+
+def run(label, folder, header, cells, temp_c, res, vdd, shift, nmos, sense, stop):
     path = folder / f"{label}.sp"
     data = folder / f"{label}.txt"
-    path.write_text(deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data))
+    path.write_text(deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data, stop))
     data.unlink(missing_ok=True)
     log = folder / f"{label}.log"
     with open(log, "w") as handle:
@@ -174,11 +184,17 @@ def main():
     print(f"note: resistor coefficient restored from the card for every run (sheet {resistor.SHEET_OHM_SQ[res]:g} Ohm/sq)")
     print(f"note: {len(nmos)} NMOS shifted in the threshold runs, and the DC reference")
 
+    slowest = {"hz": SLOWEST_HZ}
+
     def point(label, at_c, vdd, shift=0.0):
-        return run(label, folder, header, cells, at_c, res, vdd, shift, nmos, sense)
+        # The PTAT channel slows in the cold roughly as T, and the threshold channel
+        # speeds up, so the 10 C run bounds both below once scaled to the point.
+        scale = min(1.0, (at_c + decoder.KELVIN) / (decoder.TRIM_LOW_C + decoder.KELVIN))
+        return run(label, folder, header, cells, at_c, res, vdd, shift, nmos, sense, stop_time(slowest["hz"] * scale))
 
     try:
         low = point("trim_10c", decoder.TRIM_LOW_C, TRIM_VDD)
+        slowest["hz"] = MARGIN * min(low[:2])
         high = point("trim_60c", decoder.TRIM_HIGH_C, TRIM_VDD)
         trim = decoder.trim(low[:2], high[:2], res)
         print(f"trim_gain = {trim.gain:.8g}")

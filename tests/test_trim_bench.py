@@ -12,7 +12,7 @@ NMOS = ["m.xdut.xa.xm1.msky130_fd_pr__nfet_01v8", "m.xdut.xb.xm2.msky130_fd_pr__
 
 
 def make(shift, temp_c=70.0, res="high"):
-    return trim_bench.deck("h.spice", "c.spice", temp_c, res, 1.62, shift, NMOS, NMOS[0], Path("d.txt"))
+    return trim_bench.deck("h.spice", "c.spice", temp_c, res, 1.62, shift, NMOS, NMOS[0], Path("d.txt"), 4.5e-4)
 
 
 @pytest.mark.parametrize("values", [(1.0, 2.5, 0.5), (0.5, 2.5, 1.0), (2.5, 0.5, 1.0)])
@@ -52,3 +52,9 @@ def test_main_without_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit, match="needs"):
         trim_bench.main()
+
+
+def test_stop_time_holds_the_cycles():
+    stop = trim_bench.stop_time(80e3)
+    assert (stop - trim_bench.SETTLE_S) * 80e3 == pytest.approx(trim_bench.CYCLES + 2)
+    assert "tran 2.5e-08 0.00045" in make(0.0)
