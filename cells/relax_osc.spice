@@ -70,5 +70,9 @@ XNXC  X     ENB  VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=
 XPPC  PB    EN   VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ tail off
 XNRC  IRAMP ENB  VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ ramp held at VSSA
 XPYC  Y     EN   VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ holds OUT low
+* The release node is charged while EN is low, because its recharge source is off
+* then. Left low, it holds Y at mid-rail through XPR at the first trip after EN
+* rises, and the oscillator locks with the ramp above VREF (ss_cold, 0 C).
+XPRC  RB    EN   VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ release node held at VDDA
 
 .ends relax_osc

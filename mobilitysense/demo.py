@@ -13,14 +13,18 @@ CONFIG = "signoff/mobilitysense.toml"
 TRIM_NAMES = ("trim_gain", "trim_offset_k", "trim_vgs_low_v", "trim_vgs_high_v")
 
 
-def simulate(bench):
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--at", "temp=27"],
-                          capture_output=True, text=True)
-    print(done.stdout, end="")
-    if done.returncode != 0:
-        print(done.stderr, end="", file=sys.stderr)
+def start(bench):
+    return subprocess.Popen(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--at", "temp=27"],
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def figures(bench, process):
+    stdout, stderr = process.communicate()
+    print(stdout, end="")
+    if process.returncode != 0:
+        print(stderr, end="", file=sys.stderr)
         raise SystemExit(f"signoff sim {bench} failed")
-    found = re.search(rf"(?m)^{bench} tt[^:]*: (.*)$", done.stdout)
+    found = re.search(rf"(?m)^{bench} tt[^:]*: (.*)$", stdout)
     if not found:
         raise SystemExit(f"signoff sim {bench} printed no figures")
     values = {}
@@ -34,17 +38,21 @@ def simulate(bench):
 
 
 def main():
-    trim_values = simulate("trim")
-    conversion = simulate("conversion")
-    missing = [name for name in TRIM_NAMES + ("temp_code_2", "vth_code_2") if name not in trim_values | conversion]
+    # both benches run side by side, one ngspice each
+    runs = {bench: start(bench) for bench in ("trim", "conversion")}
+    trim_values = figures("trim", runs["trim"])
+    conversion = figures("conversion", runs["conversion"])
+    missing = [name for name in TRIM_NAMES + ("temp_code_2", "vth_code_2", "f_p_khz", "f_v_khz") if name not in trim_values | conversion]
     if missing:
         raise SystemExit(f"missing figures: {', '.join(missing)}")
     trim = decoder.Trim(*(trim_values[name] for name in TRIM_NAMES))
     code_p, code_v = int(conversion["temp_code_2"]), int(conversion["vth_code_2"])
     temp_c, shift_mv = decoder.decode_codes(trim, code_p, code_v, 4)
     print(f"temp_code = {code_p}, vth_code = {code_v} at N = 4")
-    print(f"temperature = {temp_c:.1f} C, threshold shift = {shift_mv:+.1f} mV "
+    print(f"from the codes: temperature = {temp_c:.1f} C, threshold shift = {shift_mv:+.1f} mV "
           f"(one count at N = 4 is about {100 / code_p:.1f} % of the PTAT code)")
+    temp_c, shift_mv = decoder.decode(trim, conversion["f_p_khz"] * 1e3, conversion["f_v_khz"] * 1e3)
+    print(f"from the periods of the same run: temperature = {temp_c:.2f} C, threshold shift = {shift_mv:+.2f} mV")
     return 0
 
 
