@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl demo test unit signoff pending clean
+.PHONY: all setup rtl demo test unit signoff pending blocks clean
 
 all: rtl
 
@@ -44,6 +44,16 @@ signoff: rtl
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# block benches at the three corners, outside CI
+BLOCK_BENCHES := refs_dc osc osc_bank osc_relax osc_shift osc_kick
+
+blocks:
+	@for bench in $(BLOCK_BENCHES); do \
+	  for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim benches/blocks.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
 
 pending:
 	@echo "== signoff/pending"

@@ -22,6 +22,7 @@ SHIFTS = (-0.040, 0.040)
 # Guards
 UNIT_TOLERANCE = 1e-3
 SHIFT_GUARD = 1e-3
+FALSE_OP_A = 2e-6
 
 # Sense device of the threshold reference
 SENSE_CIRCUIT = "vth_ref_core"
@@ -79,6 +80,12 @@ def deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data, stop):
         f" ad={0.29 * SENSE_W_UM:.3f} as={0.29 * SENSE_W_UM:.3f} pd={2 * SENSE_W_UM + 0.58:.3f} ps={2 * SENSE_W_UM + 0.58:.3f}",
         "iref      0        gref   25n",
         "",
+        "* The resistor chain of the PTAT reference has a false operating point of",
+        "* hundreds of volts, which an op after the threshold shift can fall into.",
+        ".nodeset v(xdut.xcore.xptat.vgn)=0.45 v(xdut.xcore.xptat.xcore.vcn)=0.53 v(xdut.xcore.xptat.xcore.sr)=0.064",
+        ".nodeset v(xdut.xcore.xptat.xcore.rp1)=0.0512 v(xdut.xcore.xptat.xcore.rp2)=0.0384",
+        ".nodeset v(xdut.xcore.xptat.xcore.rp3)=0.0256 v(xdut.xcore.xptat.xcore.rp4)=0.0128",
+        "",
         ".control",
         "op",
         "let r_unit = 0.01 / (-i(vunit))",
@@ -97,6 +104,11 @@ def deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data, stop):
     lines += [
         "let vgs_after = v(gref)",
         'echo "vgs_after_v = $&vgs_after"',
+        "let isup_op = -i(vsup)",
+        'echo "isup_op_a = $&isup_op"',
+        f"if isup_op > {FALSE_OP_A}",
+        "  quit",
+        "end",
         f"option reltol={RELTOL}",
         f"tran {STEP_S} {stop:.4g}",
         f"wrdata {data.name} v(osc_p) v(osc_v)",
@@ -120,17 +132,15 @@ def run(label, folder, header, cells, temp_c, res, vdd, shift, nmos, sense, stop
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
+    values = _printed(text)
+    if "isup_op_a" in values and values["isup_op_a"] > FALSE_OP_A:
+        raise BenchError(f"{label}: false operating point, {values['isup_op_a'] * 1e6:.2f} uA from the supply; see {log}")
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode} in {label}; see {log}")
     for line in text.split("\n"):
         if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line:
             raise BenchError(f"ngspice in {label}: {line.strip()}")
-    values = {}
-    for line in text.split("\n"):
-        name, equals, number = line.partition(" = ")
-        if equals and name.strip() in ("r_unit_ohm", "i_sense_a", "vgs_before_v", "vgs_after_v"):
-            values[name.strip()] = float(number)
-    missing = {"r_unit_ohm", "i_sense_a", "vgs_before_v", "vgs_after_v"} - set(values)
+    missing = set(PRINTED) - set(values)
     if missing:
         raise BenchError(f"{label} printed no {', '.join(sorted(missing))}; see {log}")
 
@@ -151,6 +161,21 @@ def run(label, folder, header, cells, temp_c, res, vdd, shift, nmos, sense, stop
     f_v = _frequency(label, *signals["osc_v"], vdd)
     data.unlink()
     return f_p, f_v, moved
+
+
+PRINTED = ("r_unit_ohm", "i_sense_a", "vgs_before_v", "vgs_after_v", "isup_op_a")
+
+
+def _printed(text):
+    values = {}
+    for line in text.split("\n"):
+        name, equals, number = line.partition(" = ")
+        if equals and name.strip() in PRINTED:
+            try:
+                values[name.strip()] = float(number)
+            except ValueError:
+                raise BenchError(f"unreadable value in {line.strip()!r}") from None
+    return values
 
 
 def _frequency(label, time, value, vdd):

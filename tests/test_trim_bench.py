@@ -58,3 +58,21 @@ def test_stop_time_holds_the_cycles():
     stop = trim_bench.stop_time(80e3)
     assert (stop - trim_bench.SETTLE_S) * 80e3 == pytest.approx(trim_bench.CYCLES + 2)
     assert "tran 2.5e-08 0.00045" in make(0.0)
+
+
+def test_false_operating_point_guard_before_transient():
+    lines = make(0.04).split("\n")
+    assert lines.index(f"if isup_op > {trim_bench.FALSE_OP_A}") < lines.index(next(line for line in lines if line.startswith("tran ")))
+    assert any("v(xdut.xcore.xptat.xcore.sr)=0.064" in line for line in lines if line.startswith(".nodeset"))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("isup_op_a = 2.3e-05\n", None),
+    ("r_unit_ohm = 1e5x\n", "unreadable"),
+])
+def test_printed_values(text, message):
+    if message:
+        with pytest.raises(trim_bench.BenchError, match=message):
+            trim_bench._printed(text)
+    else:
+        assert trim_bench._printed(text) == {"isup_op_a": 2.3e-05}

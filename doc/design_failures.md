@@ -33,7 +33,52 @@ and the decoder uses the simulated V(R_P) / U_T of 2.47 in place of ln 8.
 **The loop bench ran with no cells.** The sign-off tool includes only the cells that a deck instantiates by
 name, and the bench instantiated the opened cores alone. The bench also instantiates a closed bias_core.
 
-## 2. Conversion logic
+## 2. Mirror bank, oscillators and buffers
+
+**The output cascodes of the mirror bank leaked 19 nA at ff_hot with their gates at VDDA.** The lvt cascodes
+were 2 um wide and 0.5 um long. They are 1 um wide and 4 um long, and an off output now leaks 0.39 nA.
+
+**The input cascode of the mirror bank fell into triode at ff_hot.** The mirror's V_SG was only 0.26 V there.
+The mirror devices are 16 um long and the bias diode is sized for 0.15 V of V_SD.
+
+**A 4 um wide lvt comparator tail copied a 1 um diode at 2.6 to 1 instead of 4 to 1.** The narrow-width effect
+of the lvt device changes its threshold with width. The tail is built from repeated 1 um units.
+
+**The oscillator gave runt pulses with the ramp not discharged.** OUT cleared the first stage at once. A
+current-limited latch with a timed release holds the reset until the ramp is at ground.
+
+**The output inverter drew microamps at 1.98 V.** The release device let go early and left the latch node
+at mid-rail. The recharge of the release node is limited to 6 nA.
+
+**The output inverter drew 24 to 37 nA of crowbar current while latched.** The limiters fed from ICMP were too
+weak. The latch limiter is stronger and the output inverter has a long NMOS limiter.
+
+**Minimum-length PMOS leaked about 20 nA each at ff_hot with EN low.** Every switch is 0.5 um long, and the idle
+current of the channels is now 3.5 nA at ff_hot.
+
+**The oscillator locked up at ss_cold after EN rose.** The ramp floated to 1.4 V while EN was low. The ramp is
+clamped to VSSA while EN is low.
+
+**The comparator bias current rose 3.5% from 1.62 to 1.98 V.** The drain voltage of its mirror moved with
+VDDA. The mirror is cascoded, with the cascode gate at the local VREF.
+
+**The cascode bias of the mirror bank ran with EN low.** It drew 11 nA between conversions. It is switched off
+and VCP is held at VSSA while EN is low.
+
+**The threshold oscillator locked up at power-up at 0 C.** The release node of the comparator latch is
+recharged from the bias that EN switches off, so it sat near ground until EN rose. At the first trip the release
+PMOS held the latch node at mid-rail against the comparator, the output stopped half-way, and the ramp ran up to
+1.58 V with no reset (conversion bench, ss_cold, 0 C, and a stall at tt and ff_hot, 0 C). The release node is
+held at VDDA while EN is low.
+
+**The oscillators did not start in the trim bench.** With EN high at the operating point, the comparator
+latch rested in its reset state. The trim bench raises EN 5 us into the run, as the logic does.
+
+**Trim frequencies moved 0.1% with the time step.** A 50 ns step read 0.11% above a 5 ns step, 25 ns read
+0.07% and 10 ns 0.02%. The offset is nearly the same at every point, so the trim takes it out; the trim bench
+uses 25 ns with reltol = 1e-4, which costs about 110 s a run.
+
+## 3. Conversion logic
 
 **The co-simulation ran its transient twice.** A deck with both a .tran line and a .control block with run
 makes ngspice -b run twice, and the second run found the Icarus image already used. The decks run one
