@@ -46,11 +46,12 @@ signoff: rtl
 	exit $$status
 
 # block benches at the three corners, outside CI
-BLOCK_BENCHES := refs_dc osc osc_bank osc_relax osc_shift osc_kick
+BLOCK_BENCHES := refs_dc osc_bank osc_relax osc_shift osc_kick
 
 blocks:
-	@for bench in $(BLOCK_BENCHES); do \
-	  for corner in tt ss_cold ff_hot; do \
+	@for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim benches/blocks.toml osc --corner $$corner --at vdd=1.62,1.8,1.98 || exit 1; \
+	  for bench in $(BLOCK_BENCHES); do \
 	    $(SIGNOFF) sim benches/blocks.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done

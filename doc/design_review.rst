@@ -49,13 +49,15 @@ cover that belongs to work not built yet is marked as such and is listed in ``si
        headroom at 1.62 V.
      - high
      - pfet_01v8_lvt in the comparator pair and every stacked mirror, a local comparator tail.
-     - The reference block bench ``benches/refs_dc.sp`` prints each stack's saturation margin at ss_cold with
-       every NMOS at +40 mV.
+     - The reference block bench ``benches/refs_dc.sp`` (``make blocks``, outside CI) prints each stack's
+       saturation margin at ss_cold with every NMOS at +40 mV, and ``benches/osc_shift.sp`` runs the
+       oscillator channels there.
    * - R5
      - Comparator and buffer delay moved with VDDA by 100 to 200 ns, 2 to 4 C of supply shift.
      - high
      - Regenerative comparator output stage, first buffer stage tripping at an NMOS V_GS.
-     - ``benches/osc.sp`` prints the delay share at 1.62, 1.8 and 1.98 V, and the ``supply_shift`` row.
+     - ``benches/osc.sp`` (``make blocks``, outside CI) prints the delay share at 1.62, 1.8 and 1.98 V, and
+       the ``supply_shift`` row.
    * - R6
      - The frequency plan had under 20 % margin at both ends of the code range.
      - medium
