@@ -221,7 +221,9 @@ def main():
         low = point("trim_10c", decoder.TRIM_LOW_C, TRIM_VDD)
         slowest["hz"] = MARGIN * min(low[:2])
         high = point("trim_60c", decoder.TRIM_HIGH_C, TRIM_VDD)
-        trim = decoder.trim(low[:2], high[:2], res)
+        # The decoder knows the card's nominal coefficient only, as it would on silicon,
+        # whatever sheet value the run restored.
+        trim = decoder.trim(low[:2], high[:2])
         print(f"trim_gain = {trim.gain:.8g}")
         print(f"trim_offset_k = {trim.offset_k:.8g}")
         print(f"trim_vgs_low_v = {trim.vgs_low:.8g}")
