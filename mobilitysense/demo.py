@@ -27,13 +27,22 @@ def figures(bench, process):
     found = re.search(rf"(?m)^{bench} tt[^:]*: (.*)$", stdout)
     if not found:
         raise SystemExit(f"signoff sim {bench} printed no figures")
+    return parse(found[1])
+
+
+def parse(line):
+    """Single figures of a `signoff sim` line; a figure printed several times shows as a range and is left out."""
     values = {}
-    for item in found[1].split(", "):
-        name, _, value = item.partition("=")
+    for item in line.split(", "):
+        name, equals, value = item.partition("=")
+        if not equals:
+            raise SystemExit(f"unreadable figure {item!r}")
+        if ".." in value:
+            continue
         try:
             values[name.strip()] = float(value)
         except ValueError:
-            raise SystemExit(f"unreadable figure {item!r} from {bench}") from None
+            raise SystemExit(f"unreadable figure {item!r}") from None
     return values
 
 
