@@ -93,3 +93,15 @@ and 0 to x to 1 is two rising edges there. Both thresholds are set to VDD/2.
 **The image path could not sit in the bridge include.** ngspice expands no variable in sim_args and changes its
 case. The including deck writes the d_cosim .model line with $ROOT, which the sign-off tool fills in and links
 into the run folder.
+
+## 4. Benches
+
+**The trim bench gave the decoder the resistor corner of the run.** The decoder was trimmed with the sheet
+value that the run had restored, which silicon cannot know, so the temperature error at the res corners read
+about 0.1 C better than it is. The decoder now always uses the card's nominal coefficient, and the worst
+temperature error moved from -0.34 to -0.43 C (ff_hot, 70 C).
+
+**An op after the threshold shift fell into a false operating point.** The resistor chain of the PTAT
+reference reached 1.7 kV at tt, 70 C, +40 mV, and the transient that followed did not finish in 14 minutes.
+The trim deck sets .nodeset values on the PTAT core, and stops with a clear message when the supply current at
+the operating point exceeds 2 uA.
