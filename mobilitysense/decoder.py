@@ -93,7 +93,7 @@ def trim(low, high, res="typical"):
     _check_frequency(f_p_high)
     if f_p_low == f_p_high:
         raise DecodeError(f"trim readings are equal ({f_p_low}); the PTAT channel does not move with temperature")
-    sheet = _sheet(res)
+    sheet = resistor.sheet(res)
     x_low = f_p_low * resistor.body_ratio(TRIM_LOW_C, sheet)
     x_high = f_p_high * resistor.body_ratio(TRIM_HIGH_C, sheet)
     gain = (x_high - x_low) / (TRIM_HIGH_C - TRIM_LOW_C)
@@ -114,7 +114,7 @@ def trim_codes(low, high, n, res="typical"):
 def temperature(trim_values, f_p):
     """Solve gain (T + offset) = f_P r(T) for T in Celsius by Newton steps from the straight-line guess."""
     _check_frequency(f_p)
-    sheet = _sheet(trim_values.res)
+    sheet = resistor.sheet(trim_values.res)
     temp_c = f_p / trim_values.gain - trim_values.offset_k - KELVIN
     for _ in range(20):
         ratio = resistor.body_ratio(temp_c, sheet)
@@ -143,10 +143,6 @@ def decode(trim_values, f_p, f_v):
 def decode_codes(trim_values, code_p, code_v, n):
     """Temperature in C and threshold shift in mV from the two codes read at N."""
     return decode(trim_values, code_to_frequency(code_p, n), code_to_frequency(code_v, n))
-
-
-def _sheet(res):
-    return resistor.SHEET_OHM_SQ[resistor.res_key(res)]
 
 
 def _check_frequency(value):

@@ -206,7 +206,7 @@ def main():
     text = Path(cells).read_text() + TOP.read_text() + "\nxdut vdda 0 vref en osc_p osc_v mobilitysense\n"
     nmos = netlist.device_paths(text)
     sense = netlist.sense_path(text, SENSE_CIRCUIT, SENSE_INSTANCE)
-    print(f"note: resistor coefficient restored from the card for every run (sheet {resistor.SHEET_OHM_SQ[res]:g} Ohm/sq)")
+    print(f"note: resistor coefficient restored from the card for every run (sheet {resistor.sheet(res):g} Ohm/sq)")
     print(f"note: {len(nmos)} NMOS shifted in the threshold runs, and the DC reference")
 
     slowest = {"hz": SLOWEST_HZ}

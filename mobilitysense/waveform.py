@@ -61,13 +61,6 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def periods(edges):
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < 2:
-        raise WaveformError(f"{edges.size} edges give no period")
-    return np.diff(edges)
-
-
 def mean_period(edges, cycles=20, before=None):
     """Mean period of the last `cycles` whole periods ending at or before `before` (default: the last edge)."""
     edges = np.asarray(edges, dtype=float)
