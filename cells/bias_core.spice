@@ -5,7 +5,9 @@
 .include ptat_ref.spice
 .include vth_ref.spice
 
-.subckt bias_core VDDA VSSA IBP IBV
-XPTAT  VDDA  VSSA  IBP  ptat_ref
-XVTH   VDDA  VSSA  IBV  vth_ref
+* Each loop is closed one level up (VGN to VGK, D1 to M2G), so that the loop
+* bench can open it on the extracted layout.
+.subckt bias_core VDDA VSSA IBP IBV VGN VGK D1 M2G
+XPTAT  VDDA  VSSA  IBP  VGN  VGK  ptat_ref_core
+XVTH   VDDA  VSSA  IBV  D1   M2G  vth_ref_core
 .ends bias_core

@@ -8,7 +8,7 @@
 .subckt mobilitysense VDDA VSSA VREF EN OSC_P OSC_V
 
 * references and mirror bank
-xcore    VDDA VSSA ibp ibv                                  bias_core
+xcore    VDDA VSSA ibp ibv vgn vgn d1 d1                    bias_core
 xbank    VDDA VSSA ibp ibv EN ramp_p cmp_p ramp_v cmp_v     mirror_bank
 
 * oscillators

@@ -5,7 +5,7 @@
 * ------------------------------------------------------------------------------
 * Core with the loop opened at the gates of the K = 8 side
 * ------------------------------------------------------------------------------
-* ptat_ref ties VGN to VGK. The loop bench drives the two apart.
+* The level above joins VGN to VGK. The loop bench drives the two apart.
 
 .subckt ptat_ref_core VDDA VSSA IBP VGN VGK
 
@@ -58,11 +58,3 @@ XMK    vcp   sx    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 
 XMND   sx    VCN   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ discharge, no current once sx is low
 
 .ends ptat_ref_core
-
-* ------------------------------------------------------------------------------
-* Closed reference
-* ------------------------------------------------------------------------------
-
-.subckt ptat_ref VDDA VSSA IBP
-XCORE  VDDA  VSSA  IBP   vgn   vgn   ptat_ref_core
-.ends ptat_ref

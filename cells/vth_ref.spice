@@ -5,7 +5,7 @@
 * ------------------------------------------------------------------------------
 * Core with the loop opened at the follower's gate
 * ------------------------------------------------------------------------------
-* vth_ref ties D1 to M2G. The loop bench drives the two apart.
+* The level above joins D1 to M2G. The loop bench drives the two apart.
 
 .subckt vth_ref_core VDDA VSSA IBV D1 M2G
 
@@ -81,11 +81,3 @@ XMK    vgp   sx    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 
 XMND   sx    D1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ discharge, no current once sx is low
 
 .ends vth_ref_core
-
-* ------------------------------------------------------------------------------
-* Closed reference
-* ------------------------------------------------------------------------------
-
-.subckt vth_ref VDDA VSSA IBV
-XCORE  VDDA  VSSA  IBV   d1    d1    vth_ref_core
-.ends vth_ref

@@ -42,7 +42,7 @@ cover that belongs to work not built yet is marked as such and is listed in ``si
      - The decoder fits f proportional to T / r(T) with the card's constants, and the trim bench puts the
        coefficient back for every run through the sheet-resistance parameter.
      - Each trim run prints one unit resistor against the card and fails beyond 0.1 %
-       (``mobilitysense/trim_bench.py``), ``tests/test_decoder.py::test_temperature_at_resistor_corners``,
+       (``benches/trim_bench.py``), ``tests/test_decoder.py::test_temperature_at_resistor_corners``,
        ``tests/test_resistor.py``, and the ``temp_error`` and ``code_range`` rows.
    * - R4
      - Standard-threshold PMOS need 0.84 to 0.99 V of V_SG at ss_cold, which leaves two stacks without
@@ -104,7 +104,7 @@ cover that belongs to work not built yet is marked as such and is listed in ``si
      - medium
      - The shift is applied after the last reset, and the guard is the DC reference's measured V_GS change,
        40 +- 1 mV.
-     - That guard in ``mobilitysense/trim_bench.py``.
+     - That guard in ``benches/trim_bench.py``.
    * - R14
      - The decks count about 0.2 points easier than silicon at ss_cold, 0 C, N = 4.
      - low

@@ -1,3 +1,3 @@
 # ==============================================================================
-# __init__.py  mobilitysense decoder, trim and measurement
+# __init__.py  mobilitysense decoder, trim and model
 # ==============================================================================

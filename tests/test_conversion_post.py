@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from mobilitysense import conversion_post, decoder, waveform
+from benches import conversion_post, waveform
+from mobilitysense import decoder
 
 VDD = 1.8
 T_CLK = 1.0 / decoder.CLOCK_HZ

@@ -4,7 +4,7 @@
 
 import pytest
 
-from mobilitysense import netlist
+from benches import netlist
 
 DECK = """* title
 .subckt leaf a b

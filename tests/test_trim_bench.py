@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from mobilitysense import resistor, trim_bench
+from benches import trim_bench
+from mobilitysense import resistor
 
 NMOS = ["m.xdut.xa.xm1.msky130_fd_pr__nfet_01v8", "m.xdut.xb.xm2.msky130_fd_pr__nfet_01v8_lvt"]
 

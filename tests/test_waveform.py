@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from mobilitysense import waveform
+from benches import waveform
 
 
 def square(period, duty, stop, step=1e-8, delay=0.0):

@@ -12,7 +12,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import decoder, netlist, resistor, waveform
+from mobilitysense import decoder, resistor
+
+from . import netlist, waveform
 
 # Supplies and shifts
 TRIM_VDD = 1.8

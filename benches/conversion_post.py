@@ -14,7 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decoder, waveform
+from mobilitysense import decoder
+
+from . import waveform
 
 N = 4
 CAPTURE_CYCLES = 3
