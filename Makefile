@@ -18,6 +18,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 include rtl/build.mk
+include layout/build.mk
 
 # ------------------------------------------------------------------------------
 # Main job: the whole monitor at the typical corner
@@ -30,12 +31,12 @@ demo: setup rtl
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: setup rtl unit signoff
+test: setup rtl layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \

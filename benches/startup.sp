@@ -9,7 +9,7 @@ rsup   vsup   vdda   10
 ren    vsup   en     100k
 
 * references and mirror bank, with zero-volt ammeters in the two bias lines
-xcore  vdda   0      ibp_core  ibv_core  bias_core
+xcore  vdda   0      ibp_core  ibv_core  vgn  vgn  d1  d1  bias_core
 vamp   ibp    ibp_core  0
 vamv   ibv    ibv_core  0
 xbank  vdda   0      ibp  ibv  en  ramp_p  cmp_p  ramp_v  cmp_v  mirror_bank
@@ -40,13 +40,20 @@ echo "vth_final_na = $&vth_final_na"
 echo "ptat_drift_pct = $&ptat_drift_pct"
 echo "vth_drift_pct = $&vth_drift_pct"
 
-* last time outside 5% of the final value
-let ep = abs(ip / ip_final - 1)
-let ev = abs(iv / iv_final - 1)
-meas tran tp_start when ep=0.05 cross=last
-meas tran tv_start when ev=0.05 cross=last
-let ptat_start_us = tp_start * 1e6
-let vth_start_us  = tv_start * 1e6
+* A reference outside 12 to 50 nA at the end has not started, and reads the run's length.
+let run_us = 1200
+let ptat_start_us = run_us
+let vth_start_us  = run_us
+if (ptat_final_na >= 12) & (ptat_final_na <= 50)
+  let ep = abs(ip / ip_final - 1)
+  meas tran tp_start when ep=0.05 cross=last
+  let ptat_start_us = tp_start * 1e6
+end
+if (vth_final_na >= 12) & (vth_final_na <= 50)
+  let ev = abs(iv / iv_final - 1)
+  meas tran tv_start when ev=0.05 cross=last
+  let vth_start_us = tv_start * 1e6
+end
 echo "ptat_start_us = $&ptat_start_us"
 echo "vth_start_us = $&vth_start_us"
 

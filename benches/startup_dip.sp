@@ -1,0 +1,56 @@
+bias_core recovery from a 200 us supply dip to 0.5 V
+* ==============================================================================
+* startup_dip.sp  both references after a dip of the supply
+* ==============================================================================
+
+* supply ramp, dip to 0.5 V from 1.0 to 1.2 ms, and enable
+vsup   vsup   0      pwl(0 0 100u {vdd} 1m {vdd} 1.01m 0.5 1.2m 0.5 1.21m {vdd})
+rsup   vsup   vdda   10
+ren    vsup   en     100k
+
+* references and mirror bank, with zero-volt ammeters in the two bias lines
+xcore  vdda   0      ibp_core  ibv_core  vgn  vgn  d1  d1  bias_core
+vamp   ibp    ibp_core  0
+vamv   ibv    ibv_core  0
+xbank  vdda   0      ibp  ibv  en  ramp_p  cmp_p  ramp_v  cmp_v  mirror_bank
+
+* bank outputs into NMOS diodes
+xlrp   ramp_p ramp_p 0      0  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlcp   cmp_p  cmp_p  0      0  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlrv   ramp_v ramp_v 0      0  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlcv   cmp_v  cmp_v  0      0  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.control
+save i(vamp) i(vamv) v(vdda)
+tran 0.2u 2.5m 0 1u
+
+* final currents
+let ip = i(vamp)
+let iv = i(vamv)
+meas tran ip_final avg ip from=2.4m to=2.5m
+meas tran iv_final avg iv from=2.4m to=2.5m
+let ptat_final_na = ip_final * 1e9
+let vth_final_na  = iv_final * 1e9
+echo "ptat_final_na = $&ptat_final_na"
+echo "vth_final_na = $&vth_final_na"
+
+* last entry into 5% of the final current, from the end of the dip
+* A reference outside 12 to 50 nA at the end has not started, and reads the run's length.
+let run_us = 1290
+let ptat_start_us = run_us
+let vth_start_us  = run_us
+if (ptat_final_na >= 12) & (ptat_final_na <= 50)
+  let ep = abs(ip / ip_final - 1)
+  meas tran tp_start when ep=0.05 cross=last
+  let ptat_start_us = tp_start * 1e6 - 1210
+end
+if (vth_final_na >= 12) & (vth_final_na <= 50)
+  let ev = abs(iv / iv_final - 1)
+  meas tran tv_start when ev=0.05 cross=last
+  let vth_start_us = tv_start * 1e6 - 1210
+end
+echo "ptat_start_us = $&ptat_start_us"
+echo "vth_start_us = $&vth_start_us"
+.endc
+
+.end
