@@ -13,7 +13,12 @@ XNRS  IRAMP OUT  VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=
 * ------------------------------------------------------------------------------
 * Local VREF filter
 * ------------------------------------------------------------------------------
-XRF   VREF  VRL  VSSA sky130_fd_pr__res_xhigh_po w=0.35 l=73                                            $ one 0.54 MOhm unit
+* The series element is two NMOS in triode, not a poly unit, because the model of
+* res_xhigh_po has a false solution near 12 V here with EN high through the ramp.
+* It is split in two L = 10 um halves because one L = 20 um device evaluates to
+* NaN at zero bias at ss, 0 C.
+XRF1  VRM   VDDA VREF VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.12  as=0.12  pd=1.42  ps=1.42   $ about 0.12 MOhm at V_GS = 1.3 V
+XRF2  VRL   VDDA VRM  VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=10  ad=0.12  as=0.12  pd=1.42  ps=1.42   $ second half
 XCF   VRL   VSSA      sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                $ 0.2 pF
 
 * ------------------------------------------------------------------------------
@@ -41,13 +46,15 @@ XNLB  X     XA   VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.5  l=2   ad=0.15  as=
 * ------------------------------------------------------------------------------
 * XNF latches OUT high once Y falls past the inverter, and XPR releases it when
 * RB has fallen by one lvt V_SG. RB falls at 0.1 uA and recovers at 6 nA, so XPR
-* holds Y high until OUT has settled.
+* holds Y high until OUT has settled. XPR is long and weaker than XN2, because a
+* trip with RB still low (EN high through the supply ramp) otherwise leaves the
+* two fighting with Y at mid-rail and the ramp never reset.
 XN2   YC    X    VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12  pd=1.42  ps=1.42   $ low-Vt, small gate on X
 XN2C  Y     VDDA YC   VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ cascode, keeps Miller charge off X
 XP2   Y     PB   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ one unit, 6 nA hold
 XNF   Y     OUT  NF   VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ latch
 XNFL  NF    ICMP VSSA VSSA sky130_fd_pr__nfet_01v8     w=16   l=2   ad=4.64  as=4.64  pd=32.58 ps=32.58  $ limits the latch to about 0.1 uA
-XPR   Y     RB   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12  pd=1.42  ps=1.42   $ release
+XPR   Y     RB   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ release, long so that XN2 wins while X is high
 XPO   OUT   Y    VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.84 l=0.5 ad=0.24  as=0.24  pd=2.42  ps=2.42   $ output inverter
 XNO   OUT   Y    NO   VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ output inverter
 XNOL  NO    VDDA VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ limits crowbar to a few uA

@@ -98,7 +98,8 @@ cover that belongs to work not built yet is marked as such and is listed in ``si
      - Nothing checked that the resistor coefficient was restored.
      - medium
      - Every temperature is a run of its own, and each run checks one unit against the card.
-     - The printed unit check of the trim bench. The model and mismatch benches are not built yet.
+     - The printed unit check of the trim bench and of every run of the mismatch bench. The model bench is
+       not built yet.
    * - R13
      - The applied-shift guard could pass with nothing shifted.
      - medium
@@ -117,3 +118,87 @@ cover that belongs to work not built yet is marked as such and is listed in ``si
      - EN goes to relax_osc and out_buffer, which clamp their outputs to VSSA while it is low.
      - The ``idle_current`` row of ``signoff/mobilitysense.toml`` (``conversion.idle_ua``, after en falls,
        at 0 and 70 C at every corner) and the EN-low part of ``benches/osc.sp``.
+
+2. Findings on the first circuit and the drawn core
+---------------------------------------------------
+
+The first circuit was read device by device with its benches rerun at the three corners, and the plan of the
+drawn core was read for faults between the layout, the extraction, the benches and the rows. The table below
+lists these findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - With EN high through a 100 us supply ramp, neither oscillator switched after 500 us at 0 C, and the
+       PTAT oscillator stopped at 70 C. The local VREF node behind the filter's res_xhigh_po unit sat near
+       12 V, a false solution of the resistor's model, and under it lay a real lock-up: the ramp passed VREF
+       before the comparator was alive, the first trip came with the release node low, and the release PMOS
+       and the latch pull-down held Y at mid-rail.
+     - high
+     - The filter's series element is two NMOS in triode, and the release PMOS XPR is 4 um long, so the
+       latch pull-down wins while X is high and the ramp is always reset.
+     - The ``powerup_running`` row of ``signoff/mobilitysense.toml`` (``benches/powerup.sp``, EN through
+       10 kOhm to the supply, at least 4 edges of each oscillator from 500 to 600 us, 0 and 70 C at every
+       corner). Each deck and command bench checks its res_xhigh_po nodes against the rails.
+   * - V2
+     - The product package held the trim bench and the conversion post script.
+     - medium
+     - Bench scripts and their helpers (``trim_bench``, ``conversion_post``, ``waveform``, ``netlist``) are
+       in ``benches/``. ``mobilitysense/`` holds the decoder, the resistor card and the model.
+     - The tree itself.
+   * - V3
+     - ``make demo`` was silent for minutes and showed no resolution.
+     - low
+     - A progress line per simulation, and the resolution per count at N = 4 and 10 beside each reading.
+     - The demo's output.
+   * - V4
+     - The block benches had not been rerun after the last oscillator fix.
+     - low
+     - They are rerun with the crossings.
+     - ``make crossings``, recorded in ``doc/crossings.md``.
+   * - V5
+     - ``code_range`` could never fail, because codes were saturated at 4095 before the row saw them.
+     - medium
+     - The trim bench prints the count that the counter would need, unsaturated.
+     - The ``code_range`` row and a unit test with a frequency above full scale in
+       ``tests/test_decoder.py``.
+   * - E1
+     - A dead reference, or one held at a wrong current by a start-up that never lets go, passed the start-up
+       rows in about 100 us.
+     - high
+     - A reference whose current at the end of the run lies outside 12 to 50 nA reads the run's length.
+     - ``ptat_startup``, ``vth_startup`` and ``core_startup``, and the ``startup_discharge`` fault of
+       ``signoff/bias_core.toml``, which reads 1200 us at tt, 0 C.
+   * - E2
+     - Once bias_core is drawn, a patch to its schematic alone never reaches a simulation.
+     - high
+     - A slip in the drawn core patches the schematic and the layout script alike, and its build redraws.
+     - ``tests/faults/startup_discharge.patch`` with ``build = "make layout"``, aimed at ``core_startup``.
+   * - E3
+     - The two-point trim removes every constant offset and gain, so such a slip can't move a trimmed figure.
+     - high
+     - The fault that moves a model figure breaks an assumption of the model's equations.
+     - The model-moving fault, which belongs to the model bench and is not built yet.
+   * - E4
+     - Benches reached into bias_core's hierarchy, which the flat extraction renames.
+     - high
+     - The DC reference takes its current from IBV through an ammeter, the trim bench builds its NMOS list
+       from the netlist given and checks its count, its nodesets follow the netlist's form, and both
+       loop-break pairs are pins of bias_core, joined in the analog top and in every deck.
+     - Every row of ``signoff/mobilitysense.toml``, run on the extracted core, and the netlist tests on a
+       flat and a hierarchical case in ``tests/cases/``.
+   * - E5
+     - Swapping two identical devices of a common-centroid group leaves the netlist unchanged, so LVS can't
+       see it.
+     - medium
+     - The layout fault crosses a connection that changes the netlist, and the layout script prints each
+       matched group's centroid offset.
+     - ``tests/faults/crossed_k_unit.patch`` under LVS in ``signoff/bias_core.toml``, and
+       ``tests/test_layout.py``, which holds every matched transistor group's offset at zero.

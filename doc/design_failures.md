@@ -71,6 +71,19 @@ PMOS held the latch node at mid-rail against the comparator, the output stopped 
 1.58 V with no reset (conversion bench, ss_cold, 0 C, and a stall at tt and ff_hot, 0 C). The release node is
 held at VDDA while EN is low.
 
+**Both oscillators stopped with EN high through the supply ramp.** The ramp charged past VREF while the
+supply was still rising, so the first trip came with the release node RB still low. The release PMOS XPR and
+the latch's pull-down XN2 then fought over Y, which sat at mid-rail, and OUT never reset the ramp (tt, 0 C,
+with the ramp at 1.76 V). The local VREF filter's res_xhigh_po unit also found its false solution near 12 V in
+that run, which hid the lock-up. XPR is now 4 um long, so XN2 wins while X is high and the trip always resets the
+ramp, and the filter's series element is an NMOS in triode. A series PMOS keyed on X, tried first, left
+runt pulses that never discharged the ramp, and a 2 um XPR still stopped the PTAT oscillator at ff_hot,
+70 C. The longer release raises the delay share from 3.8 to 5.4 % and its supply shift from 0.1 to 0.25 %
+at tt (osc block bench, schematic). The powerup bench holds the case at every corner.
+
+**A 20 um NMOS in the new VREF filter stopped the operating point at ss_cold.** The single w = 0.42 um,
+l = 20 um device evaluates to NaN at zero bias at ss, 0 C, as the bias diode did. It is two L = 10 um halves.
+
 **The oscillators did not start in the trim bench.** With EN high at the operating point, the comparator
 latch rested in its reset state. The trim bench raises EN 5 us into the run, as the logic does.
 
