@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl demo test unit signoff pending blocks clean
+.PHONY: all setup rtl demo test unit signoff pending blocks crossings mismatch-trim clean
 
 all: rtl
 
@@ -63,3 +63,28 @@ pending:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges and the trim bench under mismatch, outside CI
+# ------------------------------------------------------------------------------
+# Each job is corner:temperatures:bench. Results go to build/crossings/ and are
+# recorded by hand in doc/crossings.md.
+
+CROSSING_POINTS := ss_hv:0 ff_lv:70 sf_lv:0,70 fs_lv:0,70 ff_rc_high:70 ss_rc_low:0
+CROSSING_BENCHES := osc $(BLOCK_BENCHES) trim
+SUPPLY_EVENTS := tt:0,70 ss_cold:0,70 ff_hot:0,70
+CROSSING_JOBS := $(foreach point,$(CROSSING_POINTS),$(foreach bench,$(CROSSING_BENCHES),$(point):$(bench))) \
+                 $(foreach point,$(SUPPLY_EVENTS),$(point):startup_slow $(point):startup_dip)
+JOBS ?= 4
+
+crossings: rtl layout
+	@mkdir -p build/crossings
+	@printf '%s\n' $(CROSSING_JOBS) | xargs -P $(JOBS) -n 1 sh -c \
+	  'set -- $$(echo "$$0" | tr ":" " "); \
+	   $(SIGNOFF) sim benches/blocks.toml $$3 --corner $$1 --at temp=$$2 --out build/crossings/$$1_$$3 -j 2 \
+	     > build/crossings/$$1_$$3.log 2>&1; echo "$$1 $$3: exit $$?"'
+
+mismatch-trim: rtl layout
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim signoff/mobilitysense.toml trim --corner tt --samples 5 --out build/crossings/mismatch_trim \
+	  -j 8 > build/crossings/mismatch_trim.log 2>&1; status=$$?; tail -5 build/crossings/mismatch_trim.log; exit $$status
