@@ -40,7 +40,9 @@ xctrl     clk rst_n start n3 n2 n1 n0 osc_p osc_v en done temp_code vth_code
 +         mobilitysense_ctrl_cosim vdd={vdd}
 
 .control
+shell PYTHONPATH=$ROOT python3 -m benches.rails $ROOT/benches/conversion.sp
 tran 50n 1.95m
+source rails.ngs
 wrdata conversion.txt v(osc_p) v(osc_v) v(done) v(en) v(temp_code) v(vth_code) i(vsup)
 .endc
 

@@ -23,8 +23,11 @@ xvi3   ibv    0      nvi    vdda  sky130_fd_pr__pfet_01v8_lvt w=1 l=4  ad=0.29 a
 xvi4   ibv    0      nvi    vdda  sky130_fd_pr__pfet_01v8_lvt w=1 l=4  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
+shell PYTHONPATH=$ROOT python3 -m benches.rails $ROOT/benches/core_startup.sp
 save i(vamp) i(vamv) v(vdda)
+source rails_save.ngs
 tran 0.2u 1.2m 0 1u
+source rails.ngs
 
 * final currents from the last 100 us
 let ip = i(vamp)

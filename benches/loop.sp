@@ -5,29 +5,33 @@ bias_core return ratios of both self-bias loops
 * Each loop is opened at a gate and measured by Middlebrook's double injection.
 * One AC run injects a series voltage and one a shunt current, and the return
 * ratio is T = (Tv Ti - 1) / (Tv + Ti + 2). Both injections sit at 0 V DC, so the
-* operating point is that of the closed reference.
+* operating point is that of the closed reference, which a closed copy checks by
+* its output currents and loop-break pins.
 
 * supply
 vsup   vsup  0     {vdd}
 rsup   vsup  vdda  10
 
+* core with both loops opened at its loop-break pins, output currents through ammeters
+xopen  vdda  0     ibp_o  ibv_o  vgn  vgk  d1  m2g  bias_core
+vamp   ibp   ibp_o  0
+vamv   ibv   ibv_o  0
+
 * PTAT loop opened between the unit diode and the K side gates
-xptat  vdda  0     ibp  vgn  vgk  ptat_ref_core
 vinp   vgk   vgn   dc 0  ac 1
 iinp   0     vgk   dc 0  ac 0
 
 * threshold loop opened between D1 and the follower's gate
-xvth   vdda  0     ibv  d1   m2g  vth_ref_core
 vinv   m2g   d1    dc 0  ac 1
 iinv   0     m2g   dc 0  ac 0
 
-* closed references beside the opened ones, to check the operating point
-xref   vdda  0     ibpr ibvr bias_core
+* closed core beside the opened one, to check the operating point
+xref   vdda  0     ibpr_o  ibvr_o  vgnr  vgnr  d1r  d1r  bias_core
+vampr  ibpr  ibpr_o  0
+vamvr  ibvr  ibvr_o  0
 
 * Newton otherwise wanders far enough for res_xhigh_po's voltage term to overflow
-.nodeset v(vgn)=0.45 v(xptat.vcn)=0.53 v(xptat.sr)=0.065 v(xptat.vgp)={vdd - 0.5}
-.nodeset v(xptat.vcp)={vdd - 1.05} v(d1)=1.0 v(xvth.g1)=0.45 v(xvth.vcn)=0.53
-.nodeset v(xvth.vgp)={vdd - 0.5}
+.nodeset v(vgn)=0.45 v(vgk)=0.45 v(vgnr)=0.45 v(d1)=1.0 v(m2g)=1.0 v(d1r)=1.0
 
 * mirror bank inputs, an lvt PMOS self-cascode diode each
 xlp1   ibp   ibp   lp    vdda  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,10 +44,17 @@ xrv1   ibvr  ibvr  rlv   vdda  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=
 xrv2   rlv   ibvr  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt w=4 l=8   ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
+shell PYTHONPATH=$ROOT python3 -m benches.rails $ROOT/benches/loop.sp
+
 * operating point of the opened loops against the closed ones
 op
-let ptat_op_shift_mv = 1e3 * (v(xptat.sr) - v(xref.xptat.xcore.sr))
-let vth_op_shift_mv  = 1e3 * (v(xvth.g1) - v(xref.xvth.xcore.g1))
+source rails.ngs
+let ptat_op_shift_pct = 100 * (i(vamp) / i(vampr) - 1)
+let vth_op_shift_pct  = 100 * (i(vamv) / i(vamvr) - 1)
+let ptat_op_shift_mv  = 1e3 * (v(vgn) - v(vgnr))
+let vth_op_shift_mv   = 1e3 * (v(d1) - v(d1r))
+echo "ptat_op_shift_pct = $&ptat_op_shift_pct"
+echo "vth_op_shift_pct = $&vth_op_shift_pct"
 echo "ptat_op_shift_mv = $&ptat_op_shift_mv"
 echo "vth_op_shift_mv = $&vth_op_shift_mv"
 

@@ -21,14 +21,19 @@ CLV   OUT_V 0 3f
 .options reltol=1e-4
 .control
 save v(out) v(ramp) v(xdut.vrl) i(vdd) i(vddo)
-tran 2n 150u 0 10n
+tran 2n 180u 0 10n
 meas tran t1 when v(ramp)=0.25 fall=1 td=70u
 meas tran t2 when v(ramp)=0.25 fall=7 td=70u
 let period_us = (t2-t1)/6*1e6
 let f_khz = 1e3/period_us
 meas tran ramp_peak max v(ramp) from=t1 to=t2
 meas tran ramp_min min v(ramp) from=t1 to=t2
-meas tran tc when v(ramp)=0.5 rise=1 td=$&t1
+* timed from VREF, or from just below the peak where the offset trips first
+let trip_level_v = 0.5
+if ramp_peak < 0.502
+  let trip_level_v = ramp_peak - 0.002
+end
+meas tran tc when v(ramp)=$&trip_level_v rise=1 td=$&t1
 meas tran tr when v(ramp)=0.25 fall=1 td=$&tc
 * trip and reset only, from the ramp at VREF to the ramp half discharged
 let trip_reset_us = (tr-tc)*1e6

@@ -179,12 +179,18 @@ let delta_p_pct = (period_p_us/ideal_p_us - 1)*100
 let delta_v_pct = (period_v_us/ideal_v_us - 1)*100
 let td_p_us = period_p_us - ideal_p_us
 let td_v_us = period_v_us - ideal_v_us
-meas tran tx_p when v(ramp_p)=0.5 rise=1 td=$&tp0
+* The trip is timed from VREF, or from just below the ramp's peak where the
+* comparator's offset trips it before the ramp reaches VREF (fs, 1.62 V, 70 C).
+meas tran ramp_peak_p_v max v(ramp_p) from=$&tp0 to=$&tp1
+let trip_level_v = 0.5
+if ramp_peak_p_v < 0.502
+  let trip_level_v = ramp_peak_p_v - 0.002
+end
+meas tran tx_p when v(ramp_p)=$&trip_level_v rise=1 td=$&tp0
 meas tran to_p when v(osc_p)=0.9 rise=1 td=$&tx_p
 meas tran tf_p when v(osc_p)=0.9 fall=1 td=$&to_p
 let trip_p_ns = (to_p-tx_p)*1e9
 let pulse_p_ns = (tf_p-to_p)*1e9
-meas tran ramp_peak_p_v max v(ramp_p) from=$&tp0 to=$&tp1
 meas tran ramp_peak_v_v max v(ramp_v) from=$&tv0 to=$&tv1
 meas tran ramp_min_p min v(ramp_p) from=$&tp0 to=$&tp1
 let ramp_min_p_mv = ramp_min_p*1e3

@@ -18,8 +18,11 @@ cl_p      osc_p    0      5f
 cl_v      osc_v    0      5f
 
 .control
+shell PYTHONPATH=$ROOT python3 -m benches.rails $ROOT/benches/powerup.sp
 save v(osc_p) v(osc_v) v(vdda)
+source rails_save.ngs
 tran 50n 600u
+source rails.ngs
 wrdata powerup.txt v(osc_p) v(osc_v)
 .endc
 

@@ -10,29 +10,31 @@ vpin   vpin  0     {vdd - 0.8}
 rpinp  vpin  ibp   1k
 rpinv  vpin  ibv   1k
 
-xdut   vdda  0     ibp  ibv  bias_core
+xdut   vdda  0     ibp  ibv  vgn  vgn  d1  d1  bias_core
 
 * Newton otherwise wanders far enough for res_xhigh_po's voltage term to overflow
-.nodeset v(xdut.xptat.vgn)=0.45 v(xdut.xptat.xcore.vcn)=0.53 v(xdut.xptat.xcore.sr)=0.064
-.nodeset v(xdut.xptat.xcore.vgp)={vdd - 0.5} v(xdut.xptat.xcore.vcp)={vdd - 1.05}
-.nodeset v(xdut.xvth.d1)=1.0 v(xdut.xvth.xcore.g1)=0.45 v(xdut.xvth.xcore.vcn)=0.53
-.nodeset v(xdut.xvth.xcore.vgp)={vdd - 0.5}
+.nodeset v(vgn)=0.45 v(xdut.xptat.vcn)=0.53 v(xdut.xptat.sr)=0.064
+.nodeset v(xdut.xptat.vgp)={vdd - 0.5} v(xdut.xptat.vcp)={vdd - 1.05}
+.nodeset v(d1)=1.0 v(xdut.xvth.g1)=0.45 v(xdut.xvth.vcn)=0.53
+.nodeset v(xdut.xvth.vgp)={vdd - 0.5}
 
 .control
-set ptat = m.xdut.xptat.xcore
-set vth  = m.xdut.xvth.xcore
+shell PYTHONPATH=$ROOT python3 -m benches.rails $ROOT/benches/refs_dc.sp
+set ptat = m.xdut.xptat
+set vth  = m.xdut.xvth
 set n    = msky130_fd_pr__nfet_01v8
 set nl   = msky130_fd_pr__nfet_01v8_lvt
 set pl   = msky130_fd_pr__pfet_01v8_lvt
 
 * nets that a false res_xhigh_po operating point drives outside the rails
-set guard = ( xdut.xptat.vgn xdut.xptat.xcore.vgp xdut.xptat.xcore.vcp xdut.xptat.xcore.p1 xdut.xptat.xcore.vcn xdut.xptat.xcore.sr xdut.xptat.xcore.rp1 xdut.xptat.xcore.rp2 xdut.xptat.xcore.rp3 xdut.xptat.xcore.xn1 xdut.xptat.xcore.xn2 xdut.xptat.xcore.xo xdut.xptat.xcore.sx xdut.xptat.xcore.xrp1.t1 xdut.xptat.xcore.xrp1.t2 xdut.xptat.xcore.xrp5.t1 xdut.xptat.xcore.xrp5.t2 xdut.xvth.d1 xdut.xvth.xcore.g1 xdut.xvth.xcore.vgp xdut.xvth.xcore.p1 xdut.xvth.xcore.p2 xdut.xvth.xcore.vcn xdut.xvth.xcore.x1 xdut.xvth.xcore.xo xdut.xvth.xcore.sx xdut.xvth.xcore.rv01 xdut.xvth.xcore.rv16 xdut.xvth.xcore.rv32 xdut.xvth.xcore.xrv01.t1 xdut.xvth.xcore.xrv01.t2 xdut.xvth.xcore.xrv33.t1 xdut.xvth.xcore.xrv33.t2 )
+set guard = ( vgn xdut.xptat.vgp xdut.xptat.vcp xdut.xptat.p1 xdut.xptat.vcn xdut.xptat.sr xdut.xptat.xn1 xdut.xptat.xn2 xdut.xptat.xo xdut.xptat.sx d1 xdut.xvth.g1 xdut.xvth.vgp xdut.xvth.p1 xdut.xvth.p2 xdut.xvth.vcn xdut.xvth.x1 xdut.xvth.xo xdut.xvth.sx )
 set in_rails = 1
 
 * ------------------------------------------------------------------------------
 * Operating point with the pins where the mirror bank holds them
 * ------------------------------------------------------------------------------
 op
+source rails.ngs
 foreach node $guard
   if (v($node) lt -0.05) | (v($node) gt v(vdda) + 0.05)
     set in_rails = 0
@@ -42,8 +44,8 @@ end
 let ibp_na    = (v(vpin) - v(ibp)) / 1k * 1e9
 let ibv_na    = (v(vpin) - v(ibv)) / 1k * 1e9
 let idd_na    = -i(vsup) * 1e9
-let vr_p_mv   = v(xdut.xptat.xcore.sr) * 1e3
-let vgs_m1_mv = v(xdut.xvth.xcore.g1) * 1e3
+let vr_p_mv   = v(xdut.xptat.sr) * 1e3
+let vgs_m1_mv = v(xdut.xvth.g1) * 1e3
 echo "ibp_na = $&ibp_na"
 echo "ibv_na = $&ibv_na"
 echo "idd_na = $&idd_na"
@@ -70,6 +72,7 @@ set ibv_nom = "$&ibv_na"
 alter vsup dc = 1.62
 alter vpin dc = 0.82
 op
+source rails.ngs
 let ibp_lo = (v(vpin) - v(ibp)) / 1k * 1e9
 let ibv_lo = (v(vpin) - v(ibv)) / 1k * 1e9
 set ibp_lo = "$&ibp_lo"
@@ -78,6 +81,7 @@ set ibv_lo = "$&ibv_lo"
 alter vsup dc = 1.98
 alter vpin dc = 1.18
 op
+source rails.ngs
 let ibp_line_pct = 100 * ((v(vpin) - v(ibp)) / 1k * 1e9 - $ibp_lo) / $ibp_nom
 let ibv_line_pct = 100 * ((v(vpin) - v(ibv)) / 1k * 1e9 - $ibv_lo) / $ibv_nom
 echo "ibp_line_pct = $&ibp_line_pct"
@@ -96,6 +100,7 @@ set tag = ""
 set shifted = 0
 repeat 2
   op
+  source rails.ngs
   foreach node $guard
     if (v($node) lt -0.05) | (v($node) gt v(vdda) + 0.05)
       set in_rails = 0

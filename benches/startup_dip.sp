@@ -21,8 +21,11 @@ xlrv   ramp_v ramp_v 0      0  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 p
 xlcv   cmp_v  cmp_v  0      0  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
+shell PYTHONPATH=$ROOT python3 -m benches.rails $ROOT/benches/startup_dip.sp
 save i(vamp) i(vamv) v(vdda)
+source rails_save.ngs
 tran 0.2u 2.5m 0 1u
+source rails.ngs
 
 * final currents
 let ip = i(vamp)

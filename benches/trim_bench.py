@@ -10,11 +10,12 @@ the sheet-resistance parameter, which is read once per run. Each run prints one 
 import os
 import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from mobilitysense import decoder, resistor
 
-from . import netlist, waveform
+from . import netlist, rails, waveform
 
 # Supplies and shifts
 TRIM_VDD = 1.8
@@ -25,12 +26,40 @@ SHIFTS = (-0.040, 0.040)
 UNIT_TOLERANCE = 1e-3
 SHIFT_GUARD = 1e-3
 FALSE_OP_A = 2e-6
+SENSE_RANGE_A = (12e-9, 50e-9)
 
-# Sense device of the threshold reference
-SENSE_CIRCUIT = "vth_ref_core"
-SENSE_INSTANCE = "xm1"
+# Bench top level. The DC reference is a twin of XMO, the output copy of the
+# sense device, and is fed the current that bias_core sends out of IBV.
 SENSE_W_UM = 4.0
 SENSE_L_UM = 3.0
+TOP_LINE = "xdut      vdda     0      vref   en osc_p osc_v mobilitysense"
+REFERENCE_LINE = (f"xref      gref gref 0 0    sky130_fd_pr__nfet_01v8 w={SENSE_W_UM} l={SENSE_L_UM}"
+                  f" ad={0.29 * SENSE_W_UM:.3f} as={0.29 * SENSE_W_UM:.3f}"
+                  f" pd={2 * SENSE_W_UM + 0.58:.3f} ps={2 * SENSE_W_UM + 0.58:.3f}")
+REFERENCE_PATH = "m.xref.msky130_fd_pr__nfet_01v8"
+# mult enters the card only in its mismatch terms, so a large mult reads the
+# card's mean value and not a mismatch sample's draw of the unit.
+UNIT_LINE = f"xunit     runit    0 0    sky130_fd_pr__res_xhigh_po w={resistor.UNIT_W_UM} l={resistor.UNIT_L_UM} mult=1e12"
+
+# 0 V ammeter put into the analog top between bias_core's IBV pin and its net
+CORE_CELL = "bias_core"
+TOP_CELL = "mobilitysense"
+SENSE_PORT = "ibv"
+AMMETER = "vsense_ibv"
+AMMETER_NET = "ibv_sense"
+
+# The resistor chain of the PTAT reference has a false operating point of
+# hundreds of volts, which an op after the threshold shift can fall into.
+# Paths are the schematic's and are mapped to the netlist simulated.
+NODESETS = (
+    ("xdut.vgn",              0.45),
+    ("xdut.xcore.xptat.vcn",  0.53),
+    ("xdut.xcore.xptat.sr",   0.064),
+    ("xdut.xcore.xptat.rp1",  0.0512),
+    ("xdut.xcore.xptat.rp2",  0.0384),
+    ("xdut.xcore.xptat.rp3",  0.0256),
+    ("xdut.xcore.xptat.rp4",  0.0128),
+)
 
 # Transient. The oscillators start from EN as they do under the logic, because
 # with EN high at the operating point the comparator latch can rest in reset.
@@ -50,15 +79,51 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data, stop):
-    lines = [
-        f"* trim run at {temp_c:g} C, {vdd:g} V, shift {shift * 1e3:+.0f} mV",
-        f'.include "{header}"',
-        f".temp {temp_c}",
-        resistor.restore_line(temp_c, res),
-        f'.include "{cells}"',
-        f'.include "{TOP}"',
-        "",
+@dataclass
+class Setup:
+    """What the decks take from the netlist simulated."""
+    top: list
+    nmos: list
+    nodesets: list
+    rails: list
+    notes: list = field(default_factory=list)
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def sensed_top(cells_text, top_text):
+    """The analog top's lines with a 0 V ammeter in bias_core's IBV line."""
+    circuits = netlist.circuits(cells_text + "\n" + top_text)
+    for name in (TOP_CELL, CORE_CELL):
+        if name not in circuits:
+            raise netlist.NetlistError(f"the netlist defines no {name}")
+    cores = [one for one in circuits[TOP_CELL].instances if one.model == CORE_CELL]
+    if len(cores) != 1:
+        raise netlist.NetlistError(f"{len(cores)} instances of {CORE_CELL} in {TOP_CELL}, expected one")
+    ports = circuits[CORE_CELL].ports
+    if SENSE_PORT not in ports:
+        raise netlist.NetlistError(f"{CORE_CELL} has no port {SENSE_PORT.upper()}")
+    position = 1 + ports.index(SENSE_PORT)
+    lines, inside = [], []
+    for line in netlist.netlist_lines(top_text):
+        words = line.split()
+        if words[0] == ".subckt":
+            inside.append(words[1])
+        elif words[0] == ".ends":
+            inside.pop()
+        if inside[-1:] == [TOP_CELL] and words[0] == cores[0].name:
+            net, words[position] = words[position], AMMETER_NET
+            lines += [" ".join(words), f"{AMMETER} {net} {AMMETER_NET} 0"]
+        else:
+            lines.append(line)
+    return lines
+
+
+def bench_lines(vdd):
+    """The bench's own top level, less the control section."""
+    return [
         "* supply, reference and enable",
         f"vsup      vsup     0      {vdd}",
         "rsup      vsup     vdda   1",
@@ -71,38 +136,75 @@ def deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data, stop):
         "cl_p      osc_p    0      5f",
         "cl_v      osc_v    0      5f",
         "",
-        "xdut vdda 0 vref en osc_p osc_v mobilitysense",
+        TOP_LINE,
         "",
         "* unit resistor against the card",
-        f"xunit     runit    0 0    sky130_fd_pr__res_xhigh_po w={resistor.UNIT_W_UM} l={resistor.UNIT_L_UM}",
+        UNIT_LINE,
         "vunit     runit    0      0.01",
         "",
         "* constant-current DC reference",
-        f"xref      gref gref 0 0    sky130_fd_pr__nfet_01v8 w={SENSE_W_UM} l={SENSE_L_UM}"
-        f" ad={0.29 * SENSE_W_UM:.3f} as={0.29 * SENSE_W_UM:.3f} pd={2 * SENSE_W_UM + 0.58:.3f} ps={2 * SENSE_W_UM + 0.58:.3f}",
+        REFERENCE_LINE,
         "iref      0        gref   25n",
+    ]
+
+
+def prepare(cells_text, top_text):
+    """Sensed top, NMOS to shift, mapped nodesets and rail nodes for the netlist given."""
+    top = sensed_top(cells_text, top_text)
+    text = "\n".join([cells_text, *top, *bench_lines(TRIM_VDD)])
+    nmos = netlist.device_paths(text)
+    count = netlist.device_count(text)
+    if len(nmos) != count:
+        raise netlist.NetlistError(f"{len(nmos)} NMOS found by the hierarchy walk, but the netlist holds {count}")
+    if REFERENCE_PATH not in nmos:
+        raise netlist.NetlistError(f"the DC reference {REFERENCE_PATH} is not among the NMOS to shift")
+    hierarchy = netlist.Hierarchy(text)
+    nodesets, notes = [], []
+    for path, value in NODESETS:
+        name = hierarchy.node(path)
+        if name is None:
+            notes.append(f"note: no net {path} in this netlist, so its nodeset is dropped")
+        else:
+            nodesets.append((name, value))
+    nodes = rails.resistor_nodes(text)
+    if not nodes:
+        raise netlist.NetlistError("the netlist holds no res_xhigh_po unit to check against the rails")
+    return Setup(top, nmos, nodesets, nodes, notes)
+
+
+def deck(header, cells, setup, temp_c, res, vdd, shift, data, stop):
+    check = rails.check_lines(setup.rails)
+    lines = [
+        f"* trim run at {temp_c:g} C, {vdd:g} V, shift {shift * 1e3:+.0f} mV",
+        f'.include "{header}"',
+        f".temp {temp_c}",
+        resistor.restore_line(temp_c, res),
+        f'.include "{cells}"',
         "",
-        "* The resistor chain of the PTAT reference has a false operating point of",
-        "* hundreds of volts, which an op after the threshold shift can fall into.",
-        ".nodeset v(xdut.xcore.xptat.vgn)=0.45 v(xdut.xcore.xptat.xcore.vcn)=0.53 v(xdut.xcore.xptat.xcore.sr)=0.064",
-        ".nodeset v(xdut.xcore.xptat.xcore.rp1)=0.0512 v(xdut.xcore.xptat.xcore.rp2)=0.0384",
-        ".nodeset v(xdut.xcore.xptat.xcore.rp3)=0.0256 v(xdut.xcore.xptat.xcore.rp4)=0.0128",
+        "* analog top, with an ammeter in the IBV line",
+        *setup.top,
+        "",
+        *bench_lines(vdd),
+        "",
+        *(f".nodeset v({name})={value}" for name, value in setup.nodesets),
         "",
         ".control",
         "op",
+        *check,
         "let r_unit = 0.01 / (-i(vunit))",
         'echo "r_unit_ohm = $&r_unit"',
-        f"let i_sense = @{sense}[id]",
+        f"let i_sense = i(v.xdut.{AMMETER})",
         'echo "i_sense_a = $&i_sense"',
         "alter iref dc = i_sense",
         "op",
+        *check,
         "let vgs_before = v(gref)",
         'echo "vgs_before_v = $&vgs_before"',
     ]
     if shift:
-        for index, path in enumerate(nmos + ["m.xref.msky130_fd_pr__nfet_01v8"]):
+        for index, path in enumerate(setup.nmos):
             lines += [f"let d{index} = @{path}[delvto] + {shift}", f"alter @{path}[delvto] = d{index}"]
-        lines += ["op"]
+        lines += ["op", *check]
     lines += [
         "let vgs_after = v(gref)",
         'echo "vgs_after_v = $&vgs_after"',
@@ -113,6 +215,7 @@ def deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data, stop):
         "end",
         f"option reltol={RELTOL}",
         f"tran {STEP_S} {stop:.4g}",
+        *check,
         f"wrdata {data.name} v(osc_p) v(osc_v)",
         ".endc",
         ".end",
@@ -120,15 +223,20 @@ def deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data, stop):
     return "\n".join(lines) + "\n"
 
 
+def analyses(shift):
+    """Operating points and transients of one run, each of which prints the rail figure."""
+    return 4 if shift else 3
+
+
 def stop_time(slowest_hz):
     """Long enough for CYCLES whole periods after the settling time, with two spare."""
     return SETTLE_S + (CYCLES + 2) / slowest_hz
 
 
-def run(label, folder, header, cells, temp_c, res, vdd, shift, nmos, sense, stop):
+def run(label, folder, header, cells, setup, temp_c, res, vdd, shift, stop):
     path = folder / f"{label}.sp"
     data = folder / f"{label}.txt"
-    path.write_text(deck(header, cells, temp_c, res, vdd, shift, nmos, sense, data, stop))
+    path.write_text(deck(header, cells, setup, temp_c, res, vdd, shift, data, stop))
     data.unlink(missing_ok=True)
     log = folder / f"{label}.log"
     with open(log, "w") as handle:
@@ -145,6 +253,23 @@ def run(label, folder, header, cells, temp_c, res, vdd, shift, nmos, sense, stop
     missing = set(PRINTED) - set(values)
     if missing:
         raise BenchError(f"{label} printed no {', '.join(sorted(missing))}; see {log}")
+
+    # A reference outside this range has not started, and an ammeter put in the
+    # wrong line reads about zero.
+    low, high = SENSE_RANGE_A
+    if not low <= values["i_sense_a"] <= high:
+        raise BenchError(f"{label}: {values['i_sense_a'] * 1e9:.2f} nA out of IBV, outside {low * 1e9:g} to {high * 1e9:g} nA")
+
+    # resistor nodes between the rails
+    try:
+        excess = rails.printed(text)
+    except ValueError as error:
+        raise BenchError(f"{label}: {error}") from None
+    if len(excess) != analyses(shift):
+        raise BenchError(f"{label} printed {len(excess)} rail figures for {analyses(shift)} analyses; see {log}")
+    print(f"{rails.FIGURE} = {max(excess):.6g}")
+    if max(excess) > rails.LIMIT_MV:
+        raise BenchError(f"{label}: a res_xhigh_po node went {max(excess):.1f} mV outside the rails; see {log}")
 
     # coefficient restored
     card = resistor.unit_resistance(temp_c, res)
@@ -205,11 +330,16 @@ def main():
     except ValueError as error:
         raise SystemExit(f"trim bench: {error}")
 
-    text = Path(cells).read_text() + TOP.read_text() + "\nxdut vdda 0 vref en osc_p osc_v mobilitysense\n"
-    nmos = netlist.device_paths(text)
-    sense = netlist.sense_path(text, SENSE_CIRCUIT, SENSE_INSTANCE)
+    try:
+        setup = prepare(Path(cells).read_text(), TOP.read_text())
+    except (OSError, netlist.NetlistError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        return 1
     print(f"note: resistor coefficient restored from the card for every run (sheet {resistor.sheet(res):g} Ohm/sq)")
-    print(f"note: {len(nmos)} NMOS shifted in the threshold runs, and the DC reference")
+    print(f"note: {len(setup.nmos)} NMOS shifted in the threshold runs, the DC reference among them")
+    print(f"note: {len(setup.rails)} res_xhigh_po nodes checked against the rails at every analysis")
+    for note in setup.notes:
+        print(note)
 
     slowest = {"hz": SLOWEST_HZ}
 
@@ -217,7 +347,7 @@ def main():
         # The PTAT channel slows in the cold roughly as T, and the threshold channel
         # speeds up, so the 10 C run bounds both below once scaled to the point.
         scale = min(1.0, (at_c + decoder.KELVIN) / (decoder.TRIM_LOW_C + decoder.KELVIN))
-        return run(label, folder, header, cells, at_c, res, vdd, shift, nmos, sense, stop_time(slowest["hz"] * scale))
+        return run(label, folder, header, cells, setup, at_c, res, vdd, shift, stop_time(slowest["hz"] * scale))
 
     try:
         low = point("trim_10c", decoder.TRIM_LOW_C, TRIM_VDD)
@@ -231,12 +361,12 @@ def main():
         print(f"trim_vgs_low_v = {trim.vgs_low:.8g}")
         print(f"trim_vgs_high_v = {trim.vgs_high:.8g}")
 
-        readings, codes = [], []
+        readings, counts = [], []
         for vdd in SUPPLIES:
             f_p, f_v, _ = point(f"read_{vdd:g}v", temp_c, vdd)
             reading = decoder.temperature(trim, f_p)
             readings.append(reading)
-            codes += [decoder.frequency_to_code(f_p, 10), decoder.frequency_to_code(f_v, 10)]
+            counts += [decoder.frequency_to_count(f_p, 10), decoder.frequency_to_count(f_v, 10)]
             print(f"f_p_khz = {f_p / 1e3:.4f}")
             print(f"f_v_khz = {f_v / 1e3:.4f}")
             print(f"temp_error_c = {reading - temp_c:.4f}")
@@ -245,10 +375,11 @@ def main():
         for shift in SHIFTS:
             f_p, f_v, moved = point(f"shift_{shift * 1e3:+.0f}mv", temp_c, TRIM_VDD, shift)
             reading_c, shift_mv = decoder.decode(trim, f_p, f_v)
-            codes += [decoder.frequency_to_code(f_p, 10), decoder.frequency_to_code(f_v, 10)]
+            counts += [decoder.frequency_to_count(f_p, 10), decoder.frequency_to_count(f_v, 10)]
             print(f"shift {shift * 1e3:+.0f} mV: decoded {reading_c:.3f} C, read {shift_mv:+.3f} mV, DC reference {moved * 1e3:+.3f} mV")
             print(f"vth_error_mv = {shift_mv - moved * 1e3:.4f}")
-        print(f"code_max_n10 = {max(codes)}")
+        # unsaturated, so that a channel past full scale fails code_range
+        print(f"code_max_n10 = {max(counts)}")
     except (BenchError, decoder.DecodeError, waveform.WaveformError, netlist.NetlistError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1

@@ -53,12 +53,17 @@ def code_to_frequency(code, n):
     return code * periods_per_count(n) * CLOCK_HZ / 2 ** n
 
 
+def frequency_to_count(frequency_hz, n):
+    """Whole count over a window of N for a frequency, as a counter without a limit would hold it."""
+    if isinstance(frequency_hz, bool) or not isinstance(frequency_hz, (int, float)) or not frequency_hz >= 0.0 \
+            or not math.isfinite(frequency_hz):
+        raise DecodeError(f"frequency {frequency_hz!r} is not a non-negative number")
+    return math.floor(frequency_hz * 2 ** n / CLOCK_HZ / periods_per_count(n))
+
+
 def frequency_to_code(frequency_hz, n):
     """Whole code that the logic would return for a frequency, saturated as the counter is."""
-    if not frequency_hz >= 0.0:
-        raise DecodeError(f"frequency {frequency_hz!r} is not a non-negative number")
-    count = math.floor(frequency_hz * 2 ** n / CLOCK_HZ / periods_per_count(n))
-    return min(count, CODE_FULL)
+    return min(frequency_to_count(frequency_hz, n), CODE_FULL)
 
 
 def thermal_voltage(temp_c):
@@ -125,6 +130,11 @@ def temperature(trim_values, f_p):
         if abs(step) < 1e-9:
             return temp_c
     raise DecodeError(f"temperature did not converge for f_P = {f_p} Hz")
+
+
+def resolution_c(trim_values, f_p, n):
+    """Temperature step in C of one count at N, at the PTAT frequency f_p."""
+    return temperature(trim_values, f_p + code_to_frequency(1, n)) - temperature(trim_values, f_p)
 
 
 def threshold_shift(trim_values, f_p, f_v):

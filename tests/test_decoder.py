@@ -112,3 +112,26 @@ def test_equal_trim_codes():
 def test_falling_trim():
     with pytest.raises(decoder.DecodeError, match="falls"):
         decoder.trim((9.0e4, 8.0e4), (8.0e4, 8.0e4))
+
+
+def test_count_above_full_scale_is_not_saturated():
+    f_high = 3.0e5
+    assert decoder.frequency_to_count(f_high, 10) == 4687
+    assert decoder.frequency_to_code(f_high, 10) == decoder.CODE_FULL
+    assert decoder.frequency_to_count(93.0e3, 10) == decoder.frequency_to_code(93.0e3, 10) == 1453
+
+
+@pytest.mark.parametrize("frequency", [-1.0, float("nan"), float("inf"), "93e3", None, True])
+def test_bad_count_frequency(frequency):
+    with pytest.raises(decoder.DecodeError):
+        decoder.frequency_to_count(frequency, 10)
+
+
+def test_resolution_per_count():
+    trim_values = trimmed()
+    f_p = f_ptat(27.0)
+    per_count_4 = decoder.resolution_c(trim_values, f_p, 4)
+    per_count_10 = decoder.resolution_c(trim_values, f_p, 10)
+    # one count at N = 4 is 2048 Hz of a channel moving about 310 Hz/K
+    assert per_count_4 == pytest.approx(2048.0 / (f_ptat(27.5) - f_ptat(26.5)), rel=0.01)
+    assert per_count_10 == pytest.approx(per_count_4 * 2 / 64, rel=0.01)

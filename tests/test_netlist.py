@@ -1,10 +1,18 @@
 # ==============================================================================
-# test_netlist.py  device paths through a hierarchy
+# test_netlist.py  device and node names through a hierarchy
 # ==============================================================================
+
+from pathlib import Path
 
 import pytest
 
 from benches import netlist
+
+CASES = Path(__file__).parent / "cases"
+HIERARCHICAL = (CASES / "core_hierarchical.spice").read_text()
+FLAT = (CASES / "core_flat.spice").read_text()
+TOP = (CASES / "top_small.spice").read_text()
+TOP_LINE = "xdut vdda 0 vref en osc_p osc_v mobilitysense"
 
 DECK = """* title
 .subckt leaf a b
@@ -23,6 +31,14 @@ xnot a b leaf
 .endc
 """
 
+
+def whole(core):
+    return "\n".join([core, TOP, TOP_LINE])
+
+
+# ------------------------------------------------------------------------------
+# Parsing
+# ------------------------------------------------------------------------------
 
 def test_paths_through_hierarchy():
     assert netlist.device_paths(DECK) == [
@@ -43,6 +59,21 @@ def test_stray_ends():
         netlist.parse(".ends\n")
 
 
+def test_spaced_parameters_and_braces():
+    circuit = netlist.circuits("xr a b sky130_fd_pr__res_xhigh_po w = 0.35 l = {2 * 36.5}\n")[""]
+    assert circuit.instances == [netlist.Instance("xr", ("a", "b"), "sky130_fd_pr__res_xhigh_po")]
+
+
+def test_first_definition_kept():
+    text = ".subckt leaf a\nxm1 a a 0 0 sky130_fd_pr__nfet_01v8\n.ends\n.subckt leaf a\n.ends\nx1 n leaf\n"
+    assert netlist.device_paths(text) == ["m.x1.xm1.msky130_fd_pr__nfet_01v8"]
+
+
+def test_port_count_checked():
+    with pytest.raises(netlist.NetlistError, match="gives 1 nodes"):
+        netlist.Hierarchy(".subckt leaf a b\n.ends\nx1 n leaf\n").levels()
+
+
 def test_sense_path():
     assert netlist.sense_path(DECK.replace("xright n a leaf", ""), "leaf", "xm1") == "m.xdut.xleft.xm1.msky130_fd_pr__nfet_01v8"
 
@@ -50,3 +81,75 @@ def test_sense_path():
 def test_sense_path_not_unique():
     with pytest.raises(netlist.NetlistError, match="2 devices"):
         netlist.sense_path(DECK, "leaf", "xm1")
+
+
+# ------------------------------------------------------------------------------
+# Schematic and flat extraction
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("core, count", [(HIERARCHICAL, 9), (FLAT, 9)])
+def test_nmos_of_both_forms(core, count):
+    paths = netlist.device_paths(whole(core))
+    assert len(paths) == count
+    assert netlist.device_count(whole(core)) == count
+    assert "m.xdut.xlp.xln.msky130_fd_pr__nfet_01v8" in paths
+
+
+def test_flat_devices_renumbered():
+    paths = netlist.device_paths(whole(FLAT))
+    assert "m.xdut.xcore.x7.msky130_fd_pr__nfet_01v8" in paths
+    assert not [path for path in paths if ".xptat." in path]
+
+
+def test_count_sees_a_device_that_the_walk_misses():
+    text = whole(FLAT).replace("X11 IBV", "M11 IBV")
+    assert len(netlist.device_paths(text)) == 8
+    assert netlist.device_count(text) == 9
+
+
+def test_count_follows_copies():
+    assert netlist.device_count(DECK) == 4
+
+
+@pytest.mark.parametrize("path, hierarchical, flat", [
+    ("xdut.xcore.xptat.sr",  "xdut.xcore.xptat.sr",  "xdut.xcore.xptat_sr"),
+    ("xdut.xcore.xptat.vcn", "xdut.xcore.xptat.vcn", "xdut.xcore.xptat_vcn"),
+    ("xdut.xcore.xvth.rv1",  "xdut.xcore.xvth.rv1",  "xdut.xcore.xvth_rv1"),
+    ("xdut.xcore.xptat.vgn", "xdut.vgn",             None),
+    ("xdut.xcore.xvth.m2g",  "xdut.d1",              None),
+    ("xdut.xcore.vgk",       "xdut.vgn",             "xdut.vgn"),
+    ("xdut.vgn",             "xdut.vgn",             "xdut.vgn"),
+    ("xdut.xcore.xptat.vssa", None,                  None),
+    ("xdut.xcore.xptat.nope", None,                  None),
+    ("xdut.xnone.sr",        None,                   None),
+])
+def test_node_names(path, hierarchical, flat):
+    assert netlist.Hierarchy(whole(HIERARCHICAL)).node(path) == hierarchical
+    assert netlist.Hierarchy(whole(FLAT)).node(path) == flat
+
+
+def test_top_lines_join_the_text():
+    text = "\n".join([HIERARCHICAL, TOP])
+    alone = netlist.Hierarchy(whole(HIERARCHICAL)).leaves()
+    joined = netlist.Hierarchy(text, [TOP_LINE]).leaves()
+    twice = netlist.Hierarchy(whole(HIERARCHICAL), [TOP_LINE]).leaves()
+    assert alone == joined == twice
+
+
+def test_top_lines_that_disagree():
+    with pytest.raises(netlist.NetlistError, match="twice"):
+        netlist.Hierarchy(whole(HIERARCHICAL), [TOP_LINE.replace("vref", "vref2")])
+
+
+def test_leaf_nodes_resolved_to_ngspice_names():
+    leaves = {leaf.path: leaf for leaf in netlist.Hierarchy(whole(HIERARCHICAL)).leaves()}
+    assert leaves["xdut.xcore.xptat.xmno"].nodes == ("xdut.ibp", "xdut.vgn", None, None)
+    assert leaves["xdut.xcore.xvth.xm2"].nodes == ("vdda", "xdut.d1", "xdut.xcore.xvth.g1", None)
+
+
+def test_subcircuit_lines():
+    lines = netlist.subcircuit_lines(TOP, "mobilitysense")
+    assert lines[0] == ".subckt mobilitysense vdda vssa vref en osc_p osc_v"
+    assert lines[-1] == ".ends mobilitysense"
+    with pytest.raises(netlist.NetlistError, match="no subcircuit"):
+        netlist.subcircuit_lines(TOP, "bias_core")

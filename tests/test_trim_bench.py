@@ -6,20 +6,105 @@ from pathlib import Path
 
 import pytest
 
-from benches import trim_bench
+from benches import netlist, rails, trim_bench
 from mobilitysense import resistor
 
-NMOS = ["m.xdut.xa.xm1.msky130_fd_pr__nfet_01v8", "m.xdut.xb.xm2.msky130_fd_pr__nfet_01v8_lvt"]
+CASES = Path(__file__).parent / "cases"
+HIERARCHICAL = (CASES / "core_hierarchical.spice").read_text()
+FLAT = (CASES / "core_flat.spice").read_text()
+TOP = (CASES / "top_small.spice").read_text()
+ROOT = Path(__file__).resolve().parent.parent
 
 
-def make(shift, temp_c=70.0, res="high"):
-    return trim_bench.deck("h.spice", "c.spice", temp_c, res, 1.62, shift, NMOS, NMOS[0], Path("d.txt"), 4.5e-4)
+def project_cells():
+    """The project's leaf cells as signoff hands them to a command bench, includes read in."""
+    parts = []
+    for name in ("ptat_ref", "vth_ref", "bias_core", "mirror_bank", "relax_osc", "out_buffer"):
+        text = (ROOT / "cells" / f"{name}.spice").read_text()
+        parts.append("\n".join(line for line in text.split("\n") if not line.lower().startswith(".include")))
+    return "\n".join(parts)
+
+
+def setup(core=HIERARCHICAL):
+    return trim_bench.prepare(core, TOP)
+
+
+def make(shift, temp_c=70.0, res="high", core=HIERARCHICAL):
+    return trim_bench.deck("h.spice", "c.spice", setup(core), temp_c, res, 1.62, shift, Path("d.txt"), 4.5e-4)
 
 
 @pytest.mark.parametrize("values", [(1.0, 2.5, 0.5), (0.5, 2.5, 1.0), (2.5, 0.5, 1.0)])
 def test_spread_any_order(values):
     assert trim_bench.spread(values) == 2.0
 
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("core", [HIERARCHICAL, FLAT])
+def test_ammeter_in_the_ibv_line(core):
+    top = trim_bench.sensed_top(core, TOP)
+    assert "xcore vdda vssa ibp ibv_sense vgn vgn d1 d1 bias_core" in top
+    assert "vsense_ibv ibv ibv_sense 0" in top
+    assert "cw_ibv ibv vssa 10f" in top
+    assert ".subckt load vdda vssa in" in top
+
+
+def test_ammeter_needs_one_core():
+    with pytest.raises(netlist.NetlistError, match="2 instances"):
+        trim_bench.sensed_top(HIERARCHICAL, TOP.replace("xlp ", "xcore2 VDDA VSSA a b c c e e bias_core\nxlp "))
+
+
+def test_ammeter_needs_the_pin():
+    with pytest.raises(netlist.NetlistError, match="no port IBV"):
+        trim_bench.sensed_top(HIERARCHICAL.replace("IBP IBV VGN", "IBP IBX VGN"), TOP)
+
+
+@pytest.mark.parametrize("core, prefix", [(HIERARCHICAL, "m.xdut.xcore.xptat."), (FLAT, "m.xdut.xcore.x")])
+def test_nmos_from_the_netlist_given(core, prefix):
+    nmos = setup(core).nmos
+    assert len(nmos) == 10
+    assert trim_bench.REFERENCE_PATH in nmos
+    assert any(path.startswith(prefix) for path in nmos)
+
+
+def test_nmos_count_mismatch_fails():
+    with pytest.raises(netlist.NetlistError, match="9 NMOS found"):
+        setup(FLAT.replace("X11 IBV", "M11 IBV"))
+
+
+def test_nodesets_of_the_schematic():
+    assert dict(setup().nodesets) == {"xdut.vgn": 0.45, "xdut.xcore.xptat.vcn": 0.53, "xdut.xcore.xptat.sr": 0.064,
+                                      "xdut.xcore.xptat.rp1": 0.0512}
+
+
+def test_nodesets_of_the_flat_core_and_notes_for_the_rest():
+    found = setup(FLAT)
+    assert dict(found.nodesets) == {"xdut.vgn": 0.45, "xdut.xcore.xptat_vcn": 0.53, "xdut.xcore.xptat_sr": 0.064,
+                                    "xdut.xcore.xptat_rp1": 0.0512}
+    assert len(found.notes) == 3
+    assert all(note.startswith("note: no net xdut.xcore.xptat.rp") for note in found.notes)
+
+
+@pytest.mark.parametrize("core", [HIERARCHICAL, FLAT])
+def test_rail_nodes_include_the_unit_and_the_core(core):
+    nodes = setup(core).rails
+    assert nodes[0] == "runit"
+    assert len(nodes) == 5
+
+
+def test_project_cells_both_counts_agree():
+    found = trim_bench.prepare(project_cells(), trim_bench.TOP.read_text())
+    assert len(found.nmos) == netlist.device_count("\n".join([project_cells(), *found.top, *trim_bench.bench_lines(1.8)]))
+    assert not found.notes
+    assert "xdut.xcore.xptat.sr" in found.rails
+    assert "xdut.xcore.xvth.g1" in found.rails
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
 
 def test_restore_follows_header_and_temperature():
     lines = make(0.0).split("\n")
@@ -29,11 +114,25 @@ def test_restore_follows_header_and_temperature():
     assert lines.index('.include "c.spice"') > header + 2
 
 
-def test_shift_reaches_every_nmos_and_reference_after_operating_point():
+def test_top_written_into_the_deck():
+    lines = make(0.0).split("\n")
+    assert ".subckt mobilitysense vdda vssa vref en osc_p osc_v" in lines
+    assert lines.index(trim_bench.TOP_LINE) > lines.index(".ends mobilitysense")
+
+
+def test_reference_fed_from_the_ammeter():
+    lines = make(0.0).split("\n")
+    assert "let i_sense = i(v.xdut.vsense_ibv)" in lines
+    assert lines.index("alter iref dc = i_sense") > lines.index("let i_sense = i(v.xdut.vsense_ibv)")
+    assert not [line for line in lines if "[id]" in line]
+
+
+def test_shift_reaches_every_nmos_after_operating_point():
+    found = setup()
     lines = make(0.04).split("\n")
     alters = [line for line in lines if line.startswith("alter @")]
-    assert len(alters) == len(NMOS) + 1
-    assert any("m.xref.msky130_fd_pr__nfet_01v8" in line for line in alters)
+    assert len(alters) == len(found.nmos)
+    assert any(trim_bench.REFERENCE_PATH in line for line in alters)
     lets = [line for line in lines if line.startswith("let d")]
     assert all(line.endswith("[delvto] + 0.04") for line in lets)
     assert lines.index(alters[0]) > lines.index("op")
@@ -46,6 +145,19 @@ def test_negative_shift_sign():
 
 def test_no_shift_alters_nothing():
     assert not [line for line in make(0.0).split("\n") if line.startswith("alter @")]
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.04])
+def test_rail_figure_after_every_analysis(shift):
+    text = make(shift)
+    lines = text.split("\n")
+    echo = 'echo "res_rail_excess_mv = $&res_rail_excess_mv"'
+    assert lines.count(echo) == trim_bench.analyses(shift)
+    analyses = [index for index, line in enumerate(lines) if line == "op" or line.startswith("tran ")]
+    echoes = [index for index, line in enumerate(lines) if line == echo]
+    assert len(analyses) == len(echoes)
+    assert all(analysis < echo_at for analysis, echo_at in zip(analyses, echoes))
+    assert lines.index(echoes and lines[echoes[-1]]) < lines.index(next(line for line in lines if line.startswith("wrdata")))
 
 
 def test_main_without_environment(monkeypatch):
@@ -61,10 +173,11 @@ def test_stop_time_holds_the_cycles():
     assert "tran 2.5e-08 0.00045" in make(0.0)
 
 
-def test_false_operating_point_guard_before_transient():
-    lines = make(0.04).split("\n")
+@pytest.mark.parametrize("core, node", [(HIERARCHICAL, "xdut.xcore.xptat.sr"), (FLAT, "xdut.xcore.xptat_sr")])
+def test_false_operating_point_guard_before_transient(core, node):
+    lines = make(0.04, core=core).split("\n")
     assert lines.index(f"if isup_op > {trim_bench.FALSE_OP_A}") < lines.index(next(line for line in lines if line.startswith("tran ")))
-    assert any("v(xdut.xcore.xptat.xcore.sr)=0.064" in line for line in lines if line.startswith(".nodeset"))
+    assert f".nodeset v({node})=0.064" in lines
 
 
 @pytest.mark.parametrize("text, message", [
@@ -77,3 +190,7 @@ def test_printed_values(text, message):
             trim_bench._printed(text)
     else:
         assert trim_bench._printed(text) == {"isup_op_a": 2.3e-05}
+
+
+def test_rail_limit_is_ten_millivolts():
+    assert rails.LIMIT_MV == 50.0
