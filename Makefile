@@ -46,14 +46,14 @@ signoff: rtl layout
 	cat signoff/pending; \
 	exit $$status
 
-# block benches at the three corners, outside CI
+# block benches at the three corners, outside CI (refs_dc on the schematic)
 BLOCK_BENCHES := refs_dc osc_bank osc_relax osc_shift osc_kick
 
 blocks:
 	@for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim benches/blocks.toml osc --corner $$corner --at vdd=1.62,1.8,1.98 || exit 1; \
 	  for bench in $(BLOCK_BENCHES); do \
-	    $(SIGNOFF) sim benches/blocks.toml $$bench --corner $$corner || exit 1; \
+	    $(SIGNOFF) sim benches/blocks.toml $$bench --corner $$corner --schematic || exit 1; \
 	  done; \
 	done
 
@@ -68,7 +68,8 @@ clean:
 # Crossings of the ranges and the trim bench under mismatch, outside CI
 # ------------------------------------------------------------------------------
 # Each job is corner:temperatures:bench. Results go to build/crossings/ and are
-# recorded by hand in doc/crossings.md.
+# recorded by hand in doc/crossings.md. refs_dc probes devices inside bias_core,
+# so it runs on the schematic.
 
 CROSSING_POINTS := ss_hv:0 ff_lv:70 sf_lv:0,70 fs_lv:0,70 ff_rc_high:70 ss_rc_low:0
 CROSSING_BENCHES := osc $(BLOCK_BENCHES) trim
@@ -82,9 +83,10 @@ crossings: rtl layout
 	@printf '%s\n' $(CROSSING_JOBS) | xargs -P $(JOBS) -n 1 sh -c \
 	  'set -- $$(echo "$$0" | tr ":" " "); \
 	   $(SIGNOFF) sim benches/blocks.toml $$3 --corner $$1 --at temp=$$2 --out build/crossings/$$1_$$3 -j 2 \
+	     $$(test $$3 = refs_dc && echo --schematic) \
 	     > build/crossings/$$1_$$3.log 2>&1; echo "$$1 $$3: exit $$?"'
 
 mismatch-trim: rtl layout
 	@mkdir -p build/crossings
-	$(SIGNOFF) sim signoff/mobilitysense.toml trim --corner tt --samples 5 --out build/crossings/mismatch_trim \
+	$(SIGNOFF) sim signoff/mobilitysense.toml trim --corner tt --at temp=0,70 --samples 5 --out build/crossings/mismatch_trim \
 	  -j 8 > build/crossings/mismatch_trim.log 2>&1; status=$$?; tail -5 build/crossings/mismatch_trim.log; exit $$status

@@ -29,15 +29,23 @@ The blocks are listed in the following table.
 |---|---|---|
 | Threshold reference | `cells/vth_ref.spice` | Vgs/R self-biased source, I_V = V_GS / R_V, R_V = 33 units of res_xhigh_po |
 | PTAT reference | `cells/ptat_ref.spice` | subthreshold beta multiplier, K = 8, R_P = 5 units |
-| Bias core | `cells/bias_core.spice` | both references |
+| Bias core | `cells/bias_core.spice` | both references, with each loop-break pair (VGN and VGK, D1 and M2G) brought out as two pins that the level above joins; drawn by `layout/bias_core.py` |
 | Mirror bank | `cells/mirror_bank.spice` | cascoded PMOS copies, enable on the cascode gates |
-| Relaxation oscillator | `cells/relax_osc.spice` | 0.52 pF MIM ramp to VREF, comparator biased from its own channel |
+| Relaxation oscillator | `cells/relax_osc.spice` | 0.52 pF MIM ramp to VREF through an NMOS-and-MIM filter, comparator biased from its own channel |
 | Output buffer | `cells/out_buffer.spice` | first stage tripping at an NMOS V_GS, then inverters |
 | Conversion control | `rtl/mobilitysense_ctrl.sv` | warm-up, 2^N-cycle window, hold registers, done |
 | Decoder and trim | `mobilitysense/decoder.py` | temperature from the PTAT code, threshold shift from the code ratio |
+| Model | `mobilitysense/model.py` | channel frequency from block figures, trimmed temperature error of a sample |
 
 With EN low the oscillator and buffer outputs are clamped to VSSA, so the monitor draws only the bias core's
-current between conversions.
+current between conversions. EN may also be held high through the supply ramp, and both oscillators then start
+on their own.
+
+The bias core is drawn by one klayout.db script (`make layout` writes `build/gds/bias_core.gds`), checked by
+the kit's KLayout deck, Magic and netgen, and every transistor row simulates its Magic extraction. The picture
+below is made by `make layout-png`.
+
+![bias_core layout](doc/bias_core_layout.png)
 
 ## 2. Use
 
@@ -47,7 +55,9 @@ Two commands set up a fresh machine and run everything. Both install the Python 
 | Command | What it runs |
 |---|---|
 | `make demo` | the whole circuit at the typical corner with its logic, then the trim bench at 27 C, and prints both codes with the decoded temperature and threshold shift |
-| `make test` | the unit tests (decoder, trim, measurement, logic in Icarus and in ngspice), then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make test` | the layout, the unit tests (decoder, trim, model, measurement, layout tables, logic in Icarus and in ngspice), then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make crossings` | the block benches and the trim bench at the crossings of the ranges, and the slow supply ramp and dip, outside CI (recorded in `doc/crossings.md`) |
+| `make mismatch-trim` | the trim bench under mismatch, 5 samples at tt, outside CI (recorded in `doc/crossings.md`) |
 
 `.ci/run` calls `make test` and prints its own wall time.
 
@@ -56,7 +66,8 @@ Two commands set up a fresh machine and run everything. Both install the Python 
 The project needs the `signoff` command, which is installed on the machine and is the project's sign-off.
 `signoff run signoff/mobilitysense.toml` runs every bench at the typical, slow-cold and fast-hot corners and
 holds each figure to the specification's limits in `signoff/mobilitysense.limits.toml`, which is a locked
-copy. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
+copy. `signoff run signoff/bias_core.toml` checks the drawn core alone: DRC, LVS, its extraction and its
+start-up row from `signoff/bias_core.limits.toml`, also locked, and its two planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`, which also lists every part of the specification that is not built yet.
 
 ## 4. Results
@@ -101,4 +112,5 @@ The table below is the row table of `signoff run signoff/mobilitysense.toml` on 
 |---|---|
 | `doc/design_review.rst` | review findings with the test or run that covers each |
 | `doc/design_failures.md` | failures met while designing, with cause and fix |
+| `doc/crossings.md` | block and trim benches at the crossings of the ranges, and the trim bench under mismatch |
 | `signoff/pending` | rows not met and parts not built, with reasons |

@@ -33,7 +33,25 @@ and the decoder uses the simulated V(R_P) / U_T of 2.47 in place of ln 8.
 **The loop bench ran with no cells.** The sign-off tool includes only the cells that a deck instantiates by
 name, and the bench instantiated the opened cores alone. The bench also instantiates a closed bias_core.
 
-## 2. Mirror bank, oscillators and buffers
+**The PTAT reference's source node rang below VSSA in the supply ramp.** On the extracted core at ss, 0 C, the
+node sr at the top of R_P fell 13 mV below ground about 70 us into the 100 us ramp, after an overshoot to twice
+its final value, and the first rail bound of 10 mV failed the conversion bench. No junction conducts at 13 mV,
+while the model's false solutions sit volts outside the rails, so the bound of every bench is 50 mV.
+
+## 2. Drawn core
+
+**The loop-break pairs coupled across the loop.** The first layout ran the VGN and VGK tracks side by side in one
+channel, 14.9 fF apart (D1 and M2G 4.35 fF), which the loop bench would see as a path around the opened loop.
+Each pair's nets sit at opposite ends of every shared channel and metal 3 column, with VSSA between, and the
+coupling is now 1.28 and 0.54 fF.
+
+**R_P's five units can't share the centre of the resistor row.** With 38 units and a dummy at each end, the row
+has 40 strips and its centre falls between two strips, so an odd group can't be placed symmetrically. R_P sits
+at strips 5, 12, 19, 27 and 34, two mirrored pairs and one unit beside the centre, and its centroid is 0.096 um
+from R_V's, the least that whole positions allow. tests/test_layout.py holds it at that value and every
+transistor group at zero.
+
+## 3. Mirror bank, oscillators and buffers
 
 **The output cascodes of the mirror bank leaked 19 nA at ff_hot with their gates at VDDA.** The lvt cascodes
 were 2 um wide and 0.5 um long. They are 1 um wide and 4 um long, and an off output now leaks 0.39 nA.
@@ -91,7 +109,7 @@ latch rested in its reset state. The trim bench raises EN 5 us into the run, as 
 0.07% and 10 ns 0.02%. The offset is nearly the same at every point, so the trim takes it out; the trim bench
 uses 25 ns with reltol = 1e-4, which costs about 110 s a run.
 
-## 3. Conversion logic
+## 4. Conversion logic
 
 **The co-simulation ran its transient twice.** A deck with both a .tran line and a .control block with run
 makes ngspice -b run twice, and the second run found the Icarus image already used. The decks run one
@@ -107,7 +125,7 @@ and 0 to x to 1 is two rising edges there. Both thresholds are set to VDD/2.
 case. The including deck writes the d_cosim .model line with $ROOT, which the sign-off tool fills in and links
 into the run folder.
 
-## 4. Benches
+## 5. Benches
 
 **The trim bench gave the decoder the resistor corner of the run.** The decoder was trimmed with the sheet
 value that the run had restored, which silicon cannot know, so the temperature error at the res corners read
@@ -118,3 +136,26 @@ temperature error moved from -0.34 to -0.43 C (ff_hot, 70 C).
 reference reached 1.7 kV at tt, 70 C, +40 mV, and the transient that followed did not finish in 14 minutes.
 The trim deck sets .nodeset values on the PTAT core, and stops with a clear message when the supply current at
 the operating point exceeds 2 uA.
+
+**The benches reached into bias_core's old hierarchy.** Once bias_core brought its loop-break pairs out as pins,
+refs_dc stopped with too few parameters, the trim bench looked for vth_ref_core's xm1 and set nodesets on nets
+that were gone, and the loop bench instanced cores that the extraction does not have. The trim bench now takes
+its DC reference current from IBV through an ammeter, builds its NMOS list from the netlist it is given and
+checks the count, and maps or drops its nodesets. The loop bench opens the loops on bias_core's pins.
+
+**code_range could never fail.** Codes were saturated at 4095 before the row saw them. The trim bench prints the
+count that the counter would need.
+
+**The mismatch bench's unit-resistor check read the mismatch draw.** Under mismatch a single unit moves by about
+0.9 % sigma, so the 0.1 % check against the card failed on the draw, not the coefficient. The check unit, like the
+card's ramp capacitor, carries mult = 1e12, which enters the card only in its mismatch terms.
+
+**Runs of operating points fell into false solutions.** In the mismatch bench some clamp values solved to IBV at
+1 mV and resistor nodes far outside the rails, while a few microvolts away they solved correctly. Each operating
+point is checked and solved again at three small offsets, and a failed retry still fails the bench. All
+analyses run at reltol = 1e-5, because 1e-4 moved the delay share by 0.2 % between temperatures.
+
+**Block benches timed the trip from a VREF that the ramp never reached.** At fs, 1.62 V, 70 C the comparator's
+offset trips the ramp at 0.492 V, so the measure at 0.5 V found nothing. The trip is timed from 2 mV below the
+ramp's peak when the peak is under VREF. osc_relax also ended before its seventh period at ff with high
+resistors and capacitors, and now runs for 180 us.
