@@ -11,21 +11,20 @@ the same mismatch.
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from mobilitysense import decoder, model, resistor
 
-from . import netlist, rails, waveform
+from . import command, netlist, rails, waveform
+from .command import BenchError
 
 # Temperatures
 READ_TEMPS_C = (0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0)
 TRIM_VDD = 1.8
 
 # Guards
-UNIT_TOLERANCE = 1e-3
 FALSE_OP_A = 2e-6
 REFERENCE_RANGE_A = (12e-9, 50e-9)
 PIN_MARGIN_V = 0.1
@@ -95,9 +94,6 @@ RAMP_PORT = "iramp"
 
 CHANNELS = ("p", "v")
 
-
-class BenchError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -507,43 +503,17 @@ def ramp_timing(label, channel, time, ramp, trip_v):
 def run(label, folder, header, cells, setup, temp_c, res, vdd, brackets, steps):
     path = folder / f"{label}.sp"
     data = folder / f"{label}.txt"
-    log = folder / f"{label}.log"
     path.write_text(deck(header, cells, setup, temp_c, res, vdd, brackets, steps, data))
     data.unlink(missing_ok=True)
-    notes = folder / f"{label}.err"
-    with open(log, "w") as out, open(notes, "w") as err:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=err)
-    text = log.read_text(errors="replace")
-    others = notes.read_text(errors="replace")
+    returncode, text, notes, log = command.simulate(path, folder)
     values, checks, search, clamps = printed(text)
     check_operating_points(label, checks, vdd, steps + 2)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} in {label}; see {log}")
-    overflows = 0
-    for line in (text + "\n" + others).split("\n"):
-        if OVERFLOW.search(line):
-            overflows += 1
-        elif line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line:
-            raise BenchError(f"ngspice in {label}: {line.strip()}")
+    overflows = command.check_log(label, returncode, text, notes, log, allowed=OVERFLOW)
     missing = set(PRINTED) - set(values) | {f"clamp_{channel}_v" for channel in CHANNELS if channel not in clamps}
     if missing:
         raise BenchError(f"{label} printed no {', '.join(sorted(missing))}; see {log}")
-
-    # resistor nodes between the rails
-    try:
-        excess = rails.printed(text)
-    except ValueError as error:
-        raise BenchError(f"{label}: {error}") from None
-    if len(excess) != steps + 2:
-        raise BenchError(f"{label} printed {len(excess)} rail figures for {steps + 2} analyses; see {log}")
-    if max(excess) > rails.LIMIT_MV:
-        raise BenchError(f"{label}: a res_xhigh_po node went {max(excess):.1f} mV outside the rails; see {log}")
-
-    # coefficient restored
-    card = resistor.unit_resistance(temp_c, res)
-    error = values["r_unit_ohm"] / card - 1.0
-    if abs(error) > UNIT_TOLERANCE:
-        raise BenchError(f"{label}: unit resistor is {error * 100:+.3f}% from the card, so the coefficient was not restored")
+    excess = command.rail_excess(label, text, steps + 2, log)
+    card = command.check_unit(label, values["r_unit_ohm"], temp_c, res)
 
     # block figures
     reference = {"p": checks[-2][3], "v": checks[-2][4]}
@@ -577,7 +547,7 @@ def run(label, folder, header, cells, setup, temp_c, res, vdd, brackets, steps):
         )
     data.unlink()
     print(f"{label}: unit resistor {values['r_unit_ohm'] / 1e3:.2f} kOhm, card {card / 1e3:.2f} kOhm;"
-          f" worst res_xhigh_po node {max(excess):.3g} mV outside the rails")
+          f" worst res_xhigh_po node {excess:.3g} mV outside the rails")
     return Run(temp_c, vdd, model.Point(temp_c, channels["p"], channels["v"]), trips, clamps, c_eff, values["c_card_f"])
 
 
@@ -608,17 +578,7 @@ def report(runs):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        raise SystemExit(f"mismatch bench needs SIGNOFF_HEADER, _NETLIST, _DIR and _VDD: {error}")
-    try:
-        res = resistor.res_key(os.environ.get("SIGNOFF_RES", ""))
-    except ValueError as error:
-        raise SystemExit(f"mismatch bench: {error}")
+    header, cells, folder, res, vdd = command.inputs("mismatch bench", "VDD")
 
     try:
         setup = prepare(Path(cells).read_text(), TOP.read_text())

@@ -7,15 +7,14 @@ Every temperature is an ngspice run of its own, because the card's resistor coef
 the sheet-resistance parameter, which is read once per run. Each run prints one unit resistor against the card.
 """
 
-import os
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from mobilitysense import decoder, resistor
 
-from . import netlist, rails, waveform
+from . import command, netlist, rails, waveform
+from .command import BenchError
 
 # Supplies and shifts
 TRIM_VDD = 1.8
@@ -23,7 +22,6 @@ SUPPLIES = (1.62, 1.8, 1.98)
 SHIFTS = (-0.040, 0.040)
 
 # Guards
-UNIT_TOLERANCE = 1e-3
 SHIFT_GUARD = 1e-3
 FALSE_OP_A = 2e-6
 SENSE_RANGE_A = (12e-9, 50e-9)
@@ -74,9 +72,6 @@ RELTOL = 1e-4
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "mobilitysense.spice"
 
-
-class BenchError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -238,18 +233,11 @@ def run(label, folder, header, cells, setup, temp_c, res, vdd, shift, stop):
     data = folder / f"{label}.txt"
     path.write_text(deck(header, cells, setup, temp_c, res, vdd, shift, data, stop))
     data.unlink(missing_ok=True)
-    log = folder / f"{label}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    returncode, text, notes, log = command.simulate(path, folder)
     values = _printed(text)
     if "isup_op_a" in values and values["isup_op_a"] > FALSE_OP_A:
         raise BenchError(f"{label}: false operating point, {values['isup_op_a'] * 1e6:.2f} uA from the supply; see {log}")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} in {label}; see {log}")
-    for line in text.split("\n"):
-        if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line:
-            raise BenchError(f"ngspice in {label}: {line.strip()}")
+    command.check_log(label, returncode, text, notes, log)
     missing = set(PRINTED) - set(values)
     if missing:
         raise BenchError(f"{label} printed no {', '.join(sorted(missing))}; see {log}")
@@ -260,23 +248,10 @@ def run(label, folder, header, cells, setup, temp_c, res, vdd, shift, stop):
     if not low <= values["i_sense_a"] <= high:
         raise BenchError(f"{label}: {values['i_sense_a'] * 1e9:.2f} nA out of IBV, outside {low * 1e9:g} to {high * 1e9:g} nA")
 
-    # resistor nodes between the rails
-    try:
-        excess = rails.printed(text)
-    except ValueError as error:
-        raise BenchError(f"{label}: {error}") from None
-    if len(excess) != analyses(shift):
-        raise BenchError(f"{label} printed {len(excess)} rail figures for {analyses(shift)} analyses; see {log}")
-    print(f"{rails.FIGURE} = {max(excess):.6g}")
-    if max(excess) > rails.LIMIT_MV:
-        raise BenchError(f"{label}: a res_xhigh_po node went {max(excess):.1f} mV outside the rails; see {log}")
-
-    # coefficient restored
-    card = resistor.unit_resistance(temp_c, res)
-    error = values["r_unit_ohm"] / card - 1.0
+    excess = command.rail_excess(label, text, analyses(shift), log)
+    print(f"{rails.FIGURE} = {excess:.6g}")
+    card = command.check_unit(label, values["r_unit_ohm"], temp_c, res)
     print(f"{label}: unit resistor {values['r_unit_ohm'] / 1e3:.2f} kOhm at {temp_c:g} C, card {card / 1e3:.2f} kOhm")
-    if abs(error) > UNIT_TOLERANCE:
-        raise BenchError(f"{label}: unit resistor is {error * 100:+.3f}% from the card, so the coefficient was not restored")
 
     # shift applied
     moved = values["vgs_after_v"] - values["vgs_before_v"]
@@ -318,17 +293,7 @@ def spread(values):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        raise SystemExit(f"trim bench needs SIGNOFF_HEADER, _NETLIST, _DIR and _TEMP: {error}")
-    try:
-        res = resistor.res_key(os.environ.get("SIGNOFF_RES", ""))
-    except ValueError as error:
-        raise SystemExit(f"trim bench: {error}")
+    header, cells, folder, res, temp_c = command.inputs("trim bench", "TEMP")
 
     try:
         setup = prepare(Path(cells).read_text(), TOP.read_text())

@@ -192,5 +192,5 @@ def test_printed_values(text, message):
         assert trim_bench._printed(text) == {"isup_op_a": 2.3e-05}
 
 
-def test_rail_limit_is_ten_millivolts():
+def test_rail_limit():
     assert rails.LIMIT_MV == 50.0
