@@ -71,7 +71,7 @@ yet, and the case stays in `signoff/pending`.
 ## 4. Trim bench at the crossings
 
 The trim bench trims at 10 and 60 C, 1.8 V, and reads at the point's temperature at 1.62, 1.8 and 1.98 V and
-with every NMOS at -40 and +40 mV. It ran at every crossing corner on commit a1cfaab, with bias_core from its
+with every NMOS at -40 and +40 mV. It ran at every crossing corner on commit 27a62a4, with bias_core from its
 extraction. The table below gives its figures against the specification's limits (temperature error within
 2.5 C, supply shift at most 1.5 C, threshold-shift error within 10 mV, N = 10 code at most 4095).
 
@@ -103,7 +103,7 @@ offset, which the trim takes out, and the bowl that remains is that of the nomin
 0 C, -0.10 C at 30 to 40 C and +0.11 C at 70 C). The figure comes from the model with block figures simulated
 on transistors, bias_core extracted.
 
-The trim bench under mismatch (`make mismatch-trim`, 5 samples at tt, 0 and 70 C, commit a1cfaab) checks the
+The trim bench under mismatch (`make mismatch-trim`, 5 samples at tt, 0 and 70 C, commit 27a62a4) checks the
 equation on transistors. The table below gives each sample's trimmed error at 1.8 V beside the nominal design.
 
 | Sample | Error at 0 C, 1.8 V | Error at 70 C, 1.8 V | Supply shift at 0 / 70 C | Threshold-shift error at 0 / 70 C |
