@@ -148,20 +148,6 @@ def parse(text):
     return {name: [(one.name, one.model) for one in circuit.instances] for name, circuit in circuits(text).items()}
 
 
-def subcircuit_lines(text, name):
-    """The logical lines of one subcircuit, from its .subckt line to its .ends line."""
-    lines, inside = [], False
-    for line in netlist_lines(text):
-        words = line.split()
-        if not inside and words[0] == ".subckt" and len(words) > 1 and words[1] == name.lower():
-            inside = True
-        if inside:
-            lines.append(line)
-            if words[0] == ".ends":
-                return lines
-    raise NetlistError(f"no subcircuit {name}")
-
-
 # ------------------------------------------------------------------------------
 # Hierarchy walk
 # ------------------------------------------------------------------------------
@@ -265,14 +251,6 @@ def devices(text, models=NMOS_MODELS):
 def device_paths(text, models=NMOS_MODELS):
     """ngspice names (m.x1.x2.mMODEL) of every instance of the given kit models below the top level."""
     return [path for path, _, _ in devices(text, models)]
-
-
-def sense_path(text, circuit, instance, models=NMOS_MODELS):
-    """The one device named `instance` inside subcircuit `circuit`."""
-    found = [path for path, parent, name in devices(text, models) if parent == circuit and name == instance]
-    if len(found) != 1:
-        raise NetlistError(f"{len(found)} devices {instance} in {circuit}, expected one")
-    return found[0]
 
 
 def device_count(text, models=NMOS_MODELS):

@@ -19,8 +19,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import netlist
 
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
@@ -56,22 +54,6 @@ def resistor_nodes(text, top_lines=()):
 # ------------------------------------------------------------------------------
 # Figure
 # ------------------------------------------------------------------------------
-
-def excess_mv(nodes, high, low=0.0):
-    """Worst excursion in mV of any sample of any node above high or below low (0 when inside).
-
-    nodes is a list of arrays of samples, high and low a number or an array of the same samples.
-    """
-    if not len(nodes):
-        raise ValueError("no nodes to check")
-    worst = 0.0
-    for samples in nodes:
-        samples = np.asarray(samples, dtype=float)
-        if samples.size == 0 or not np.all(np.isfinite(samples)):
-            raise ValueError("a node has no samples or a non-finite one")
-        worst = max(worst, float(np.max(samples - high)), float(np.max(low - samples)))
-    return 1e3 * worst
-
 
 def check_lines(nodes, high="vdda", low=None):
     """Control lines that print res_rail_excess_mv for the current plot (an operating point or a transient)."""

@@ -74,15 +74,6 @@ def test_port_count_checked():
         netlist.Hierarchy(".subckt leaf a b\n.ends\nx1 n leaf\n").levels()
 
 
-def test_sense_path():
-    assert netlist.sense_path(DECK.replace("xright n a leaf", ""), "leaf", "xm1") == "m.xdut.xleft.xm1.msky130_fd_pr__nfet_01v8"
-
-
-def test_sense_path_not_unique():
-    with pytest.raises(netlist.NetlistError, match="2 devices"):
-        netlist.sense_path(DECK, "leaf", "xm1")
-
-
 # ------------------------------------------------------------------------------
 # Schematic and flat extraction
 # ------------------------------------------------------------------------------
@@ -145,11 +136,3 @@ def test_leaf_nodes_resolved_to_ngspice_names():
     leaves = {leaf.path: leaf for leaf in netlist.Hierarchy(whole(HIERARCHICAL)).leaves()}
     assert leaves["xdut.xcore.xptat.xmno"].nodes == ("xdut.ibp", "xdut.vgn", None, None)
     assert leaves["xdut.xcore.xvth.xm2"].nodes == ("vdda", "xdut.d1", "xdut.xcore.xvth.g1", None)
-
-
-def test_subcircuit_lines():
-    lines = netlist.subcircuit_lines(TOP, "mobilitysense")
-    assert lines[0] == ".subckt mobilitysense vdda vssa vref en osc_p osc_v"
-    assert lines[-1] == ".ends mobilitysense"
-    with pytest.raises(netlist.NetlistError, match="no subcircuit"):
-        netlist.subcircuit_lines(TOP, "bias_core")

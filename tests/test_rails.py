@@ -6,7 +6,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from benches import rails
@@ -59,26 +58,6 @@ def test_other_resistors_ignored():
 # ------------------------------------------------------------------------------
 # Figure
 # ------------------------------------------------------------------------------
-
-def test_excess_inside_is_zero():
-    assert rails.excess_mv([[0.0, 0.9, 1.8]], 1.8) == 0.0
-
-
-def test_excess_above_and_below():
-    assert rails.excess_mv([[0.5, 1.812]], 1.8) == pytest.approx(12.0)
-    assert rails.excess_mv([[0.5], [-0.03, 0.1]], 1.8) == pytest.approx(30.0)
-
-
-def test_excess_follows_a_moving_rail():
-    vdda = np.array([0.0, 0.9, 1.8])
-    assert rails.excess_mv([[0.0, 0.95, 1.8]], vdda) == pytest.approx(50.0)
-
-
-@pytest.mark.parametrize("nodes", [[], [[]], [[0.1, float("nan")]]])
-def test_excess_refuses_nothing(nodes):
-    with pytest.raises(ValueError):
-        rails.excess_mv(nodes, 1.8)
-
 
 def test_check_lines_need_nodes():
     with pytest.raises(ValueError, match="no res_xhigh_po"):
