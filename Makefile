@@ -6,7 +6,8 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl demo test unit signoff pending blocks crossings mismatch-trim clean
+.PHONY: all setup rtl demo test unit signoff pending logic flow blocks crossings mismatch-trim \
+        model-records mismatch-corners plots clean
 
 all: rtl
 
@@ -57,6 +58,18 @@ blocks:
 	  done; \
 	done
 
+# logic testbenches and flow by hand, into build/logic and build/flow
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(PYTHON) -m benches.logic_bench
+
+flow:
+	$(PYTHON) -m benches.flow_bench
+
+# datasheet curves from the last sign-off run and the model records
+plots:
+	$(PYTHON) doc/plots.py build/signoff/mobilitysense
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -90,3 +103,31 @@ mismatch-trim: rtl layout
 	@mkdir -p build/crossings
 	$(SIGNOFF) sim signoff/mobilitysense.toml trim --corner tt --at temp=0,70 --samples 5 --out build/crossings/mismatch_trim \
 	  -j 8 > build/crossings/mismatch_trim.log 2>&1; status=$$?; tail -5 build/crossings/mismatch_trim.log; exit $$status
+
+# ------------------------------------------------------------------------------
+# Model records, outside CI
+# ------------------------------------------------------------------------------
+# Each record run simulates the blocks from 0 to 70 C at one corner and supply,
+# and the model reads them in 1 C steps. benches/records.py writes the block
+# figures to mobilitysense/records/ (read by the logic bench) and the tables to
+# doc/records/. The mismatch spread uses the mismatch bench's 30 samples.
+
+RECORD_CORNERS  := tt ss_cold ff_hot
+RECORD_SUPPLIES := 1.62 1.8 1.98
+RECORD_JOBS     := $(foreach corner,$(RECORD_CORNERS),$(foreach vdd,$(RECORD_SUPPLIES),$(corner):$(vdd)))
+
+model-records: rtl layout
+	@mkdir -p build/records
+	@printf '%s\n' $(RECORD_JOBS) | xargs -P 3 -n 1 sh -c \
+	  'set -- $$(echo "$$0" | tr ":" " "); \
+	   $(SIGNOFF) sim benches/blocks.toml model_record --corner $$1 --at vdd=$$2 --out build/records/$$1_$$2 -j 1 \
+	     > build/records/$$1_$$2.log 2>&1; echo "$$1 $$2: exit $$?"'
+	$(PYTHON) -m benches.records build/records
+
+mismatch-corners: rtl layout
+	@mkdir -p build/records
+	@for corner in $(RECORD_CORNERS); do \
+	  $(SIGNOFF) sim signoff/mobilitysense.toml mismatch --corner $$corner --samples 30 --out build/records/mismatch_$$corner \
+	    -j 8 > build/records/mismatch_$$corner.log 2>&1; echo "$$corner: exit $$?"; \
+	done
+	$(PYTHON) -m benches.records build/records

@@ -30,6 +30,7 @@ source rails.ngs
 * final values from the last 100 us
 let ip = i(vamp)
 let iv = i(vamv)
+wrdata startup.txt ip iv v(vdda)
 meas tran ip_final avg ip from=1.1m to=1.2m
 meas tran iv_final avg iv from=1.1m to=1.2m
 meas tran ip_1000 avg ip from=0.95m to=1.05m

@@ -34,7 +34,9 @@ cover that belongs to work not built yet is marked as such and is listed in ``si
      - Oscillator-domain hold registers loaded on the fall of the synchronised gate, counters cleared from the
        clock side, next window only after capture.
      - ``tests/rtl/tb_ctrl.sv`` through ``tests/test_rtl.py`` (back-to-back conversions at N = 4 and 10,
-       unequal rates, a stopped oscillator) and the ``conversion`` rows.
+       unequal rates, a stopped oscillator), the logic bench ``benches/logic_bench.py`` with
+       ``tests/rtl/tb_logic.sv`` (every N from 4 to 10 at the model's rates, rows ``logic_failures`` and
+       ``logic_coverage``), and the ``conversion`` rows.
    * - R3
      - ngspice drops the body coefficient of res_xhigh_po, which silicon has, so a straight-line trim would
        pass in simulation and leave up to 1.36 C in silicon.
@@ -91,15 +93,16 @@ cover that belongs to work not built yet is marked as such and is listed in ``si
      - The hold registers were never cleared, so a dead oscillator returned its last code.
      - high
      - Counters and hold registers are cleared together after capture, and by rst_n.
-     - ``tests/rtl/tb_ctrl.sv`` stops an oscillator after the first conversion and requires 0 at the next
-       done. The reset test that fails on any unknown output belongs to the full logic bench, which is not
-       built yet.
+     - ``tests/rtl/tb_ctrl.sv`` and ``tests/rtl/tb_logic.sv`` stop an oscillator after a conversion and
+       require 0 at the next done. The reset test ``tests/rtl/tb_reset.sv`` checks every output for X and
+       Z from power-up, through a reset in mid-conversion and with an oscillator stopped from power-up
+       (row ``logic_reset``).
    * - R12
      - Nothing checked that the resistor coefficient was restored.
      - medium
      - Every temperature is a run of its own, and each run checks one unit against the card.
-     - The printed unit check of the trim bench and of every run of the mismatch bench. The model bench is
-       not built yet.
+     - The printed unit check of the trim bench, of every run of the mismatch bench, and of every block
+       and transistor run of the model bench (``benches/model_bench.py``).
    * - R13
      - The applied-shift guard could pass with nothing shifted.
      - medium
@@ -110,7 +113,8 @@ cover that belongs to work not built yet is marked as such and is listed in ``si
      - The decks count about 0.2 points easier than silicon at ss_cold, 0 C, N = 4.
      - low
      - None in the circuit, the margin is kept.
-     - The model's start-up figure, not built yet.
+     - Not covered. The model has no start-up figure, so the margin of the ``startup_settle`` row is the
+       only guard.
    * - S1
      - With EN low the oscillator outputs lost their bias and could creep to the buffer's trip point, drawing
        microamps between conversions, and no row measured idle current.
@@ -185,7 +189,10 @@ lists these findings in the same form.
      - The two-point trim removes every constant offset and gain, so such a slip can't move a trimmed figure.
      - high
      - The fault that moves a model figure breaks an assumption of the model's equations.
-     - The model-moving fault, which belongs to the model bench and is not built yet.
+     - ``tests/faults/vref_from_core.patch`` in ``signoff/mobilitysense.toml``, aimed at
+       ``model_agreement``. It ties the PTAT comparator's reference to vgn, so the trip level falls with
+       temperature. Three slips that only moved a delay share or a ratio read 0.13 C or less, and are
+       recorded in ``doc/design_failures.md``.
    * - E4
      - Benches reached into bias_core's hierarchy, which the flat extraction renames.
      - high
@@ -202,3 +209,46 @@ lists these findings in the same form.
        matched group's centroid offset.
      - ``tests/faults/crossed_k_unit.patch`` under LVS in ``signoff/bias_core.toml``, and
        ``tests/test_layout.py``, which holds every matched transistor group's offset at zero.
+
+3. Findings on the model, the logic bench and the flow
+------------------------------------------------------
+
+The model bench, the logic bench and the flow were read against the benches that they compare with. The table
+below lists the findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - M1
+     - The body of res_xhigh_po is silent in .noise. A unit gave 2 % of its 4kTR density, only its heads,
+       so the references' noise would have left out their resistors.
+     - high
+     - The noise run replaces every unit by a plain resistor of the card's value at its temperature.
+     - Every model bench run prints ``unit_noise_share`` from a kit unit, and
+       ``tests/test_model_bench.py`` checks the replacement.
+   * - M2
+     - Clamping the ramp with an NMOS switch for .noise adds the switch's kT/C, about 90 uV rms on 0.52 pF,
+       to the comparator's input.
+     - medium
+     - The noise run holds each ramp through a 10 kOhm resistor with noisy=0.
+     - ``tests/test_model_bench.py::test_noise_top_holds_the_ramps_through_noiseless_resistors``.
+   * - M3
+     - The block runs wire the channels as the analog top is meant to, so a wiring slip in the top reaches
+       the transistor runs only.
+     - medium
+     - Intended. The ``model_agreement`` row compares the two, and a slip that bends the trimmed reading
+       fails it.
+     - The ``vref_from_core`` fault (0.75 to 0.93 C at 0, 35 and 70 C, limit 0.5 C).
+   * - L1
+     - A full false path or clock group on the crossings between clk and the oscillator clocks would leave
+       them untimed.
+     - medium
+     - Every crossing keeps a bound of one oscillator period without clock latency, and only its hold check
+       is false.
+     - ``flow/constraint.sdc`` and the ``flow_slack`` row.

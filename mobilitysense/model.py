@@ -1,21 +1,28 @@
 # ==============================================================================
-# model.py  channel frequency and trimmed temperature error
+# model.py  references, channels, codes, trim and noise of the monitor
 # ==============================================================================
-"""Each channel runs at
+"""The references give
+
+    I_P = (V_R / U_T) U_T / R_P(T)        I_V = V_GS(T) / R_V(T)
+
+with R_P and R_V the card's res_xhigh_po units, coefficient included. Each channel runs at
 
     f(T) = a I(T) / (C_ramp (VREF + V_os)) / (1 + delta)
 
-with a the ramp copy of the mirror bank at the ramp's mean voltage, I the reference's current, V_os the
-comparator's offset at its trip and delta the comparator, buffer and reset delay as a share of the ramp time.
-A sample is read through the product's own two-point trim, so its error is what the trim leaves of f_P(T).
+with a the ramp copy of the mirror bank at the ramp's mean voltage, V_os the comparator's offset at its trip and
+delta the comparator, buffer and reset delay as a share of the ramp time. The logic counts f over 2^N cycles of
+the 32.768 kHz clock (every second period at N = 10) and saturates at 4095, and a reading goes through the
+product's own two-point trim and decoder.
 """
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
-from . import decoder
+from . import decoder, resistor
 
 VREF_V = 0.5
+TRIM_VDD = 1.8
 
 
 class ModelError(ValueError):
@@ -119,6 +126,259 @@ def signed_worst(errors):
 
 def worst_error(points, trim_points=None):
     return signed_worst(temperature_errors(points, trim_points))
+
+
+# ------------------------------------------------------------------------------
+# References
+# ------------------------------------------------------------------------------
+
+def resistance(units, temp_c, res="typical"):
+    """Series resistance of whole res_xhigh_po units at temp_c, as the card states it."""
+    return units * resistor.unit_resistance(temp_c, res)
+
+
+def ptat_current(ptat_factor, temp_c, r_p_ohm):
+    """I_P = (V_R / U_T) U_T / R_P."""
+    return ptat_factor * decoder.thermal_voltage(temp_c) / r_p_ohm
+
+
+def vth_current(sense_vgs_v, r_v_ohm):
+    """I_V = V_GS / R_V."""
+    return sense_vgs_v / r_v_ohm
+
+
+# ------------------------------------------------------------------------------
+# Block figures and the monitor over temperature
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Blocks:
+    """Block figures at one temperature and supply, as the block simulations give them."""
+    temp_c: float
+    i_p_a: float
+    i_v_a: float
+    ratio_p: float
+    ratio_v: float
+    c_ramp_f: float
+    offset_p_v: float
+    offset_v_v: float
+    delay_p: float
+    delay_v: float
+
+    def __post_init__(self):
+        _check_number("temperature", self.temp_c)
+        for name in ("i_p_a", "i_v_a", "ratio_p", "ratio_v", "c_ramp_f"):
+            _check_positive(name, getattr(self, name))
+        for name in ("offset_p_v", "offset_v_v", "delay_p", "delay_v"):
+            _check_number(name, getattr(self, name))
+
+    @classmethod
+    def from_point(cls, point):
+        if point.p.c_ramp_f != point.v.c_ramp_f:
+            raise ModelError(f"the channels' ramp capacitors differ at {point.temp_c:g} C")
+        return cls(point.temp_c, point.p.current_a, point.v.current_a, point.p.ratio, point.v.ratio,
+                   point.p.c_ramp_f, point.p.offset_v, point.v.offset_v, point.p.delay_share, point.v.delay_share)
+
+
+# Figures that the monitor interpolates over temperature. The reference currents
+# themselves are not among them: they are rebuilt from V_R / U_T and V_GS.
+SMOOTH = ("ptat_factor", "sense_vgs_v", "ratio_p", "ratio_v", "c_ramp_f", "offset_p_v", "offset_v_v",
+          "delay_p", "delay_v")
+
+
+class Monitor:
+    """The monitor at one corner and supply, from block figures at two or more temperatures.
+
+    Between and beyond the simulated temperatures, V_R / U_T, V_GS, the mirror ratios, C_ramp, the offsets and
+    the delay shares are taken on straight lines through the nearest two; the resistors follow the card.
+    """
+
+    def __init__(self, blocks, res="typical"):
+        blocks = sorted(blocks, key=lambda one: one.temp_c)
+        if len(blocks) < 2:
+            raise ModelError(f"{len(blocks)} block figures given, two temperatures at least needed")
+        temps = [one.temp_c for one in blocks]
+        if len(set(temps)) != len(temps):
+            raise ModelError("two block figures at one temperature")
+        self.res = resistor.res_key(res)
+        self.temps = temps
+        self.figures = []
+        for one in blocks:
+            self.figures.append({
+                "ptat_factor": one.i_p_a * self.r_p(one.temp_c) / decoder.thermal_voltage(one.temp_c),
+                "sense_vgs_v": one.i_v_a * self.r_v(one.temp_c),
+                **{name: getattr(one, name) for name in SMOOTH[2:]},
+            })
+
+    def r_p(self, temp_c):
+        return resistance(decoder.R_P_UNITS, temp_c, self.res)
+
+    def r_v(self, temp_c):
+        return resistance(decoder.R_V_UNITS, temp_c, self.res)
+
+    def parameters(self, temp_c):
+        _check_number("temperature", temp_c)
+        upper = next((index for index, temp in enumerate(self.temps) if temp >= temp_c), len(self.temps) - 1)
+        upper = min(max(upper, 1), len(self.temps) - 1)
+        low, high = self.temps[upper - 1], self.temps[upper]
+        share = (temp_c - low) / (high - low)
+        return {name: self.figures[upper - 1][name] + share * (self.figures[upper][name] - self.figures[upper - 1][name])
+                for name in SMOOTH}
+
+    def point(self, temp_c):
+        values = self.parameters(temp_c)
+        i_p = ptat_current(values["ptat_factor"], temp_c, self.r_p(temp_c))
+        i_v = vth_current(values["sense_vgs_v"], self.r_v(temp_c))
+        return Point(temp_c,
+                     Channel(values["ratio_p"], i_p, values["c_ramp_f"], values["offset_p_v"], values["delay_p"]),
+                     Channel(values["ratio_v"], i_v, values["c_ramp_f"], values["offset_v_v"], values["delay_v"]))
+
+    def frequencies(self, temp_c):
+        point = self.point(temp_c)
+        return point.p.frequency(), point.v.frequency()
+
+    def codes(self, temp_c, n):
+        """(temp_code, vth_code) as the logic forms them at N, floored and saturated."""
+        return tuple(decoder.frequency_to_code(frequency, n) for frequency in self.frequencies(temp_c))
+
+    def trim(self):
+        """The product's two-point trim, taken on this monitor at 10 and 60 C."""
+        return decoder.trim(self.frequencies(decoder.TRIM_LOW_C), self.frequencies(decoder.TRIM_HIGH_C))
+
+    def reading(self, temp_c, trim_values=None, n=None):
+        """Temperature read at temp_c through a trim (default: this monitor's own); from codes at N if given."""
+        trim_values = trim_values or self.trim()
+        if n is None:
+            return decoder.temperature(trim_values, self.frequencies(temp_c)[0])
+        return decoder.temperature(trim_values, decoder.code_to_frequency(self.codes(temp_c, n)[0], n))
+
+    def errors(self, temps_c, trim_values=None, n=None):
+        trim_values = trim_values or self.trim()
+        return {temp: self.reading(temp, trim_values, n) - temp for temp in temps_c}
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+# ngspice has no periodic noise analysis, so these are estimates from the .noise
+# spectra of the ramp current and the comparator at a fixed operating point.
+
+def _window_weight(frequency_hz, window_s):
+    """|sin(pi f W) / (pi f)|^2, the gain of an average over W seconds, averaged over its ripple above 0.75 / W."""
+    if frequency_hz * window_s < 0.75:
+        x = math.pi * frequency_hz * window_s
+        return window_s * window_s if x == 0.0 else (math.sin(x) / (math.pi * frequency_hz)) ** 2
+    return 0.5 / (math.pi * frequency_hz) ** 2
+
+
+def integrate(frequencies_hz, density):
+    """Trapezoid integral over a rising frequency grid."""
+    if len(frequencies_hz) != len(density) or len(frequencies_hz) < 2:
+        raise ModelError("a spectrum needs two or more points, as many densities as frequencies")
+    total = 0.0
+    for index in range(1, len(frequencies_hz)):
+        step = frequencies_hz[index] - frequencies_hz[index - 1]
+        if not step > 0.0:
+            raise ModelError("spectrum frequencies do not rise")
+        total += 0.5 * step * (density[index] + density[index - 1])
+    return total
+
+
+def current_count_noise(frequencies_hz, current_psd, current_a, frequency_hz, window_s):
+    """rms periods counted in window_s from the relative current noise, sigma = f sqrt(int S_I / I^2 |H|^2 df)."""
+    _check_positive("current", current_a)
+    _check_positive("frequency", frequency_hz)
+    _check_positive("window", window_s)
+    for value in current_psd:
+        if not value >= 0.0:
+            raise ModelError(f"current noise density {value!r} is not a non-negative number")
+    weighted = [psd / current_a ** 2 * _window_weight(f, window_s) for f, psd in zip(frequencies_hz, current_psd)]
+    return frequency_hz * math.sqrt(integrate(frequencies_hz, weighted))
+
+
+def trip_count_noise(trip_noise_v, trip_v, periods):
+    """rms periods from the comparator's trip noise, independent from one period to the next."""
+    _check_positive("trip level", trip_v)
+    if not trip_noise_v >= 0.0 or not periods >= 0:
+        raise ModelError("trip noise and period count must not be negative")
+    return math.sqrt(periods) * trip_noise_v / trip_v
+
+
+@dataclass(frozen=True)
+class Noise:
+    """Noise estimate of one channel."""
+    frequencies_hz: tuple
+    current_psd: tuple
+    current_a: float
+    trip_noise_v: float
+    trip_v: float
+    frequency_hz: float
+
+    def period_jitter(self):
+        """Relative rms jitter of one period."""
+        period = 1.0 / self.frequency_hz
+        current = current_count_noise(self.frequencies_hz, self.current_psd, self.current_a, self.frequency_hz, period)
+        return math.hypot(current, trip_count_noise(self.trip_noise_v, self.trip_v, 1))
+
+    def code_noise(self, n):
+        """rms code noise at N in counts."""
+        window = 2 ** n / decoder.CLOCK_HZ
+        periods = self.frequency_hz * window
+        current = current_count_noise(self.frequencies_hz, self.current_psd, self.current_a, self.frequency_hz, window)
+        trip = trip_count_noise(self.trip_noise_v, self.trip_v, periods)
+        return math.hypot(current, trip) / decoder.periods_per_count(n)
+
+
+# ------------------------------------------------------------------------------
+# Rates for the logic bench
+# ------------------------------------------------------------------------------
+
+RECORD = Path(__file__).resolve().parent / "records" / "block_figures.csv"
+RECORD_FIELDS = ("corner", "res", "vdd", "temp_c", "i_p_a", "i_v_a", "ratio_p", "ratio_v", "c_ramp_f",
+                 "offset_p_v", "offset_v_v", "delay_p", "delay_v")
+LOGIC_TEMPS_C = (0.0, 35.0, 70.0)
+
+
+@dataclass(frozen=True)
+class Rate:
+    label: str
+    f_p_hz: float
+    f_v_hz: float
+
+
+def read_record(path=RECORD):
+    """{(corner, res, vdd): [Blocks]} of a block-figure record."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"no block-figure record: {error}") from None
+    rows = [line for line in lines if line.strip() and not line.startswith("#")]
+    if not rows or tuple(rows[0].split(",")) != RECORD_FIELDS:
+        raise ModelError(f"{path} does not start with the header {','.join(RECORD_FIELDS)}")
+    found = {}
+    for line in rows[1:]:
+        words = line.split(",")
+        if len(words) != len(RECORD_FIELDS):
+            raise ModelError(f"{path}: {len(words)} fields in {line!r}")
+        try:
+            numbers = [float(word) for word in words[2:]]
+        except ValueError:
+            raise ModelError(f"{path}: unreadable number in {line!r}") from None
+        found.setdefault((words[0], words[1], numbers[0]), []).append(Blocks(*numbers[1:]))
+    return found
+
+
+def logic_rates(path=RECORD):
+    """Both oscillators' rates that the model gives at 0, 35 and 70 C, at each corner and supply of the record."""
+    rates = []
+    for (corner, res, vdd), blocks in sorted(read_record(path).items()):
+        monitor = Monitor(blocks, res)
+        for temp_c in LOGIC_TEMPS_C:
+            f_p, f_v = monitor.frequencies(temp_c)
+            rates.append(Rate(f"{corner} {vdd:g} V {temp_c:g} C", f_p, f_v))
+    if not rates:
+        raise ModelError(f"{path} holds no block figures")
+    return rates
 
 
 # ------------------------------------------------------------------------------

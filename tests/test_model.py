@@ -126,3 +126,172 @@ def test_repeated_temperature_raises():
 def test_not_a_point_raises():
     with pytest.raises(model.ModelError):
         model.temperature_errors(silicon_points() + [(20.0, 1e5, 1e5)])
+
+
+# ------------------------------------------------------------------------------
+# References and the monitor over temperature
+# ------------------------------------------------------------------------------
+
+def blocks(temp_c, i_p=None, i_v=None, **changes):
+    """Block figures of an ideal monitor: V_R / U_T = 2.47 and V_GS = 0.5 V, unit mirrors, no offset or delay."""
+    r_p = model.resistance(decoder.R_P_UNITS, temp_c)
+    r_v = model.resistance(decoder.R_V_UNITS, temp_c)
+    values = dict(temp_c=temp_c,
+                  i_p_a=i_p if i_p is not None else 2.47 * decoder.thermal_voltage(temp_c) / r_p,
+                  i_v_a=i_v if i_v is not None else 0.5 / r_v,
+                  ratio_p=1.0, ratio_v=1.0, c_ramp_f=C_RAMP, offset_p_v=0.0, offset_v_v=0.0, delay_p=0.0, delay_v=0.0)
+    values.update(changes)
+    return model.Blocks(**values)
+
+
+def test_reference_equations_known_answer():
+    assert model.ptat_current(2.0, 25.0, 1e6) == pytest.approx(2.0 * decoder.thermal_voltage(25.0) / 1e6, rel=1e-12)
+    assert model.vth_current(0.5, 20e6) == pytest.approx(25e-9, rel=1e-12)
+    assert model.resistance(5, 25.0) == pytest.approx(5 * resistor.unit_resistance(25.0), rel=1e-12)
+
+
+def test_monitor_rebuilds_the_simulated_points():
+    monitor = model.Monitor([blocks(10.0), blocks(60.0, delay_p=0.05, offset_v_v=-0.01)])
+    point = monitor.point(60.0)
+    assert point.p.current_a == pytest.approx(blocks(60.0).i_p_a, rel=1e-12)
+    assert point.v.current_a == pytest.approx(blocks(60.0).i_v_a, rel=1e-12)
+    assert point.p.delay_share == pytest.approx(0.05, rel=1e-12)
+    assert point.v.offset_v == pytest.approx(-0.01, rel=1e-12)
+
+
+def test_monitor_interpolates_between_and_beyond():
+    monitor = model.Monitor([blocks(60.0, delay_p=0.06), blocks(10.0, delay_p=0.05)])
+    assert monitor.parameters(35.0)["delay_p"] == pytest.approx(0.055, rel=1e-12)
+    assert monitor.parameters(70.0)["delay_p"] == pytest.approx(0.062, rel=1e-12)
+    assert monitor.parameters(0.0)["delay_p"] == pytest.approx(0.048, rel=1e-12)
+    # V_R / U_T held constant gives a PTAT current over the card's resistor at every temperature
+    expected = 2.47 * decoder.thermal_voltage(35.0) / model.resistance(decoder.R_P_UNITS, 35.0)
+    assert monitor.point(35.0).p.current_a == pytest.approx(expected, rel=1e-9)
+
+
+def test_monitor_reads_its_own_trim_points_exactly():
+    monitor = model.Monitor([blocks(temp) for temp in (0.0, 10.0, 35.0, 60.0, 70.0)])
+    for temp in (10.0, 60.0):
+        assert monitor.reading(temp) == pytest.approx(temp, abs=1e-6)
+    # an ideal PTAT over the card's resistor is what the decoder assumes, so the error stays small
+    assert abs(model.signed_worst(monitor.errors((0.0, 35.0, 70.0)))) < 0.05
+
+
+def test_monitor_codes_follow_the_logic():
+    monitor = model.Monitor([blocks(10.0), blocks(60.0)])
+    f_p, f_v = monitor.frequencies(35.0)
+    assert monitor.codes(35.0, 4) == (math.floor(f_p * 16 / 32768), math.floor(f_v * 16 / 32768))
+    assert monitor.codes(35.0, 10) == (math.floor(f_p * 1024 / 32768 / 2), math.floor(f_v * 1024 / 32768 / 2))
+    # quantised at N = 4, the reading moves by up to one count's worth
+    assert abs(monitor.reading(35.0, n=4) - monitor.reading(35.0)) < decoder.resolution_c(monitor.trim(), f_p, 4) + 0.01
+
+
+def test_monitor_error_of_a_bent_reference():
+    bent = [blocks(temp, i_p=blocks(temp).i_p_a * (1.0 + (2e-3 if temp == 35.0 else 0.0)))
+            for temp in (10.0, 35.0, 60.0)]
+    errors = model.Monitor(bent).errors((35.0,))
+    # f_P rises by 1 / T and by the resistor's fall, 0.57 %/K near 308 K, so 0.2 % reads 0.35 C
+    slope = 1.0 / (35.0 + decoder.KELVIN) - resistor.tc1_body(resistor.sheet())
+    assert errors[35.0] == pytest.approx(2e-3 / slope, rel=0.05)
+
+
+@pytest.mark.parametrize("given", [[], [blocks(10.0)], [blocks(10.0), blocks(10.0)]])
+def test_monitor_needs_two_temperatures(given):
+    with pytest.raises(model.ModelError):
+        model.Monitor(given)
+
+
+def test_blocks_reject_garbled_figures():
+    with pytest.raises(model.ModelError):
+        blocks(10.0, c_ramp_f=0.0)
+    with pytest.raises(model.ModelError):
+        blocks(10.0, delay_p=math.nan)
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def white(level, top=1e7, points=4000):
+    frequencies = [10 ** (7 * index / (points - 1)) for index in range(points)]
+    frequencies = [f for f in frequencies if f <= top]
+    return frequencies, [level] * len(frequencies)
+
+
+def test_integrate_known_answer():
+    assert model.integrate([0.0, 1.0, 3.0], [2.0, 2.0, 2.0]) == pytest.approx(6.0)
+    with pytest.raises(model.ModelError):
+        model.integrate([1.0, 1.0], [1.0, 1.0])
+    with pytest.raises(model.ModelError):
+        model.integrate([1.0], [1.0])
+
+
+def test_white_current_noise_counts_known_answer():
+    # int S |sin(pi f W) / (pi f)|^2 df = S W / 2 for white S
+    current, frequency, window = 25e-9, 100e3, 1e-3
+    frequencies, psd = white((1e-13) ** 2)
+    sigma = model.current_count_noise(frequencies, psd, current, frequency, window)
+    expected = frequency * math.sqrt((1e-13 / current) ** 2 * window / 2.0)
+    assert sigma == pytest.approx(expected, rel=0.05)
+    # four times the window, twice the counts' noise
+    longer = model.current_count_noise(frequencies, psd, current, frequency, 4 * window)
+    assert longer / sigma == pytest.approx(2.0, rel=0.05)
+
+
+def test_trip_noise_grows_with_root_of_periods():
+    assert model.trip_count_noise(1e-4, 0.5, 100) == pytest.approx(10 * 2e-4)
+    with pytest.raises(model.ModelError):
+        model.trip_count_noise(-1e-4, 0.5, 100)
+
+
+def test_code_noise_halves_at_n10():
+    frequencies, psd = white((1e-13) ** 2)
+    noise = model.Noise(tuple(frequencies), tuple(psd), 25e-9, 0.0, 0.5, 100e3)
+    nine = noise.code_noise(9)
+    ten = noise.code_noise(10)
+    # twice the window, sqrt(2) the periods' noise, then two periods a count
+    assert ten / nine == pytest.approx(math.sqrt(2.0) / 2.0, rel=0.05)
+
+
+def test_negative_density_raises():
+    with pytest.raises(model.ModelError):
+        model.current_count_noise([1.0, 2.0], [1e-26, -1e-26], 25e-9, 1e5, 1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Record and logic rates
+# ------------------------------------------------------------------------------
+
+def record_text(rows):
+    header = ",".join(model.RECORD_FIELDS)
+    lines = ["# block figures", header]
+    for corner, temp in rows:
+        one = blocks(temp)
+        lines.append(",".join([corner, "typical", "1.8", f"{temp:g}",
+                               *(repr(getattr(one, name)) for name in model.RECORD_FIELDS[4:])]))
+    return "\n".join(lines) + "\n"
+
+
+def test_logic_rates_from_a_record(tmp_path):
+    path = tmp_path / "record.csv"
+    path.write_text(record_text([("tt", 10.0), ("tt", 60.0), ("ss", 10.0), ("ss", 60.0)]))
+    rates = model.logic_rates(path)
+    assert len(rates) == 6
+    monitor = model.Monitor([blocks(10.0), blocks(60.0)])
+    tt_35 = next(rate for rate in rates if rate.label == "tt 1.8 V 35 C")
+    assert (tt_35.f_p_hz, tt_35.f_v_hz) == pytest.approx(monitor.frequencies(35.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("text", ["", "corner,temp\n", "# only a comment\n"])
+def test_garbled_record_raises(tmp_path, text):
+    path = tmp_path / "record.csv"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.read_record(path)
+
+
+def test_record_with_a_bad_number_raises(tmp_path):
+    path = tmp_path / "record.csv"
+    path.write_text(record_text([("tt", 10.0)]).replace("1.8", "one point eight"))
+    with pytest.raises(model.ModelError):
+        model.read_record(path)

@@ -1,0 +1,8 @@
+# ==============================================================================
+# padding.tcl  tie cell spacing before legalisation
+# ==============================================================================
+
+# A conb_1 placed against some neighbours breaks npc.2 in the GDS. Keep one
+# site free on each side, in every stage that legalises, because the padding
+# is not kept in the database.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

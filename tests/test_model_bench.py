@@ -1,0 +1,102 @@
+# ==============================================================================
+# test_model_bench.py  noise deck pieces and record collection
+# ==============================================================================
+
+import math
+
+import pytest
+
+from benches import model_bench, netlist, records
+from benches.command import BenchError
+from mobilitysense import resistor
+
+
+# ------------------------------------------------------------------------------
+# Plain resistors for .noise
+# ------------------------------------------------------------------------------
+
+def test_linear_resistors_known_answer():
+    text = "\n".join([
+        ".subckt core a b vssa",
+        "x0 a n1 vssa sky130_fd_pr__res_xhigh_po_0p35 l=73",
+        "xrp2 n1 b vssa sky130_fd_pr__res_xhigh_po w=0.35 l=73 mult=2",
+        "x1 b b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1",
+        ".ends",
+    ])
+    linear, count = model_bench.linear_resistors(text, 35.0, "high")
+    lines = linear.splitlines()
+    unit = resistor.unit_resistance(35.0, "high", 0.35, 73.0)
+    assert count == 2
+    assert lines[1].split()[:3] == ["rx0", "a", "n1"]
+    assert float(lines[1].split()[3]) == pytest.approx(unit, rel=1e-5)
+    assert float(lines[2].split()[3]) == pytest.approx(unit / 2, rel=1e-5)
+    assert "nfet_01v8" in lines[3]
+
+
+def test_linear_resistors_follow_temperature_and_corner():
+    text = "x0 a b vssa sky130_fd_pr__res_xhigh_po_0p35 l=73\n"
+    cold = float(model_bench.linear_resistors(text, 0.0, "typical")[0].split()[3])
+    hot = float(model_bench.linear_resistors(text, 70.0, "typical")[0].split()[3])
+    high = float(model_bench.linear_resistors(text, 0.0, "high")[0].split()[3])
+    assert cold > hot
+    assert high / cold == pytest.approx(resistor.unit_resistance(0.0, "high") / resistor.unit_resistance(0.0), rel=1e-5)
+
+
+@pytest.mark.parametrize("text", [
+    "x0 a b vssa sky130_fd_pr__res_xhigh_po w=0.35\n",
+    "x1 b b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1\n",
+])
+def test_linear_resistors_garbled_or_missing(text):
+    with pytest.raises(netlist.NetlistError):
+        model_bench.linear_resistors(text, 27.0, "typical")
+
+
+def test_noise_top_holds_the_ramps_through_noiseless_resistors():
+    lines = model_bench.noise_top(1.8, ["cw_x x 0 1f"])
+    ramps = [line for line in lines if line.startswith("rclamp_")]
+    assert len(ramps) == 2 and all("noisy=0" in line for line in ramps)
+    assert not any(line.startswith("xsw_ramp") for line in lines)
+    assert sum(1 for line in lines if line.startswith("vclamp_") and line.endswith("ac 1")) == 2
+
+
+# ------------------------------------------------------------------------------
+# Figures from the noise run
+# ------------------------------------------------------------------------------
+
+def test_trip_noise_known_answer():
+    frequencies = [0.0, 5e3, 1e4]
+    rms, gain = model_bench.trip_noise(frequencies, [1e-6] * 3, [1e-7] * 3)
+    assert gain == pytest.approx(10.0)
+    assert rms == pytest.approx(math.sqrt(1e-12 * 1e4) / 10.0)
+
+
+def test_trip_noise_without_input_raises():
+    with pytest.raises(BenchError):
+        model_bench.trip_noise([1.0, 2.0], [1e-6, 1e-6], [0.0, 0.0])
+
+
+def test_noise_values_need_every_figure():
+    text = "\n".join(f"{name} = 1e-9" for name in model_bench.NOISE_PRINTED)
+    assert len(model_bench.noise_values(text)) == len(model_bench.NOISE_PRINTED)
+    with pytest.raises(BenchError):
+        model_bench.noise_values(text.replace("trip_v_v", "trip_w_v"))
+    with pytest.raises(BenchError):
+        model_bench.noise_values(text.replace("ramp_p_a = 1e-9", "ramp_p_a = nan-ish"))
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def test_record_figures_known_answer():
+    assert records.figures("a_b = 1.5\nnoise P: 3 nA\nc = -2e-3\n") == {"a_b": 1.5, "c": -2e-3}
+    with pytest.raises(records.RecordError):
+        records.figures("a = one\n")
+
+
+def test_record_runs_missing_raises(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.record_runs(tmp_path)
+    run = tmp_path / "tt_1.8" / "spec" / "model_record" / "tt_vdd_1.8"
+    run.mkdir(parents=True)
+    assert records.record_runs(tmp_path) == [("tt", 1.8, run)]

@@ -35,7 +35,8 @@ The blocks are listed in the following table.
 | Output buffer | `cells/out_buffer.spice` | first stage tripping at an NMOS V_GS, then inverters |
 | Conversion control | `rtl/mobilitysense_ctrl.sv` | warm-up, 2^N-cycle window, hold registers, done |
 | Decoder and trim | `mobilitysense/decoder.py` | temperature from the PTAT code, threshold shift from the code ratio |
-| Model | `mobilitysense/model.py` | channel frequency from block figures, trimmed temperature error of a sample |
+| Model | `mobilitysense/model.py` | references, channels, codes, trim and noise from block figures at the same corner |
+| Logic flow | `flow/`, `benches/flow_bench.py` | Yosys and OpenROAD's stock flow on sky130hd at the slow and fast corners |
 
 With EN low the oscillator and buffer outputs are clamped to VSSA, so the monitor draws only the bias core's
 current between conversions. EN may also be held high through the supply ramp, and both oscillators then start
@@ -55,9 +56,13 @@ Two commands set up a fresh machine and run everything. Both install the Python 
 | Command | What it runs |
 |---|---|
 | `make demo` | the whole circuit at the typical corner with its logic, then the trim bench at 27 C, and prints both codes with the decoded temperature and threshold shift |
-| `make test` | the layout, the unit tests (decoder, trim, model, measurement, layout tables, logic in Icarus and in ngspice), then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make test` | the layout, the unit tests (decoder, trim, model, measurement, layout tables, logic in Icarus and in ngspice), then `signoff run` on every configuration in `signoff/` (with the model bench, the logic bench and the flow), then `signoff/pending` |
 | `make crossings` | the block benches and the trim bench at the crossings of the ranges, and the slow supply ramp and dip, outside CI (recorded in `doc/crossings.md`) |
 | `make mismatch-trim` | the trim bench under mismatch, 5 samples at tt, outside CI (recorded in `doc/crossings.md`) |
+| `make model-records` | the model from block runs at every corner and supply, 0 to 70 C in 1 C steps, with resolution and noise at every N (writes `mobilitysense/records/` and `doc/records/`) |
+| `make mismatch-corners` | the mismatch bench, 30 samples at each corner (writes `doc/records/mismatch_corners.csv`) |
+| `make logic`, `make flow` | the logic testbenches in Icarus and the logic flow by hand, into `build/` |
+| `make plots` | the datasheet's curves from `build/signoff/mobilitysense` and the model records |
 
 `.ci/run` calls `make test` and prints its own wall time.
 
@@ -122,6 +127,8 @@ The table below is the row table of `signoff run signoff/bias_core.toml` on comm
 
 | File | Contents |
 |---|---|
+| `doc/datasheet.md` | the datasheet, with its curves and `doc/plots.py`, which draws them |
+| `doc/records/` | model records from `make model-records` and `make mismatch-corners` |
 | `doc/design_review.rst` | review findings with the test or run that covers each |
 | `doc/design_failures.md` | failures met while designing, with cause and fix |
 | `doc/crossings.md` | block and trim benches at the crossings of the ranges, and the trim bench under mismatch |

@@ -159,3 +159,33 @@ analyses run at reltol = 1e-5, because 1e-4 moved the delay share by 0.2 % betwe
 offset trips the ramp at 0.492 V, so the measure at 0.5 V found nothing. The trip is timed from 2 mV below the
 ramp's peak when the peak is under VREF. osc_relax also ended before its seventh period at ff with high
 resistors and capacitors, and now runs for 180 us.
+
+## 6. Model and planted faults
+
+**The body of res_xhigh_po makes no noise in .noise.** One unit of 0.53 MOhm gave 2 % of its 4kTR density,
+which is the noise of its two contact heads alone, because the kit writes the body as a resistor whose value
+depends on its own voltage. The model bench's noise run replaces every unit by a plain resistor of the card's
+value at the run's temperature, and prints the kit unit's share (unit_noise_share) in every run.
+
+**The first three circuit slips tried for the model-moving fault were trimmed away or stopped the bench.** Each
+was a one-net change in the analog top, which the model bench's block runs do not use, run through the model
+bench at tt (limit 0.5 C).
+
+| Slip | model.agreement_c | Why |
+|---|---|---|
+| Comparator bias pins of the two oscillators crossed | 0.127 C at 35 C | the delay share, 6.5 %, follows I_P / I_V, which is nearly straight in T, so the trim takes it out |
+| Both comparators biased from cmp_p, cmp_v left open | 0.123 C at 35 C | as above, and the two oscillators did not lock where their rates cross |
+| PTAT comparator's reference on d1 (about 1 V) | no value | the PTAT oscillator ran at half rate, too slow for the transistor runs' fixed length |
+| PTAT comparator's reference on vgn | 0.75, 0.77, 0.93 C at 0, 35, 70 C | the trip falls 1 mV/K, so 1 / V_trip bends by more than the trim removes |
+| PTAT comparator's reference on cmp_v | 1.03, 1.32, 1.41 C at 0, 35, 70 C | as above, on a lower node |
+
+The fourth is planted (tests/faults/vref_from_core.patch). The clean design reads 0.025 C at 35 C in the same
+bench.
+
+**An operating point of the mismatch bench fell into the threshold reference's zero-current solution.** At
+ss_cold, sample 9, the 60 C trim run solved its first operating point with 24.7 nA out of IBV and every later one
+with 0.16 nA, and retries a few microvolts away fell into the same state. The threshold reference's start-up is a
+one-shot on a capacitor, so with the kick's gate floating the dead state is a DC solution, and an operating
+point after an alter can find it. The bench fails as it should, so the mismatch spread at ss_cold is not
+recorded. Not fixed.
+

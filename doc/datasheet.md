@@ -1,0 +1,233 @@
+# mobilitysense datasheet
+
+mobilitysense is a temperature and NMOS-threshold monitor for SKY130 that draws about a third of a microamp. It is
+an IP block for the memory-retention controller of a satellite power-management chip, which raises the SRAM
+retention supply and the DRAM refresh rate from its two readings. A subthreshold beta multiplier makes a PTAT
+current and a Vgs/R source makes a current set by one NMOS's gate voltage. A cascoded PMOS mirror bank copies
+each into a relaxation oscillator, whose 0.52 pF MIM ramp is reset to ground each time a comparator sees it pass
+VREF = 0.5 V. The conversion control counts both oscillators over 2^N cycles of a 32.768 kHz clock, and the
+decoder turns the two codes into die temperature and threshold shift after a two-point trim.
+
+Every figure below names its source: **X** is a transistor simulation with the drawn bias core extracted by
+Magic and the other blocks from their schematics with estimated wire loads, **M** is the model, fed by block
+simulations at the same corner, and **E** is an estimate from ngspice's .noise, which has no periodic noise
+analysis. The runs are named in section 11.
+
+## 1. Blocks
+
+The monitor is made of the blocks in the table below.
+
+| Block | File | Function |
+|---|---|---|
+| Bias core (drawn) | `cells/bias_core.spice`, `layout/bias_core.py` | PTAT reference (K = 8, R_P = 5 units of res_xhigh_po) and threshold reference (R_V = 33 units), each with its start-up |
+| Mirror bank | `cells/mirror_bank.spice` | cascoded lvt PMOS copies for both ramps and both comparators, enable on the cascode gates |
+| Relaxation oscillator | `cells/relax_osc.spice` | MIM ramp, comparator biased from its own channel, latch and reset, local VREF filter |
+| Output buffer | `cells/out_buffer.spice` | first stage tripping at an NMOS V_GS, inverters into the logic |
+| Analog top | `cells/mobilitysense.spice` | the blocks above with their wiring |
+| Conversion control | `rtl/mobilitysense_ctrl.sv` | warm-up, window, oscillator-domain counters and hold registers, done |
+| Decoder and trim | `mobilitysense/decoder.py` | temperature and threshold shift from the two codes |
+| Model | `mobilitysense/model.py` | references, channels, codes, trim and noise from block figures |
+
+## 2. Pins
+
+The analog top has the pins in the table below.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 1.62 to 1.98 V | analog supply |
+| VSSA | supply | 0 V | analog ground |
+| VREF | input | 0.5 V, from a source of 10 kOhm or less | comparator reference of both oscillators, filtered inside each |
+| EN | input | VSSA or VDDA | high while converting; low clamps both oscillator outputs to VSSA |
+| OSC_P | output | VSSA to VDDA, 5 fF load | PTAT oscillator, 57 to 149 kHz |
+| OSC_V | output | VSSA to VDDA, 5 fF load | threshold oscillator, 73 to 122 kHz |
+
+The conversion control has the pins in the table below. It is synthesised into sky130_fd_sc_hd cells on the
+digital supply.
+
+| Pin | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 32.768 kHz clock |
+| rst_n | input | 1 | reset, asserted asynchronously, released through two flip-flops |
+| start | input | 1 | converts while high, sampled in idle and after each done |
+| n | input | 4 | window of 2^N clock cycles, 4 to 10; 0 to 3 act as 4, 11 to 15 as 10 |
+| osc_p, osc_v | input | 1 | oscillator outputs from the analog top |
+| en | output | 1 | to EN of the analog top |
+| temp_code, vth_code | output | 12 | periods of osc_p and osc_v counted over the window, every second period at N = 10, saturating at 4095 |
+| done | output | 1 | one clock cycle high when both codes are valid |
+
+## 3. Operating conditions
+
+The monitor is specified under the conditions in the table below.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA | 1.62 | 1.8 | 1.98 | V |
+| Die temperature | 0 | | 70 | C |
+| VREF | | 0.5 | | V |
+| Clock | | 32.768 | | kHz |
+| N | 4 | | 10 | |
+| Process corners signed off | tt, ss with 1.62 V and 0 C, ff with 1.98 V and 70 C | | | |
+
+## 4. Key parameters
+
+The table below gives the key parameters. Where a range is given, it spans every corner, supply and
+temperature that the condition names.
+
+| Parameter | Min | Typ | Max | Unit | Condition | Source |
+|---|---|---|---|---|---|---|
+| Analog supply current, averaged over a conversion | | 0.345 | 0.6 (limit) | uA | tt, 1.8 V, 27 C, N = 4 | X |
+| Analog supply current with EN low | 0.135 | | 0.187 | uA | every corner, 0 and 70 C | X |
+| Temperature error after trim | -0.46 | | +0.54 | C | every corner and supply, 0, 35, 70 C | X |
+| Temperature error after trim, 0 to 70 C in 1 C steps | -0.54 | | +0.51 | C | every corner and supply | M |
+| Temperature error after trim, mean and 3 sigma under mismatch | 0.08 | | 0.18 | C | tt, 30 samples, 0 to 70 C | M |
+| Temperature error after trim, mean and 3 sigma under mismatch | 0.30 | | 0.64 | C | ff_hot, 30 samples, 0 to 70 C | M |
+| Reading shift from 1.62 to 1.98 V | | | 0.73 | C | every corner, 0, 35, 70 C | X |
+| Threshold-shift error against the DC reference | -1.67 | | +1.34 | mV | every corner, +-40 mV, 0, 35, 70 C | X |
+| Model against transistors, trimmed temperature | 0.025 | | 0.133 | C | tt, 0, 35, 70 C | M against X |
+| Larger code at N = 10 | 1223 | | 2269 | count | every corner, supply and shift | X |
+| Code against the periods of the same run | | | 0.72 | count | every corner, N = 4 | X |
+| First done after a 100 us supply ramp | | 1.175 | 1.5 (limit) | ms | N = 4, start held high | X |
+| First codes against their final value | | | 1.93 | % | every corner, 0 and 70 C, N = 4 | X |
+| Reference start-up to 5 % | | | 106.9 | us | every corner, 0 and 70 C | X |
+| PTAT loop return ratio at DC | | | 0.337 | | every corner | X |
+| Threshold loop phase margin | 71.5 | | | deg | every corner | X |
+| Temperature resolution per count | 0.128 | | 4.06 | C | tt, 1.8 V, 27 C, N = 10 and 4 | M |
+| Temperature noise, rms | 0.066 | | 0.144 | C | tt, 1.8 V, 27 C, N = 10 and 4 | E |
+| Conversion control, core area | | 12212 | | um2 | sky130_fd_sc_hd, 534 cells | flow |
+| Conversion control, worst slack | 0.157 | | | ns | hold, fast corner, 5 % derate | flow |
+| Bias core, drawn | | 140.19 x 86.89 | | um | | layout |
+
+## 5. Conversion sequence
+
+After reset the control is idle with en low. While start is high it raises en, waits 12 warm-up cycles for the
+references and oscillators to settle, and opens a window of 2^N cycles. The window gate enters each oscillator
+domain through two flip-flops, and each counter counts rising edges of its oscillator while its gate is high
+(every second edge at N = 10, so that the code stays below 4096 at every corner). When the synchronised gate
+falls, each count is loaded into an oscillator-domain hold register. Three cycles after the window closes the
+codes are copied from the hold registers, and done is high for one cycle. The counters and hold registers are
+then cleared and held clear until the next window, so a stopped oscillator reads 0 and done still comes.
+
+The timing of a conversion is given in the table below, in cycles of the 32.768 kHz clock.
+
+| Interval | Cycles | At N = 4 | At N = 10 |
+|---|---|---|---|
+| en to first done | 2^N + 16 | 0.98 ms | 31.7 ms |
+| done to next done, start held high | 2^N + 5 | 0.64 ms | 31.4 ms |
+| window | 2^N | 0.49 ms | 31.25 ms |
+
+A code is the frequency times 2^N / 32768, divided by 2 at N = 10, to within one count. If start falls during
+a conversion, that conversion completes and en falls after its done.
+
+## 6. Trim and decoding
+
+The PTAT oscillator runs at f_P = a (T + b) / r(T), with T in kelvin and r(T) the card's temperature curve of
+the res_xhigh_po body relative to 25 C, r(T) = 1 + tc1 (T - 25 C) + 2.7e-6 (T - 25 C)^2 with
+tc1 = -1.47e-3 - 5e-7 R_sheet. The trim reads both codes at 10 and 60 C, 1.8 V, and finds a and b from the two
+PTAT readings. A reading is decoded as follows:
+
+1. f = code x 32768 / 2^N, times 2 at N = 10.
+2. T solves a (T + b) = f_P r(T), by Newton steps from the straight-line guess.
+3. The sense device's V_GS = (f_V / f_P) (R_V / R_P) 2.470 U_T, with R_V / R_P = 33 / 5.
+4. The threshold shift is (V_GS - L(T)) - 1.59 U_T ln(V_GS / L(T)), where L(T) is the straight line through
+   the V_GS values found at the two trim points. The second term takes out the rise of I_V with V_GS.
+
+A code of 0 (stopped oscillator) or 4095 (saturated) is rejected by the decoder.
+
+## 7. Model
+
+The model reads like its equations. The references give I_P = (V_R / U_T) U_T / R_P(T) and I_V = V_GS(T) /
+R_V(T), with R_P and R_V from the card, coefficient included. Each channel runs at
+
+    f = a I / (C_ramp (VREF + V_os)) / (1 + delta)
+
+with a the mirror bank's ramp copy at the ramp's mean voltage, V_os the comparator's trip offset and delta the
+comparator, buffer and reset delay as a share of the ramp time. The codes are formed as the logic forms them,
+and the decoder and trim above are applied to them. V_R / U_T, V_GS, a, C_ramp, V_os and delta come from block
+simulations at the same corner, temperature and supply (references through ammeters, the bank's copies, a DC
+search for each comparator's trip and a short transient around one trip), and are taken on straight lines
+between the simulated temperatures.
+
+The model bench (`benches/model_bench.py`) runs the block simulations at 10 and 60 C and at its own
+temperature, the transistor trim pair and one transistor read, side by side, and compares the two trimmed
+temperatures. The model's own records (`make model-records`) run the blocks from 0 to 70 C in 10 C steps at
+each corner and supply, and read the model in 1 C steps. The model has no start-up figure.
+
+## 8. Noise estimate
+
+This is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the
+noise run takes .noise at a fixed operating point. The ramp current's density is read at each ramp, held at
+half the trip level through a 10 kOhm resistor that makes no noise, and the comparator's noise is the output
+noise of its first stage, integrated from 1 Hz to 100 MHz, over its gain at 1 Hz, with the ramp held at the
+trip. The body of res_xhigh_po makes no noise in .noise (a unit gives 2 % of its 4kTR), so the noise run uses
+plain resistors of the card's value in its place. The code noise is the current noise weighted by the window's
+response |sin(pi f W) / (pi f)|^2, integrated from 1 Hz, plus the trip noise of each counted period.
+
+The table below gives the estimate at tt, 1.8 V, 27 C.
+
+| N | Resolution (C per count) | Code noise, PTAT (count rms) | Temperature noise (C rms) |
+|---|---|---|---|
+| 4 | 4.06 | 0.035 | 0.144 |
+| 5 | 2.04 | 0.062 | 0.126 |
+| 6 | 1.02 | 0.109 | 0.112 |
+| 7 | 0.511 | 0.194 | 0.099 |
+| 8 | 0.256 | 0.344 | 0.088 |
+| 9 | 0.128 | 0.603 | 0.077 |
+| 10 | 0.128 | 0.518 | 0.066 |
+
+The ramp currents carry about 5 pA/rtHz at 1 Hz, falling to about 70 fA/rtHz at 1 MHz, and each comparator
+about 0.48 mV rms at its input, which gives a period jitter of about 0.26 % rms. One count is larger than the
+temperature noise at every N, so the reading is limited by quantisation, and the noise falls only slowly with N
+because the references' flicker noise dominates over long windows.
+
+## 9. Layout
+
+The bias core is drawn by `layout/bias_core.py` (klayout.db), 140.19 x 86.89 um: the beta multiplier in a
+common-centroid array, the sense pair and the PMOS mirror pairs and cascodes in ABBA order in one n-well, and
+R_P's 5 and R_V's 33 units interdigitated in one row of 40 strips with a dummy at each end. It is DRC clean in
+the kit's KLayout deck and Magic's full rules, and its Magic extraction matches the schematic in netgen.
+
+![bias core layout](bias_core_layout.png)
+
+The conversion control goes through Yosys and the kit's stock OpenROAD flow on sky130hd by one script
+(`benches/flow_bench.py`, `flow/`), with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty,
+a 5 % derate on cells and nets and a hold margin. It routes with no violation. The mirror bank, oscillators and
+buffers are not drawn.
+
+## 10. Curves
+
+The curves below are drawn by `doc/plots.py` from a sign-off run and the model records.
+
+The trimmed temperature error is shown below, the model as lines and the transistors (1.8 V) as points.
+
+![temperature error](curve_temperature_error.png)
+
+The reading at 1.98 V less the reading at 1.62 V is shown below. The model's shift is about 0.1 to 0.2 C larger than the
+transistors'. The cause has not been traced.
+
+![supply shift](curve_supply_shift.png)
+
+The threshold-shift error, the shift read by the monitor less the DC reference's own shift, is shown below
+for both shifts.
+
+![threshold readout](curve_threshold.png)
+
+The start-up of both references from a 100 us supply ramp at tt, 0 C, and the first codes of a conversion at
+tt, N = 4, are shown below.
+
+![start-up and first codes](curve_startup.png)
+
+## 11. Runs and open items
+
+The figures above come from these runs:
+
+- X, and the flow and logic figures: the sign-off run named in section 4 of the README.
+- M: the model bench in that run (agreement, tt), `make model-records` for the errors in 1 C steps, the
+  resolution and the noise, and `make mismatch-corners` and the sign-off run for the mismatch spread.
+- E: the noise runs of `make model-records`.
+
+What is not yet measured or not met is listed in `signoff/pending`. The mismatch spread at ss_cold is not
+measured: in one of its 30 samples the operating point of the 60 C trim run fell into the threshold
+reference's zero-current solution, and the bench's retries fell into it again (`doc/records/mismatch_corners.csv`). The analog supply current meets its limit
+but misses the 0.3 uA stretch goal, and at the crossing of fs with 1.62 V the comparator's offset moves the
+threshold reading by up to 52 mV at 70 C (`doc/crossings.md`). The mirror bank, oscillators and buffers are
+simulated from their schematics, and no parasitic extraction of the routed logic reaches the analog benches.
