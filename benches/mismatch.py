@@ -335,15 +335,16 @@ def search_lines(setup, vdd, brackets, steps):
     return lines
 
 
-def deck(header, cells, setup, temp_c, res, vdd, brackets, steps, data):
-    lines = [
-        f"* mismatch run at {temp_c:g} C, {vdd:g} V",
+def head_lines(title, header, cells, setup, temp_c, res, vdd, top, brackets, steps):
+    """A block run's deck up to the trip search: includes, top level, card, nodesets and the search."""
+    return [
+        title,
         f'.include "{header}"',
         f".temp {temp_c}",
         resistor.restore_line(temp_c, res),
         f'.include "{cells}"',
         "",
-        *bench_lines(vdd, setup.loads),
+        *top,
         "",
         *card_lines(setup.cap_w_um, setup.cap_l_um),
         "",
@@ -352,15 +353,24 @@ def deck(header, cells, setup, temp_c, res, vdd, brackets, steps, data):
         ".control",
         f"option reltol={RELTOL}",
         *search_lines(setup, vdd, brackets, steps),
-        "",
-        "* ramp copies at the ramp's mean voltage",
     ]
+
+
+def mean_lines(setup, vdd):
+    """Both ramps clamped at half their trip level, solved and checked."""
+    lines = []
     for channel in CHANNELS:
         lines += [f"let mean = ($low_{channel} + $high_{channel}) / 4", f'set mean_{channel} = "$&mean"']
-    lines += [
-        *clamp_lines("mean"),
-        *solve_lines(vdd, "op", nudged("mean")),
-        *check_lines(setup),
+    return lines + [*clamp_lines("mean"), *solve_lines(vdd, "op", nudged("mean")), *check_lines(setup)]
+
+
+def deck(header, cells, setup, temp_c, res, vdd, brackets, steps, data):
+    lines = [
+        *head_lines(f"* mismatch run at {temp_c:g} C, {vdd:g} V", header, cells, setup, temp_c, res, vdd,
+                    bench_lines(vdd, setup.loads), brackets, steps),
+        "",
+        "* ramp copies at the ramp's mean voltage",
+        *mean_lines(setup, vdd),
         "let r_unit = 0.01 / (-i(vunit))",
         'echo "r_unit_ohm = $&r_unit"',
         f"let c_card = @{RAMP_CAP_PATH}[capacitance]",

@@ -90,28 +90,12 @@ def noise_top(vdd, loads):
 def noise_deck(header, cells, setup, temp_c, res, vdd):
     wide = {channel: (model.VREF_V - mismatch.WIDE_SPAN_V, model.VREF_V + mismatch.WIDE_SPAN_V) for channel in CHANNELS}
     lines = [
-        f"* noise run at {temp_c:g} C, {vdd:g} V",
-        f'.include "{header}"',
-        f".temp {temp_c}",
-        resistor.restore_line(temp_c, res),
-        f'.include "{cells}"',
-        "",
-        *noise_top(vdd, setup.loads),
-        "",
-        *mismatch.card_lines(setup.cap_w_um, setup.cap_l_um),
-        "",
-        *(f".nodeset v({name})={value}" for name, value in setup.nodesets),
-        "",
-        ".control",
-        f"option reltol={mismatch.RELTOL}",
-        *mismatch.search_lines(setup, vdd, wide, mismatch.WIDE_STEPS),
+        *mismatch.head_lines(f"* noise run at {temp_c:g} C, {vdd:g} V", header, cells, setup, temp_c, res, vdd,
+                             noise_top(vdd, setup.loads), wide, mismatch.WIDE_STEPS),
         "",
         "* ramp currents at the ramp's mean voltage",
+        *mismatch.mean_lines(setup, vdd),
     ]
-    for channel in CHANNELS:
-        lines += [f"let mean = ($low_{channel} + $high_{channel}) / 4", f'set mean_{channel} = "$&mean"']
-    lines += [*mismatch.clamp_lines("mean"), *mismatch.solve_lines(vdd, "op", mismatch.nudged("mean")),
-              *mismatch.check_lines(setup)]
     for channel in CHANNELS:
         lines += [f"let copy = i(vam_ramp_{channel})", f'echo "ramp_{channel}_a = $&copy"']
     for channel in CHANNELS:

@@ -144,6 +144,8 @@ def plot_startup(run):
     twin = top.twinx()
     twin.plot(time * 1e6, supply, color="grey", linestyle=":", label="VDDA")
     twin.set_ylabel("VDDA (V)")
+    top.set_xlim(0.0, 300.0)
+    top.set_ylim(0.0, 60.0)
     top.set_xlabel("time (us), tt, 0 C")
     top.set_ylabel("reference current (nA)")
     top.legend(fontsize=7, loc="lower right")

@@ -22,8 +22,9 @@ RUNS = {
         "relax_osc and out_buffer from their schematics with estimated wire loads between the blocks, which "
         "the sign-off tool reports as met on the schematic. The loop bench holds the extracted core alone. "
         "The mismatch row comes from the model, whose block figures the mismatch bench simulates on the "
-        "same netlists. Rows whose bench is not built yet read as not measured and are listed in "
-        "`signoff/pending`."),
+        "same netlists, and the model_agreement row compares the model, fed by the model bench's own block "
+        "runs, with that bench's transistor runs. The logic rows come from Icarus and the flow rows from "
+        "Yosys and OpenROAD on sky130hd, which simulate no process corner of their own and are listed under tt."),
     "bias_core": (
         "The drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, "
         "and the start-up rows on the extracted layout."),

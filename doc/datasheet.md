@@ -212,7 +212,8 @@ for both shifts.
 ![threshold readout](curve_threshold.png)
 
 The start-up of both references from a 100 us supply ramp at tt, 0 C, and the first codes of a conversion at
-tt, N = 4, are shown below.
+tt, N = 4, are shown below. The PTAT reference's start-up kick peaks near 0.9 uA for a few microseconds, above the
+scale shown.
 
 ![start-up and first codes](curve_startup.png)
 
