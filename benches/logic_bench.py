@@ -74,11 +74,9 @@ class Conversion:
 
 def model_rates():
     """The model's rates at every temperature and corner, checked for use as stimulus."""
-    if not hasattr(model, "logic_rates"):
-        raise BenchError("mobilitysense.model has no logic_rates(), so the bench has no oscillator rates")
     try:
         rates = model.logic_rates()
-    except (ValueError, OSError) as error:
+    except (model.ModelError, OSError) as error:
         raise BenchError(f"model.logic_rates() gives no rates: {error}") from None
     return checked_rates(rates)
 

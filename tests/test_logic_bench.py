@@ -191,7 +191,7 @@ def test_unreadable_stimulus_raises(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_whole_bench_passes(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(model, "logic_rates", lambda: RATES, raising=False)
+    monkeypatch.setattr(model, "logic_rates", lambda: RATES)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     logic_bench.main()
     figures = dict(re.findall(r"(?m)^(\w+) = (\d+)$", capsys.readouterr().out))
@@ -199,7 +199,9 @@ def test_whole_bench_passes(monkeypatch, tmp_path, capsys):
 
 
 def test_bench_without_rates(monkeypatch, tmp_path):
-    monkeypatch.delattr(model, "logic_rates", raising=False)
+    def missing():
+        raise model.ModelError("no block-figure record")
+    monkeypatch.setattr(model, "logic_rates", missing)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match="logic_rates"):
         logic_bench.main()

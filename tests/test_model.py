@@ -295,3 +295,11 @@ def test_record_with_a_bad_number_raises(tmp_path):
     path.write_text(record_text([("tt", 10.0)]).replace("1.8", "one point eight"))
     with pytest.raises(model.ModelError):
         model.read_record(path)
+
+
+def test_committed_record_gives_every_corner():
+    rates = model.logic_rates()
+    assert len(rates) == 3 * 3 * len(model.LOGIC_TEMPS_C)
+    for rate in rates:
+        assert 50e3 < rate.f_p_hz < 160e3 and 50e3 < rate.f_v_hz < 160e3, rate
+
