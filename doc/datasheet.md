@@ -219,16 +219,20 @@ scale shown.
 
 ## 11. Runs and open items
 
-The figures above come from these runs:
+The figures above come from the runs in the table below.
 
-- X, and the flow and logic figures: the sign-off run named in section 4 of the README.
-- M: the model bench in that run (agreement, tt), `make model-records` for the errors in 1 C steps, the
-  resolution and the noise, and `make mismatch-corners` and the sign-off run for the mismatch spread.
-- E: the noise runs of `make model-records`.
+| Source | Run |
+|---|---|
+| X, the model's agreement (tt), the mismatch spread at tt, the logic and the flow | `.ci/run` on a clean clone of commit 5f50717, 2026-12-22 (README, section 4) |
+| M, the errors in 1 C steps, the resolution, and E, the noise | `make model-records` on the tree of commit 64ba676, whose circuits and model bench are those of 5f50717 |
+| M, the mismatch spread at ff_hot | `make mismatch-corners` on the same tree |
+| Curves | `doc/plots.py` on that sign-off run of commit 5f50717 and the model records |
 
 What is not yet measured or not met is listed in `signoff/pending`. The mismatch spread at ss_cold is not
-measured: in one of its 30 samples the operating point of the 60 C trim run fell into the threshold
-reference's zero-current solution, and the bench's retries fell into it again (`doc/records/mismatch_corners.csv`). The analog supply current meets its limit
-but misses the 0.3 uA stretch goal, and at the crossing of fs with 1.62 V the comparator's offset moves the
-threshold reading by up to 52 mV at 70 C (`doc/crossings.md`). The mirror bank, oscillators and buffers are
-simulated from their schematics, and no parasitic extraction of the routed logic reaches the analog benches.
+measured, because in one of its 30 samples the operating point of the 60 C trim run fell into the threshold
+reference's zero-current solution and the bench's retries fell into it again (`doc/records/mismatch_corners.csv`).
+The analog supply current meets its limit but misses the 0.3 uA stretch goal. At the crossing of fs with 1.62 V
+the comparator's offset moves the threshold reading by up to 52 mV at 70 C (`doc/crossings.md`). The mirror
+bank, oscillators and buffers are simulated from their schematics, and no parasitic extraction of the routed
+logic reaches the analog benches. The routed logic has had the router's own check and the flow's antenna check,
+but no DRC or LVS of its own and no gate-level simulation.
