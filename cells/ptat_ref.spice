@@ -51,10 +51,14 @@ XMNO   xo    VGN   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=6    l=3   ad=1.74 
 XMNOC  IBP   VCN   xo    VSSA  sky130_fd_pr__nfet_01v8_lvt w=12   l=4   ad=3.48 as=3.48 pd=24.58 ps=24.58  $ twin of XMN1C
 
 * start-up
-* sx rides up with VDDA on its capacitor and XMK pulls the PMOS gates down
-* until the running reference discharges sx through XMND.
-XCS    VDDA  sx    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ about 0.14 pF to VDDA
-XMK    vcp   sx    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ kick, standard Vt for low leakage
-XMND   sx    VCN   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ discharge, no current once sx is low
+* The copy of the K side holds kg low while the reference runs. The weak pull-up
+* is a PMOS diode under a PMOS gated by VCN, so it conducts nA with the cascode
+* bias down and shuts to pA once VCN is up; a fixed pull-up small enough for the
+* 2 nA budget at ff_hot would be too weak to restart the loop at ss_cold.
+XMU1   su    su    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ weak diode, nA with kg low and VCN down
+XMU2   kg    VCN   su    VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ shut by VCN once the reference runs
+XMS    ks    VGK   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=3   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ sense copy, about 1/14 of a unit
+XMSC   kg    VCN   ks    VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ cascode, no sense with the cascodes off
+XMK    vcp   kg    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ kick, standard Vt for low leakage
 
 .ends ptat_ref_core

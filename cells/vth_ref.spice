@@ -74,10 +74,12 @@ XMO    xo    g1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=4    l=3   ad=1.16 
 XMOC   IBV   VCN   xo    VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=4   ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twin of XM1C
 
 * start-up
-* sx rides up with VDDA on its capacitor and XMK pulls the PMOS gates down
-* until the running reference discharges sx through XMND.
-XCS    VDDA  sx    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=4    l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ about 0.14 pF to VDDA
-XMK    vgp   sx    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ kick, standard Vt for low leakage
-XMND   sx    D1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ discharge, no current once sx is low
+* As in ptat_ref. The kick runs from vgp to g1, beside the follower, because a
+* kick that pulls vgp to VSSA starves XM2 and holds the loop in the kick state.
+XMU1   su    su    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ weak diode, nA with kg low and VCN down
+XMU2   kg    VCN   su    VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ shut by VCN once the reference runs
+XMS    ks    g1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=3   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ sense copy, about 1/10 of XM1
+XMSC   kg    VCN   ks    VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ cascode, no sense with the cascodes off
+XMK    vgp   kg    g1    VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ kick, off at V_GS of -0.45 V once running
 
 .ends vth_ref_core
