@@ -49,20 +49,20 @@ xhv    hv     hold   0      0     sky130_fd_pr__nfet_01v8 w=1 l=1   ad=0.29 as=0
 * ------------------------------------------------------------------------------
 * The extraction renumbers devices, so their currents are read from twins in the
 * bench whose terminals follow the probed nets.
-epcn   rp_cn  0      xcore.xptat.vcn  0  1
+epgp   rp_gp  0      xcore.vgpv       0  1
 epkg   rp_kg  0      xcore.xptat.kg   0  1
 epcp   rp_cp  0      xcore.xptat.vcp  0  1
 evcn   rv_cn  0      xcore.xvth.vcn   0  1
 evkg   rv_kg  0      xcore.xvth.kg    0  1
-evgp   rv_gp  0      xcore.xvth.vgp   0  1
+evgp   rv_gp  0      xcore.vgpv       0  1
 evg1   rv_g1  0      xcore.xvth.g1    0  1
-xrpu1  rp_su  rp_su  vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrpu2  rp_um  rp_cn  rp_su  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrpu1  rp_su  rp_gp  vdda   vdda  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrpu2  rp_um  rp_gp  rp_su  vdda  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 vrpu   rp_um  rp_kg  0
 xrpk   rp_km  rp_kg  0      0     sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 vrpk   rp_cp  rp_km  0
-xrvu1  rv_su  rv_su  vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrvu2  rv_um  rv_cn  rv_su  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrvu1  rv_su  rv_su  vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrvu2  rv_um  rv_cn  rv_su  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 vrvu   rv_um  rv_kg  0
 xrvk   rv_km  rv_kg  rv_g1  0     sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 vrvk   rv_gp  rv_km  0

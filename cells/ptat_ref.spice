@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * The level above joins VGN to VGK. The loop bench drives the two apart.
 
-.subckt ptat_ref_core VDDA VSSA IBP VGN VGK
+.subckt ptat_ref_core VDDA VSSA IBP VGN VGK VGPV
 
 * unit side, cascoded diode
 XMN1   xn1   VGN   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=6    l=3   ad=1.74 as=1.74 pd=12.58 ps=12.58  $ unit, W/L 2 for weak inversion at 25 nA
@@ -51,14 +51,15 @@ XMNO   xo    VGN   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=6    l=3   ad=1.74 
 XMNOC  IBP   VCN   xo    VSSA  sky130_fd_pr__nfet_01v8_lvt w=12   l=4   ad=3.48 as=3.48 pd=24.58 ps=24.58  $ twin of XMN1C
 
 * start-up
-* The copy of the K side holds kg low while the reference runs. The weak pull-up
-* is a PMOS diode under a PMOS gated by VCN, so it conducts nA with the cascode
-* bias down and shuts to pA once VCN is up; a fixed pull-up small enough for the
-* 2 nA budget at ff_hot would be too weak to restart the loop at ss_cold.
-XMU1   su    su    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ weak diode, nA with kg low and VCN down
-XMU2   kg    VCN   su    VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ shut by VCN once the reference runs
-XMS    ks    VGK   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=3   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ sense copy, about 1/14 of a unit
-XMSC   kg    VCN   ks    VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ cascode, no sense with the cascodes off
+* The sense copy holds kg low while the reference runs. The pull-up is a copy of
+* the threshold reference's current through its PMOS gate line VGPV, so it is a
+* designed nA at every corner and temperature. A pull-up gated by this loop's own
+* nodes stayed shut after a 100 us collapse at ss, 0 C, because VGN and VCN decay
+* slowly at pA.
+XMU1   su    VGPV  VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ with XMU2 about 1/25 of the threshold mirror, 1 nA
+XMU2   kg    VGPV  su    VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ second half of the pull-up
+XMS    ks    VGK   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=2    l=3   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ sense copy, 1/3 of a unit, 6 nA at 18.8 nA
+XMSC   kg    VCN   ks    VSSA  sky130_fd_pr__nfet_01v8_lvt w=2    l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58   $ cascode, no sense with the cascodes off
 XMK    vcp   kg    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ kick, standard Vt for low leakage
 
 .ends ptat_ref_core

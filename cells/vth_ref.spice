@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * The level above joins D1 to M2G. The loop bench drives the two apart.
 
-.subckt vth_ref_core VDDA VSSA IBV D1 M2G
+.subckt vth_ref_core VDDA VSSA IBV D1 M2G vgp
 
 * sense device and its cascode
 XM1    x1    g1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=4    l=3   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ V_GS = 0.45 V at 25 nA on 33 units
@@ -74,12 +74,15 @@ XMO    xo    g1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=4    l=3   ad=1.16 
 XMOC   IBV   VCN   xo    VSSA  sky130_fd_pr__nfet_01v8_lvt w=8    l=4   ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twin of XM1C
 
 * start-up
-* As in ptat_ref. The kick runs from vgp to g1, beside the follower, because a
-* kick that pulls vgp to VSSA starves XM2 and holds the loop in the kick state.
-XMU1   su    su    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ weak diode, nA with kg low and VCN down
-XMU2   kg    VCN   su    VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42  ps=1.42   $ shut by VCN once the reference runs
-XMS    ks    g1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=3   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ sense copy, about 1/10 of XM1
-XMSC   kg    VCN   ks    VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ cascode, no sense with the cascodes off
+* The sense copy holds kg low while the reference runs. The weak pull-up is a
+* PMOS diode under a PMOS gated by VCN, so it conducts nA with the cascode bias
+* down and shuts to pA once VCN is up. The kick runs from vgp to g1, beside the
+* follower, because a kick that pulls vgp to VSSA starves XM2 and holds the loop
+* in the kick state.
+XMU1   su    su    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=8   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ weak diode, nA with kg low and VCN down
+XMU2   kg    VCN   su    VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=8   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ shut by VCN once the reference runs
+XMS    ks    g1    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1.2  l=3   ad=0.35 as=0.35 pd=2.98  ps=2.98   $ sense copy, 0.3 of XM1, 5.7 nA at 19 nA
+XMSC   kg    VCN   ks    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.2  l=1   ad=0.35 as=0.35 pd=2.98  ps=2.98   $ cascode, no sense with the cascodes off
 XMK    vgp   kg    g1    VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42   $ kick, off at V_GS of -0.45 V once running
 
 .ends vth_ref_core

@@ -53,9 +53,11 @@ PTAT = {
     "XMNB2":  ("nfet_01v8",     "nb",   "VCN",  "VSSA", "VSSA", 0.42,  10),
     "XMNO":   ("nfet_01v8",     "xo",   "VGN",  "VSSA", "VSSA", 6,     3),
     "XMNOC":  ("nfet_01v8_lvt", "IBP",  "VCN",  "xo",   "VSSA", 12,    4),
-    "XCS":    ("pfet_01v8",     "VDDA", "sx",   "VDDA", "VDDA", 4,     4),
-    "XMK":    ("nfet_01v8",     "vcp",  "sx",   "VSSA", "VSSA", 0.42,  1),
-    "XMND":   ("nfet_01v8",     "sx",   "VCN",  "VSSA", "VSSA", 0.42,  1),
+    "XMU1":   ("pfet_01v8_lvt", "su",   "vth.vgp", "VDDA", "VDDA", 0.42, 16),
+    "XMU2":   ("pfet_01v8_lvt", "kg",   "vth.vgp", "su",   "VDDA", 0.42, 16),
+    "XMS":    ("nfet_01v8",     "ks",   "VGK",  "VSSA", "VSSA", 2,     3),
+    "XMSC":   ("nfet_01v8_lvt", "kg",   "VCN",  "ks",   "VSSA", 2,     1),
+    "XMK":    ("nfet_01v8",     "vcp",  "kg",   "VSSA", "VSSA", 0.42,  1),
 }
 
 VTH = {
@@ -72,9 +74,11 @@ VTH = {
     "XMNB2":  ("nfet_01v8",     "nb",   "VCN",  "VSSA", "VSSA", 0.42,  10),
     "XMO":    ("nfet_01v8",     "xo",   "g1",   "VSSA", "VSSA", 4,     3),
     "XMOC":   ("nfet_01v8_lvt", "IBV",  "VCN",  "xo",   "VSSA", 8,     4),
-    "XCS":    ("pfet_01v8",     "VDDA", "sx",   "VDDA", "VDDA", 4,     4),
-    "XMK":    ("nfet_01v8",     "vgp",  "sx",   "VSSA", "VSSA", 0.42,  1),
-    "XMND":   ("nfet_01v8",     "sx",   "D1",   "VSSA", "VSSA", 0.42,  1),
+    "XMU1":   ("pfet_01v8",     "su",   "su",   "VDDA", "VDDA", 0.42,  8),
+    "XMU2":   ("pfet_01v8",     "kg",   "VCN",  "su",   "VDDA", 0.42,  8),
+    "XMS":    ("nfet_01v8",     "ks",   "g1",   "VSSA", "VSSA", 1.2,   3),
+    "XMSC":   ("nfet_01v8_lvt", "kg",   "VCN",  "ks",   "VSSA", 1.2,   1),
+    "XMK":    ("nfet_01v8",     "vgp",  "kg",   "g1",   "VSSA", 0.42,  1),
 }
 
 # res_xhigh_po units, w = 0.35, l = 73: name (end a, end b, body)
@@ -125,7 +129,7 @@ BLOCKS = {"ptat": (PTAT, PTAT_RES), "vth": (VTH, VTH_RES)}
 
 
 def net_name(block, net):
-    return net if net in PORTS else block + "." + net
+    return net if net in PORTS or "." in net else block + "." + net
 
 
 def device(name):
@@ -184,9 +188,9 @@ ROWS = [
         V("XM1C", 4), V("XM1C", 4, "d"), V("XMOC", 4), V("XMOC", 4, "d")]),
     ("periphery", "n", [
         P("XMNB1", 0.42, "d"), P("XMNB2", 0.42, "d"),
-        P("XMK", 0.42, "d"), P("XMND", 0.42),
+        P("XMK", 0.42, "d"), P("XMS", 2), P("XMSC", 2),
         V("XMNB1", 0.42, "d"), V("XMNB2", 0.42, "d"),
-        V("XMK", 0.42, "d"), V("XMND", 0.42),
+        V("XMS", 1.2, "d"), V("XMK", 0.42), V("XMSC", 1.2, "d"),
         V("XM2", 6, "d"),
         V("XCC", 5), V("XCC", 5, "d")]),
     ("ptat_mirror", "p", [
@@ -207,7 +211,7 @@ ROWS = [
         WIDE_DUMMY]),
     ("bias_sources", "p", [
         P("XMPB", 0.5), V("XMPB", 0.5),
-        P("XCS", 4), V("XCS", 4)]),
+        P("XMU1", 0.42), P("XMU2", 0.42), V("XMU1", 0.42), V("XMU2", 0.42)]),
 ]
 
 # Resistor row, left to right: unit name or None for a dummy. An odd number of
