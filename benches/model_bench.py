@@ -105,7 +105,7 @@ def noise_deck(header, cells, setup, temp_c, res, vdd):
     lines += ["", "* comparators at their trips"]
     for channel in CHANNELS:
         lines += [f"let trip = ($low_{channel} + $high_{channel}) / 2", f'set trip_{channel} = "$&trip"']
-    lines += [*mismatch.clamp_lines("trip"), *mismatch.solve_lines(vdd, "op", mismatch.nudged("trip")),
+    lines += [*mismatch.clamp_lines("trip"), "op",
               *mismatch.check_lines(setup)]
     for channel in CHANNELS:
         lines += [f"let level = v(ramp_{channel})", f'echo "trip_{channel}_v = $&level"',

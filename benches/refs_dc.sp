@@ -16,7 +16,7 @@ xdut   vdda  0     ibp  ibv  vgn  vgn  d1  d1  bias_core
 .nodeset v(vgn)=0.45 v(xdut.xptat.vcn)=0.53 v(xdut.xptat.sr)=0.064
 .nodeset v(xdut.xptat.vgp)={vdd - 0.5} v(xdut.xptat.vcp)={vdd - 1.05}
 .nodeset v(d1)=1.0 v(xdut.xvth.g1)=0.45 v(xdut.xvth.vcn)=0.53
-.nodeset v(xdut.xvth.vgp)={vdd - 0.5}
+.nodeset v(xdut.vgpv)={vdd - 0.5}
 
 .control
 shell PYTHONPATH=$ROOT python3 -m benches.rails $ROOT/benches/refs_dc.sp
@@ -27,7 +27,7 @@ set nl   = msky130_fd_pr__nfet_01v8_lvt
 set pl   = msky130_fd_pr__pfet_01v8_lvt
 
 * nets that a false res_xhigh_po operating point drives outside the rails
-set guard = ( vgn xdut.xptat.vgp xdut.xptat.vcp xdut.xptat.p1 xdut.xptat.vcn xdut.xptat.sr xdut.xptat.xn1 xdut.xptat.xn2 xdut.xptat.xo xdut.xptat.sx d1 xdut.xvth.g1 xdut.xvth.vgp xdut.xvth.p1 xdut.xvth.p2 xdut.xvth.vcn xdut.xvth.x1 xdut.xvth.xo xdut.xvth.sx )
+set guard = ( vgn xdut.xptat.vgp xdut.xptat.vcp xdut.xptat.p1 xdut.xptat.vcn xdut.xptat.sr xdut.xptat.xn1 xdut.xptat.xn2 xdut.xptat.xo xdut.xptat.kg xdut.xptat.su d1 xdut.xvth.g1 xdut.vgpv xdut.xvth.p1 xdut.xvth.p2 xdut.xvth.vcn xdut.xvth.x1 xdut.xvth.xo xdut.xvth.kg xdut.xvth.su )
 set in_rails = 1
 
 * ------------------------------------------------------------------------------
@@ -52,10 +52,10 @@ echo "idd_na = $&idd_na"
 echo "vr_p_mv = $&vr_p_mv"
 echo "vgs_m1_mv = $&vgs_m1_mv"
 
-* sense device and start-up leakage
+* sense device and start-up current
 let m1_id_na   = @{$vth}.xm1.{$n}[id] * 1e9
 let m1_slope_n = @{$vth}.xm1.{$n}[id] / @{$vth}.xm1.{$n}[gm] / (8.617333e-5 * ($temp + 273.15))
-let startup_na = 1e9 * (abs(@{$ptat}.xmk.{$n}[id]) + abs(@{$ptat}.xmnd.{$n}[id]) + abs(@{$vth}.xmk.{$n}[id]) + abs(@{$vth}.xmnd.{$n}[id]))
+let startup_na = 1e9 * (abs(@{$ptat}.xmu2.{$pl}[id]) + abs(@{$ptat}.xmk.{$n}[id]) + abs(@{$vth}.xmu2.msky130_fd_pr__pfet_01v8[id]) + abs(@{$vth}.xmk.{$n}[id]))
 echo "m1_id_na = $&m1_id_na"
 echo "m1_slope_n = $&m1_slope_n"
 echo "startup_na = $&startup_na"
@@ -152,11 +152,11 @@ repeat 2
 
 * every NMOS threshold up by 40 mV on top of the corner's own delvto
   if $shifted = 0
-    foreach dev xmn1.$n xmn1c.$nl xmn2a.$n xmn2b.$n xmn2c.$n xmn2d.$n xmn2e.$n xmn2f.$n xmn2g.$n xmn2h.$n xmn2k.$nl xmnb1.$n xmnb2.$n xmno.$n xmnoc.$nl xmk.$n xmnd.$n
+    foreach dev xmn1.$n xmn1c.$nl xmn2a.$n xmn2b.$n xmn2c.$n xmn2d.$n xmn2e.$n xmn2f.$n xmn2g.$n xmn2h.$n xmn2k.$nl xmnb1.$n xmnb2.$n xmno.$n xmnoc.$nl xmk.$n xms.$n xmsc.$nl
       let dvt = @{$ptat}.{$dev}[delvto] + 0.04
       alter @{$ptat}.{$dev}[delvto] = dvt
     end
-    foreach dev xm1.$n xm1c.$nl xm2.$n xcc.$n xmnb1.$n xmnb2.$n xmo.$n xmoc.$nl xmk.$n xmnd.$n
+    foreach dev xm1.$n xm1c.$nl xm2.$n xcc.$n xmnb1.$n xmnb2.$n xmo.$n xmoc.$nl xmk.$n xms.$n xmsc.$nl
       let dvt = @{$vth}.{$dev}[delvto] + 0.04
       alter @{$vth}.{$dev}[delvto] = dvt
     end

@@ -31,6 +31,9 @@ LAYERS = {
 PORTS = ("VDDA", "VSSA", "IBP", "IBV", "VGN", "VGK", "D1", "M2G")
 LOOP_BREAKS = (("VGN", "VGK"), ("D1", "M2G"))
 
+# The PTAT start-up's pull-up sits on the threshold reference's PMOS gate line
+SHARED = {"VGPV": "vth.vgp"}
+
 #  name           model            drain   gate    source  bulk    w      l
 PTAT = {
     "XMN1":   ("nfet_01v8",     "xn1",  "VGN",  "VSSA", "VSSA", 6,     3),
@@ -53,8 +56,8 @@ PTAT = {
     "XMNB2":  ("nfet_01v8",     "nb",   "VCN",  "VSSA", "VSSA", 0.42,  10),
     "XMNO":   ("nfet_01v8",     "xo",   "VGN",  "VSSA", "VSSA", 6,     3),
     "XMNOC":  ("nfet_01v8_lvt", "IBP",  "VCN",  "xo",   "VSSA", 12,    4),
-    "XMU1":   ("pfet_01v8_lvt", "su",   "vth.vgp", "VDDA", "VDDA", 0.42, 16),
-    "XMU2":   ("pfet_01v8_lvt", "kg",   "vth.vgp", "su",   "VDDA", 0.42, 16),
+    "XMU1":   ("pfet_01v8_lvt", "su",   "VGPV", "VDDA", "VDDA", 0.42, 16),
+    "XMU2":   ("pfet_01v8_lvt", "kg",   "VGPV", "su",   "VDDA", 0.42, 16),
     "XMS":    ("nfet_01v8",     "ks",   "VGK",  "VSSA", "VSSA", 2,     3),
     "XMSC":   ("nfet_01v8_lvt", "kg",   "VCN",  "ks",   "VSSA", 2,     1),
     "XMK":    ("nfet_01v8",     "vcp",  "kg",   "VSSA", "VSSA", 0.42,  1),
@@ -129,7 +132,9 @@ BLOCKS = {"ptat": (PTAT, PTAT_RES), "vth": (VTH, VTH_RES)}
 
 
 def net_name(block, net):
-    return net if net in PORTS or "." in net else block + "." + net
+    if net in SHARED:
+        return SHARED[net]
+    return net if net in PORTS else block + "." + net
 
 
 def device(name):
