@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -42,10 +43,11 @@ def test_every_nmos_of_the_netlist_is_shifted():
 
 
 def test_renamed_devices_are_found():
-    cells = project_cells().replace("XN2 ", "XSTAGE2 ").replace("XNLA1 ", "XLOAD9 ")
-    nmos = osc_trip.prepare(cells).nmos
-    assert "m.xosc_p.xstage2.msky130_fd_pr__nfet_01v8_lvt" in nmos
-    assert "m.xosc_p.xload9.msky130_fd_pr__nfet_01v8_lvt" in nmos
+    cells = project_cells().replace("XN2 ", "XSTAGE2 ").replace("XND ", "XDIODE9 ")
+    setup = osc_trip.prepare(cells)
+    assert "m.xosc_p.xstage2.msky130_fd_pr__nfet_01v8_lvt" in setup.nmos
+    assert "m.xosc_v.xdiode9.msky130_fd_pr__nfet_01v8" in setup.nmos
+    assert ("xstage2", "m.xosc_p.xstage2.msky130_fd_pr__nfet_01v8_lvt") in setup.mos
 
 
 def test_missing_oscillator_fails():
@@ -142,6 +144,30 @@ def test_worst_keeps_its_sign(offsets, expected):
 # ------------------------------------------------------------------------------
 # Log
 # ------------------------------------------------------------------------------
+
+def test_probe_of_nodes_and_margins():
+    setup = osc_trip.prepare(project_cells())
+    assert [node for node, _ in setup.nodes] == list(osc_trip.NODES)
+    assert ("xpa", "m.xosc_p.xpa.msky130_fd_pr__pfet_01v8_lvt") in setup.mos
+    assert not any(path.startswith("m.xosc_v.") or path.startswith("m.xbank.") for _, path in setup.mos)
+    text = "probe +40mv node x 0.4048\nprobe +40mv margin xpa -0.0625\nprobe +40mv margin xpb 0.0886\n"
+    probed = osc_trip.probes(text)
+    assert probed["+40mv"]["node"] == {"x": 0.4048}
+    notes = osc_trip.probe_notes("+40mv", probed["+40mv"])
+    assert notes[0] == "note: +40mv at the P trip: X 0.4048 V"
+    assert "XPA" in notes[1] and "-62.5 mV" in notes[1]
+
+
+def test_garbled_probe_fails():
+    with pytest.raises(command.BenchError, match="unreadable probe"):
+        osc_trip.probes("probe +0mv node x abc\n")
+
+
+def test_net_missing_from_the_netlist_is_noted():
+    cells = re.sub(r"\bTAIL\b", "TL", project_cells())
+    setup = osc_trip.prepare(cells)
+    assert "tail" not in [node for node, _ in setup.nodes]
+    assert any("TAIL" in note for note in setup.notes)
 
 def test_printed_values_and_shift_checks():
     text = "vref_v = 0.5\nshift_error_v = 0\nshift_error_v = 6.9e-18\nother = 3\n"
