@@ -36,10 +36,16 @@ XPT4  TAIL  PB   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
+* The load and XN2 are identical lvt units, two a load side at 12.5 nA and XN2
+* at the 6.25 nA of XP2, so that XN2 trips with X balanced at XA. The load is
+* lvt for the input pair's V_SD: at fs, 70 C the tail sits only 60 mV
+* above VREF, and a standard-Vt load left it in triode with a gain of 1 to 2.
 XPA   XA    IRAMP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=2   l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ ramp input
 XPB   X     VRL  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=2    l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ reference input
-XNLA  XA    XA   VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.5  l=2   ad=0.15  as=0.15  pd=1.58  ps=1.58   $ load diode
-XNLB  X     XA   VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.5  l=2   ad=0.15  as=0.15  pd=1.58  ps=1.58   $ load mirror, small drain on X
+XNLA1 XA    XA   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ load diode unit, short for little charge on XA
+XNLA2 XA    XA   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ load diode unit
+XNLB1 X     XA   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ load mirror unit
+XNLB2 X     XA   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ load mirror unit
 
 * ------------------------------------------------------------------------------
 * Output latch
@@ -49,7 +55,7 @@ XNLB  X     XA   VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.5  l=2   ad=0.15  as=
 * holds Y high until OUT has settled. XPR is long and weaker than XN2, because a
 * trip with RB still low (EN high through the supply ramp) otherwise leaves the
 * two fighting with Y at mid-rail and the ramp never reset.
-XN2   YC    X    VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12  pd=1.42  ps=1.42   $ low-Vt, small gate on X
+XN2   YC    X    VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ one load unit at the load's density, short for little charge on X
 XN2C  Y     VDDA YC   VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ cascode, keeps Miller charge off X
 XP2   Y     PB   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ one unit, 6 nA hold
 XNF   Y     OUT  NF   VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ latch
