@@ -109,6 +109,57 @@ latch rested in its reset state. The trim bench raises EN 5 us into the run, as 
 0.07% and 10 ns 0.02%. The offset is nearly the same at every point, so the trim takes it out; the trim bench
 uses 25 ns with reltol = 1e-4, which costs about 110 s a run.
 
+**The comparator tripped up to 108 mV below VREF at fs, 1.62 V, 70 C.** The ramp input XPA ran out of drain
+voltage. The input pair's tail sits one lvt PMOS V_SG above VREF, which is only 40 to 60 mV with fast PMOS at
+70 C, while XA sat at the V_GS of the standard-Vt load, which slow NMOS raise. A +40 mV shift raises XA by
+40 mV and leaves the tail where it is, so XPA went further into triode and the first stage lost what gain it
+had. The low-Vt XN2 sinks XP2's 6.25 nA with X about 130 mV below XA, and that imbalance reached the input
+nearly undivided. The flavour difference alone explains only the few mV seen at the other corners. The table
+below gives the static trips and XPA's state at the trip before the repair. The trips, V_SD and margins come
+from the osc_trip bench of commit cb0fe81 on the relax_osc of b487130 (`signoff sim
+signoff/mobilitysense.toml osc_trip --corner fs_low`, schematic). The gains dX/dV_ramp and the tt figures come
+from a DC sweep of the ramp clamp in a hand-written deck on the same top level, which is not kept.
+
+| fs, 1.62 V | Trip less VREF | XPA V_SD at the trip | XPA V_DS - V_DSAT |
+|---|---|---|---|
+| 0 C, -40 mV | -7.3 mV | 161 mV | +120.3 mV |
+| 0 C, nominal | -9.1 mV | 122 mV | +81.7 mV |
+| 0 C, +40 mV | -13.3 mV | 84 mV | +43.2 mV |
+| 70 C, -40 mV | -16.4 mV | 83 mV | +30.9 mV |
+| 70 C, nominal | -31.6 mV | 46 mV | -7.7 mV |
+| 70 C, +40 mV | -108.2 mV | 10 mV | -62.5 mV |
+
+The first stage's gain at VREF was 2.3 at 70 C with nominal thresholds and 1.1 at +40 mV, while at tt,
+1.8 V, 27 C the same pair had 0.29 V of V_SD and a gain of 21, and tripped 6.4 mV low. In the
+oscillator the ramp overshoots the static trip by the comparator's delay, so the ramp peaks of doc/crossings.md
+(0.492 and 0.434 V) lie 24 and 42 mV above these trips.
+
+The load and XN2 are now identical lvt units (w = 0.42 um, l = 0.5 um), two a load side and one for XN2, so that
+XN2 runs at the load's current density and trips with X at XA. The lvt load lowers XA by about 150 mV, which
+leaves the pair about 0.15 V of V_SD and a gain of 9 at fs, 70 C, +40 mV. Longer units were tried first. At w = 1 um,
+l = 2 um the gate charge on X and XA made the trip 823 ns late and the delay share 11% at fs_low, and at
+w = 0.5 um, l = 1 um it was 481 ns and 7.8%. At l = 0.35 um the trip moved to -1.0 mV with a first-stage gain
+of 7.8 at fs, 70 C, +40 mV. XN2 stays lvt and XPR keeps its length. With RB at ground, Y at VDDA / 2 and the ramp
+at 0.6 V (ss, 0 C, 1.62 V, +40 mV, hand-written deck), XN2 sinks 12.4 uA against XPR's 3.3 uA, where the
+previous XN2 sank 15.5 uA. The table below gives the trip less VREF after the repair (osc_trip bench of commit
+c1907fb, `signoff sim signoff/mobilitysense.toml osc_trip --corner X`, schematic). XPA keeps 95 mV of saturation
+margin at the trip at fs_low, 70 C, +40 mV, its worst case.
+
+| Corner | 0 C, -40 mV | 0 C, nominal | 0 C, +40 mV | 70 C, -40 mV | 70 C, nominal | 70 C, +40 mV |
+|---|---|---|---|---|---|---|
+| tt | -0.38 mV | -0.35 mV | -0.32 mV | -0.62 mV | -0.59 mV | -0.57 mV |
+| ss_cold | -0.27 mV | -0.23 mV | -0.19 mV | -0.57 mV | -0.53 mV | -0.49 mV |
+| ff_hot | -0.56 mV | -0.53 mV | -0.51 mV | -0.80 mV | -0.78 mV | -0.77 mV |
+| fs_low | -0.32 mV | -0.30 mV | -0.30 mV | -0.55 mV | -0.60 mV | -0.72 mV |
+
+The repair costs delay, which the offset had hidden. The osc block bench at fixed 25 nA gives a delay share of
+6.6% at tt, 1.8 V (5.5% before) and 6.9% at fs_low (1.1% before, with the ramp cut short by the offset). From
+1.62 to 1.98 V at fs_low the period falls by 0.69%. The delay accounts for 0.28% of that (31 ns), and the
+ramp's slope, set by the mirror bank's ramp copy, for 0.44%, as it did before the repair. The trim bench at
+fs_low, 70 C now reads the -40 and +40 mV shifts 0.5 and 2.5 mV off (52 mV before), while the supply shift is
+1.79 C (1.73 C before) against 1.5 C, most of it outside the oscillator. These runs are on the schematic of
+the cell of commit c1907fb, which differs from the one simulated only in comments.
+
 ## 4. Conversion logic
 
 **The co-simulation ran its transient twice.** A deck with both a .tran line and a .control block with run
