@@ -5,6 +5,11 @@
 
 Every temperature is an ngspice run of its own, because the card's resistor coefficient is put back through
 the sheet-resistance parameter, which is read once per run. Each run prints one unit resistor against the card.
+
+The transient is nearly all of a run's time, so each run stops once the slower channel has given its cycles,
+at a frequency taken from the nearest run before it: the 10 C trim from a fixed floor, the 60 C trim from the
+10 C one, the first read from the trim pair at the point's temperature, the other reads from the first, and
+the threshold runs from the read at 1.8 V.
 """
 
 import sys
@@ -65,7 +70,10 @@ CYCLES = 20
 EN_RISE_S = 5e-6
 SETTLE_S = 60e-6
 SLOWEST_HZ = 50e3
-MARGIN = 0.8
+MARGIN = 0.9
+# A negative shift lowers V_GS and with it f_V, by the shift and the current
+# feedback term (about 1.1 times the shift), so twice the shift is allowed.
+SHIFT_ALLOWANCE = 2.0
 STEP_S = 25e-9
 RELTOL = 1e-4
 
@@ -228,6 +236,21 @@ def stop_time(slowest_hz):
     return SETTLE_S + (CYCLES + 2) / slowest_hz
 
 
+def expected_slowest(low, high, temp_c):
+    """The slower channel's frequency at temp_c, on straight lines through the trim pair's frequencies."""
+    share = (temp_c - decoder.TRIM_LOW_C) / (decoder.TRIM_HIGH_C - decoder.TRIM_LOW_C)
+    return min(one_low + share * (one_high - one_low) for one_low, one_high in zip(low[:2], high[:2]))
+
+
+def shifted_slowest(read, shift, vgs):
+    """The slower channel's frequency after a threshold shift, from the unshifted read at the same point."""
+    f_p, f_v = read[:2]
+    factor = 1.0 + SHIFT_ALLOWANCE * min(shift, 0.0) / vgs if vgs > 0.0 else 0.0
+    if factor < 0.5:
+        raise BenchError(f"sense V_GS of {vgs:.4f} V from the trim is too low to time a {shift * 1e3:+.0f} mV run")
+    return min(f_p, f_v * factor)
+
+
 def run(label, folder, header, cells, setup, temp_c, res, vdd, shift, stop):
     path = folder / f"{label}.sp"
     data = folder / f"{label}.txt"
@@ -306,18 +329,13 @@ def main():
     for note in setup.notes:
         print(note)
 
-    slowest = {"hz": SLOWEST_HZ}
-
-    def point(label, at_c, vdd, shift=0.0):
-        # The PTAT channel slows in the cold roughly as T, and the threshold channel
-        # speeds up, so the 10 C run bounds both below once scaled to the point.
-        scale = min(1.0, (at_c + decoder.KELVIN) / (decoder.TRIM_LOW_C + decoder.KELVIN))
-        return run(label, folder, header, cells, setup, at_c, res, vdd, shift, stop_time(slowest["hz"] * scale))
+    def point(label, at_c, vdd, slowest_hz, shift=0.0):
+        return run(label, folder, header, cells, setup, at_c, res, vdd, shift, stop_time(slowest_hz))
 
     try:
-        low = point("trim_10c", decoder.TRIM_LOW_C, TRIM_VDD)
-        slowest["hz"] = MARGIN * min(low[:2])
-        high = point("trim_60c", decoder.TRIM_HIGH_C, TRIM_VDD)
+        low = point("trim_10c", decoder.TRIM_LOW_C, TRIM_VDD, SLOWEST_HZ)
+        # f_P rises with temperature and f_V hardly moves, so the 10 C run bounds both at 60 C.
+        high = point("trim_60c", decoder.TRIM_HIGH_C, TRIM_VDD, MARGIN * min(low[:2]))
         # The decoder knows the card's nominal coefficient only, as it would on silicon,
         # whatever sheet value the run restored.
         trim = decoder.trim(low[:2], high[:2])
@@ -326,9 +344,12 @@ def main():
         print(f"trim_vgs_low_v = {trim.vgs_low:.8g}")
         print(f"trim_vgs_high_v = {trim.vgs_high:.8g}")
 
-        readings, counts = [], []
+        readings, counts, reads = [], [], {}
+        slowest = expected_slowest(low, high, temp_c)
         for vdd in SUPPLIES:
-            f_p, f_v, _ = point(f"read_{vdd:g}v", temp_c, vdd)
+            f_p, f_v, _ = point(f"read_{vdd:g}v", temp_c, vdd, MARGIN * slowest)
+            reads[vdd] = (f_p, f_v)
+            slowest = min(f_p, f_v)
             reading = decoder.temperature(trim, f_p)
             readings.append(reading)
             counts += [decoder.frequency_to_count(f_p, 10), decoder.frequency_to_count(f_v, 10)]
@@ -338,7 +359,8 @@ def main():
         print(f"supply_shift_c = {spread(readings):.4f}")
 
         for shift in SHIFTS:
-            f_p, f_v, moved = point(f"shift_{shift * 1e3:+.0f}mv", temp_c, TRIM_VDD, shift)
+            slowest = shifted_slowest(reads[TRIM_VDD], shift, trim.vgs_line(temp_c))
+            f_p, f_v, moved = point(f"shift_{shift * 1e3:+.0f}mv", temp_c, TRIM_VDD, MARGIN * slowest, shift)
             reading_c, shift_mv = decoder.decode(trim, f_p, f_v)
             counts += [decoder.frequency_to_count(f_p, 10), decoder.frequency_to_count(f_v, 10)]
             print(f"shift {shift * 1e3:+.0f} mV: decoded {reading_c:.3f} C, read {shift_mv:+.3f} mV, DC reference {moved * 1e3:+.3f} mV")

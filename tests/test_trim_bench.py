@@ -173,6 +173,25 @@ def test_stop_time_holds_the_cycles():
     assert "tran 2.5e-08 0.00045" in make(0.0)
 
 
+def test_slowest_on_the_trim_lines():
+    low, high = (76e3, 91e3, 0.0), (100e3, 92e3, 0.0)
+    assert trim_bench.expected_slowest(low, high, 0.0) == pytest.approx(71.2e3)
+    assert trim_bench.expected_slowest(low, high, 35.0) == pytest.approx(88e3)
+    assert trim_bench.expected_slowest(low, high, 70.0) == pytest.approx(92.2e3)
+
+
+@pytest.mark.parametrize("shift, expected", [(-0.04, 75.8333e3), (0.04, 88e3), (0.0, 88e3)])
+def test_slowest_after_a_shift(shift, expected):
+    # f_V is allowed to fall by twice the shift over V_GS, and only for a negative shift
+    assert trim_bench.shifted_slowest((88e3, 91e3), shift, 0.48) == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("vgs", [0.0, -0.4, 0.1])
+def test_slowest_after_a_shift_needs_a_sense_vgs(vgs):
+    with pytest.raises(trim_bench.BenchError, match="too low"):
+        trim_bench.shifted_slowest((88e3, 91e3), -0.04, vgs)
+
+
 @pytest.mark.parametrize("core, node", [(HIERARCHICAL, "xdut.xcore.xptat.sr"), (FLAT, "xdut.xcore.xptat_sr")])
 def test_false_operating_point_guard_before_transient(core, node):
     lines = make(0.04, core=core).split("\n")
