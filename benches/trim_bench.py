@@ -64,6 +64,13 @@ NODESETS = (
     ("xdut.xcore.xptat.rp4",  0.0128),
 )
 
+# Kick gates of the two start-ups, printed after the shift in the threshold
+# runs, where the kick must be off. Schematic paths, mapped as the nodesets.
+KICK_GATES = (
+    ("ptat", "xdut.xcore.xptat.kg"),
+    ("vth",  "xdut.xcore.xvth.kg"),
+)
+
 # Transient. The oscillators start from EN as they do under the logic, because
 # with EN high at the operating point the comparator latch can rest in reset.
 CYCLES = 20
@@ -90,6 +97,8 @@ class Setup:
     nodesets: list
     rails: list
     notes: list = field(default_factory=list)
+    kick_gates: list = field(default_factory=list)
+    missing_kick_gates: list = field(default_factory=list)
 
 
 # ------------------------------------------------------------------------------
@@ -169,10 +178,24 @@ def prepare(cells_text, top_text):
             notes.append(f"note: no net {path} in this netlist, so its nodeset is dropped")
         else:
             nodesets.append((name, value))
+    kick_gates, missing = [], []
+    for name, path in KICK_GATES:
+        node = hierarchy.node(path)
+        if node is None:
+            missing.append(path)
+        else:
+            kick_gates.append((name, node))
     nodes = rails.resistor_nodes(text)
     if not nodes:
         raise netlist.NetlistError("the netlist holds no res_xhigh_po unit to check against the rails")
-    return Setup(top, nmos, nodesets, nodes, notes)
+    return Setup(top, nmos, nodesets, nodes, notes, kick_gates, missing)
+
+
+def require_kick_gates(setup):
+    """The threshold runs print both kick gates, so a netlist without them can't be read."""
+    if setup.missing_kick_gates:
+        raise netlist.NetlistError(f"no kick gate net {' or '.join(setup.missing_kick_gates)} in this netlist,"
+                                   " so the threshold runs can't print the kick gates")
 
 
 def deck(header, cells, setup, temp_c, res, vdd, shift, data, stop):
@@ -208,6 +231,8 @@ def deck(header, cells, setup, temp_c, res, vdd, shift, data, stop):
         for index, path in enumerate(setup.nmos):
             lines += [f"let d{index} = @{path}[delvto] + {shift}", f"alter @{path}[delvto] = d{index}"]
         lines += ["op", *check]
+        for name, node in setup.kick_gates:
+            lines += [f"let kick_{name} = v({node})", f'echo "kick_gate_{name}_v = $&kick_{name}"']
     lines += [
         "let vgs_after = v(gref)",
         'echo "vgs_after_v = $&vgs_after"',
@@ -257,11 +282,13 @@ def run(label, folder, header, cells, setup, temp_c, res, vdd, shift, stop):
     path.write_text(deck(header, cells, setup, temp_c, res, vdd, shift, data, stop))
     data.unlink(missing_ok=True)
     returncode, text, notes, log = command.simulate(path, folder)
-    values = _printed(text)
+    values = _printed(text, kick_names(setup) if shift else ())
     if "isup_op_a" in values and values["isup_op_a"] > FALSE_OP_A:
         raise BenchError(f"{label}: false operating point, {values['isup_op_a'] * 1e6:.2f} uA from the supply; see {log}")
     command.check_log(label, returncode, text, notes, log)
     missing = set(PRINTED) - set(values)
+    if shift:
+        missing |= set(kick_names(setup)) - set(values)
     if missing:
         raise BenchError(f"{label} printed no {', '.join(sorted(missing))}; see {log}")
 
@@ -285,17 +312,22 @@ def run(label, folder, header, cells, setup, temp_c, res, vdd, shift, stop):
     f_p = _frequency(label, *signals["osc_p"], vdd)
     f_v = _frequency(label, *signals["osc_v"], vdd)
     data.unlink()
-    return f_p, f_v, moved
+    kicks = {name: values[f"kick_gate_{name}_v"] for name, _ in setup.kick_gates} if shift else {}
+    return f_p, f_v, moved, kicks
 
 
 PRINTED = ("r_unit_ohm", "i_sense_a", "vgs_before_v", "vgs_after_v", "isup_op_a")
 
 
-def _printed(text):
+def kick_names(setup):
+    return tuple(f"kick_gate_{name}_v" for name, _ in setup.kick_gates)
+
+
+def _printed(text, extra=()):
     values = {}
     for line in text.split("\n"):
         name, equals, number = line.partition(" = ")
-        if equals and name.strip() in PRINTED:
+        if equals and name.strip() in PRINTED + tuple(extra):
             try:
                 values[name.strip()] = float(number)
             except ValueError:
@@ -320,6 +352,7 @@ def main():
 
     try:
         setup = prepare(Path(cells).read_text(), TOP.read_text())
+        require_kick_gates(setup)
     except (OSError, netlist.NetlistError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
@@ -347,7 +380,7 @@ def main():
         readings, counts, reads = [], [], {}
         slowest = expected_slowest(low, high, temp_c)
         for vdd in SUPPLIES:
-            f_p, f_v, _ = point(f"read_{vdd:g}v", temp_c, vdd, MARGIN * slowest)
+            f_p, f_v, _, _ = point(f"read_{vdd:g}v", temp_c, vdd, MARGIN * slowest)
             reads[vdd] = (f_p, f_v)
             slowest = min(f_p, f_v)
             reading = decoder.temperature(trim, f_p)
@@ -360,7 +393,12 @@ def main():
 
         for shift in SHIFTS:
             slowest = shifted_slowest(reads[TRIM_VDD], shift, trim.vgs_line(temp_c))
-            f_p, f_v, moved = point(f"shift_{shift * 1e3:+.0f}mv", temp_c, TRIM_VDD, MARGIN * slowest, shift)
+            f_p, f_v, moved, kicks = point(f"shift_{shift * 1e3:+.0f}mv", temp_c, TRIM_VDD, MARGIN * slowest, shift)
+            for name, volts in kicks.items():
+                print(f"kick_gate_{name}_v = {volts:.6g}")
+            print(f"shift {shift * 1e3:+.0f} mV: kick gate "
+                  + ", ".join(f"{name.upper()} at {volts * 1e3:.1f} mV" for name, volts in kicks.items())
+                  + " after the shift")
             reading_c, shift_mv = decoder.decode(trim, f_p, f_v)
             counts += [decoder.frequency_to_count(f_p, 10), decoder.frequency_to_count(f_v, 10)]
             print(f"shift {shift * 1e3:+.0f} mV: decoded {reading_c:.3f} C, read {shift_mv:+.3f} mV, DC reference {moved * 1e3:+.3f} mV")

@@ -13,6 +13,7 @@ CASES = Path(__file__).parent / "cases"
 HIERARCHICAL = (CASES / "core_hierarchical.spice").read_text()
 FLAT = (CASES / "core_flat.spice").read_text()
 TOP = (CASES / "top_small.spice").read_text()
+KICK = (CASES / "core_kick.spice").read_text()
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -213,3 +214,76 @@ def test_printed_values(text, message):
 
 def test_rail_limit():
     assert rails.LIMIT_MV == 50.0
+
+
+# ------------------------------------------------------------------------------
+# Kick gates
+# ------------------------------------------------------------------------------
+
+def flat_with_kick_gates():
+    return FLAT.replace("C0  xptat_sr", "X12 xptat_VCN xptat_kg VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1\n"
+                                         "X13 D1 xvth_kg VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1\nC0  xptat_sr")
+
+
+@pytest.mark.parametrize("core, nodes", [
+    (KICK, [("ptat", "xdut.xcore.xptat.kg"), ("vth", "xdut.xcore.xvth.kg")]),
+    (flat_with_kick_gates(), [("ptat", "xdut.xcore.xptat_kg"), ("vth", "xdut.xcore.xvth_kg")]),
+])
+def test_kick_gates_mapped_to_the_netlist(core, nodes):
+    found = setup(core)
+    assert found.kick_gates == nodes
+    assert not found.missing_kick_gates
+    trim_bench.require_kick_gates(found)
+
+
+@pytest.mark.parametrize("core", [HIERARCHICAL, FLAT])
+def test_netlist_without_kick_gates_fails(core):
+    found = setup(core)
+    assert found.missing_kick_gates == ["xdut.xcore.xptat.kg", "xdut.xcore.xvth.kg"]
+    with pytest.raises(netlist.NetlistError, match="no kick gate net xdut.xcore.xptat.kg or xdut.xcore.xvth.kg"):
+        trim_bench.require_kick_gates(found)
+
+
+def test_one_kick_gate_missing_fails():
+    found = setup(KICK.replace("XMK   D1   kg", "XMK   D1   kx").replace("XMKS  kg   g1", "XMKS  kx   g1")
+                  .replace("XMKW  kg   VSSA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20\nXMKS  kx",
+                           "XMKW  kx   VSSA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20\nXMKS  kx"))
+    assert found.kick_gates == [("ptat", "xdut.xcore.xptat.kg")]
+    with pytest.raises(netlist.NetlistError, match="no kick gate net xdut.xcore.xvth.kg in"):
+        trim_bench.require_kick_gates(found)
+
+
+def test_project_circuit_has_kick_gates():
+    # fails until both start-ups carry a kg net
+    trim_bench.require_kick_gates(trim_bench.prepare(project_cells(), trim_bench.TOP.read_text()))
+
+
+@pytest.mark.parametrize("shift", [-0.04, 0.04])
+def test_kick_gates_printed_after_the_shift(shift):
+    lines = make(shift, core=KICK).split("\n")
+    for name, node in (("ptat", "xdut.xcore.xptat.kg"), ("vth", "xdut.xcore.xvth.kg")):
+        echo = lines.index(f'echo "kick_gate_{name}_v = $&kick_{name}"')
+        assert lines[echo - 1] == f"let kick_{name} = v({node})"
+        assert lines.index(next(line for line in lines if line.startswith("alter @"))) < echo
+        assert echo < lines.index(next(line for line in lines if line.startswith("tran ")))
+    shifted_op = max(index for index, line in enumerate(lines) if line == "op")
+    assert shifted_op < lines.index('echo "kick_gate_ptat_v = $&kick_ptat"')
+
+
+def test_no_kick_gates_without_shift():
+    assert not [line for line in make(0.0, core=KICK).split("\n") if "kick" in line]
+
+
+def test_kick_gate_values_read():
+    found = setup(KICK)
+    values = trim_bench._printed("kick_gate_ptat_v = 0.0123\nkick_gate_vth_v = 1.79\nisup_op_a = 1e-7\n",
+                                 trim_bench.kick_names(found))
+    assert values == {"kick_gate_ptat_v": 0.0123, "kick_gate_vth_v": 1.79, "isup_op_a": 1e-7}
+    assert "kick_gate_ptat_v" not in trim_bench._printed("kick_gate_ptat_v = 0.0123\n")
+
+
+def test_shift_run_without_kick_gate_prints_fails(tmp_path, monkeypatch):
+    text = "r_unit_ohm = 5e5\ni_sense_a = 2.5e-8\nvgs_before_v = 0.47\nvgs_after_v = 0.51\nisup_op_a = 1.5e-7\nkick_gate_ptat_v = 0.01\n"
+    monkeypatch.setattr(trim_bench.command, "simulate", lambda path, folder: (0, text, "", tmp_path / "shift.log"))
+    with pytest.raises(trim_bench.BenchError, match="printed no kick_gate_vth_v"):
+        trim_bench.run("shift", tmp_path, "h.spice", "c.spice", setup(KICK), 27.0, "typical", 1.8, 0.04, 4.5e-4)
