@@ -57,6 +57,7 @@ LOW_SHARE = 0.15
 STEP_S = 25e-9
 STOP_MARGIN = 1.5
 STOP_SPARE_S = 1.5e-6
+NUDGES_V = (3e-6, -11e-6, 29e-6)
 
 # Nodesets, by schematic path and mapped to the netlist simulated. Newton steps
 # from zero can drive the voltage term of res_xhigh_po into overflow.
@@ -269,9 +270,42 @@ def check_lines(setup, start=""):
     ]
 
 
-def clamp_lines(variable):
-    """Alters that set each clamp to the control variable variable_CHANNEL."""
-    return [f"alter vclamp_{channel} dc = ${variable}_{channel}" for channel in CHANNELS]
+def solve_lines(vdd, analysis, again, start=""):
+    """An analysis, redone with the clamps moved by each of NUDGES_V in turn while its operating point is false.
+
+    Some clamp voltages give a false operating point from any start, while a few uV away the same circuit
+    solves. again(nudge) gives the alters for a nudge. The search reads the ramp node itself, not the clamp.
+    """
+    low, high = REFERENCE_RANGE_A
+    pins = " | ".join(f"(vecmin(v({pin})) lt {PIN_MARGIN_V}) | (vecmax(v({pin})) gt {vdd - PIN_MARGIN_V})"
+                      for pin in ("ibp", "ibv"))
+    currents = " | ".join(f"(i({meter}){start} lt {low}) | (i({meter}){start} gt {high})" for meter in ("vam_ibp", "vam_ibv"))
+    lines = [analysis]
+    for depth, nudge in enumerate(NUDGES_V):
+        indent = "  " * depth
+        lines += [f"{indent}let op_false = {pins} | {currents}",
+                  f"{indent}if op_false",
+                  f'{indent}  echo "op_retry = 1"',
+                  *(f"{indent}  {line}" for line in again(nudge)),
+                  f"{indent}  {analysis}"]
+    lines += ["  " * depth + "end" for depth in reversed(range(len(NUDGES_V)))]
+    return lines
+
+
+def clamp_lines(variable, nudge=0.0):
+    """Alters that set each clamp to the control variable variable_CHANNEL, moved by nudge volts."""
+    lines = []
+    for channel in CHANNELS:
+        if nudge:
+            sign = "+" if nudge > 0 else "-"
+            lines += [f"let nudged = ${variable}_{channel} {sign} {abs(nudge)}", f"alter vclamp_{channel} dc = nudged"]
+        else:
+            lines += [f"alter vclamp_{channel} dc = ${variable}_{channel}"]
+    return lines
+
+
+def nudged(variable):
+    return lambda nudge: clamp_lines(variable, nudge)
 
 
 def search_lines(setup, vdd, brackets, steps):
@@ -284,7 +318,7 @@ def search_lines(setup, vdd, brackets, steps):
     for channel in CHANNELS:
         lines += [f"  let mid = ($low_{channel} + $high_{channel}) / 2",
                   f'  set mid_{channel} = "$&mid"']
-    steps_lines = clamp_lines("mid") + ["op"] + check_lines(setup)
+    steps_lines = clamp_lines("mid") + solve_lines(vdd, "op", nudged("mid")) + check_lines(setup)
     lines += ["  " + line for line in steps_lines]
     for channel in CHANNELS:
         lines += [f"  let trip_in = v(ramp_{channel})",
@@ -327,7 +361,7 @@ def mean_lines(setup, vdd):
     lines = []
     for channel in CHANNELS:
         lines += [f"let mean = ($low_{channel} + $high_{channel}) / 4", f'set mean_{channel} = "$&mean"']
-    return lines + [*clamp_lines("mean"), "op", *check_lines(setup)]
+    return lines + [*clamp_lines("mean"), *solve_lines(vdd, "op", nudged("mean")), *check_lines(setup)]
 
 
 def deck(header, cells, setup, temp_c, res, vdd, brackets, steps, data):
@@ -368,7 +402,7 @@ def deck(header, cells, setup, temp_c, res, vdd, brackets, steps, data):
         *clamp_lines("start"),
         *rails.save_lines(setup.rails),
         "save v(ramp_p) v(ramp_v) v(osc_p) v(osc_v) i(vsup) v(ibp) v(ibv) i(vam_ibp) i(vam_ibv) i(vam_out_p) i(vam_out_v)",
-        f"tran {STEP_S} $stop",
+        *solve_lines(vdd, f"tran {STEP_S} $stop", nudged("start"), "[0]"),
         *check_lines(setup, "[0]"),
         f"wrdata {data.name} v(ramp_p) v(ramp_v) v(osc_p) v(osc_v)",
         ".endc",
@@ -501,6 +535,9 @@ def run(label, folder, header, cells, setup, temp_c, res, vdd, brackets, steps):
     if overflows:
         print(f"{label}: {overflows} Newton steps overflowed the voltage term of res_xhigh_po;"
               " every analysis that followed passed its checks")
+    retries = text.count("op_retry = 1")
+    if retries:
+        print(f"{label}: {retries} false operating points solved again a few uV away")
     signals = waveform.read_wrdata(data, ["ramp_p", "ramp_v", "osc_p", "osc_v"])
     channels, trips, c_eff = {}, {}, {}
     for channel in CHANNELS:

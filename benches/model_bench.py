@@ -105,7 +105,7 @@ def noise_deck(header, cells, setup, temp_c, res, vdd):
     lines += ["", "* comparators at their trips"]
     for channel in CHANNELS:
         lines += [f"let trip = ($low_{channel} + $high_{channel}) / 2", f'set trip_{channel} = "$&trip"']
-    lines += [*mismatch.clamp_lines("trip"), "op",
+    lines += [*mismatch.clamp_lines("trip"), *mismatch.solve_lines(vdd, "op", mismatch.nudged("trip")),
               *mismatch.check_lines(setup)]
     for channel in CHANNELS:
         lines += [f"let level = v(ramp_{channel})", f'echo "trip_{channel}_v = $&level"',
@@ -215,7 +215,7 @@ def block_run(folder, header, cells, setup, temp_c, res, vdd):
 def transistor_run(folder, header, cells, setup, label, temp_c, res):
     scale = min(1.0, (temp_c + decoder.KELVIN) / (decoder.TRIM_LOW_C + decoder.KELVIN))
     stop = trim_bench.stop_time(trim_bench.SLOWEST_HZ * scale)
-    f_p, f_v, _, _ = trim_bench.run(label, folder, header, cells, setup, temp_c, res, trim_bench.TRIM_VDD, 0.0, stop)
+    f_p, f_v, _ = trim_bench.run(label, folder, header, cells, setup, temp_c, res, trim_bench.TRIM_VDD, 0.0, stop)
     return f_p, f_v
 
 

@@ -51,8 +51,8 @@ SENSE_PORT = "ibv"
 AMMETER = "vsense_ibv"
 AMMETER_NET = "ibv_sense"
 
-# The resistor chain of the PTAT reference has a false operating point of
-# hundreds of volts, which an op after the threshold shift can fall into.
+# Both resistor chains have false operating points of hundreds of volts, which
+# an op after the threshold shift, or the transient's own op, can fall into.
 # Paths are the schematic's and are mapped to the netlist simulated.
 NODESETS = (
     ("xdut.vgn",              0.45),
@@ -62,6 +62,7 @@ NODESETS = (
     ("xdut.xcore.xptat.rp2",  0.0384),
     ("xdut.xcore.xptat.rp3",  0.0256),
     ("xdut.xcore.xptat.rp4",  0.0128),
+    ("xdut.xcore.xvth.g1",    0.45),
 )
 
 # Kick gates of the two start-ups, printed after the shift in the threshold

@@ -178,13 +178,13 @@ lists these findings in the same form.
        rows in about 100 us.
      - high
      - A reference whose current at the end of the run lies outside 12 to 50 nA reads the run's length.
-     - ``ptat_startup``, ``vth_startup`` and ``core_startup``, and the ``startup_discharge`` fault of
-       ``signoff/bias_core.toml``, which reads 1200 us at tt, 0 C.
+     - ``ptat_startup``, ``vth_startup`` and ``core_startup``, and the ``kick_on_sense_node`` fault of
+       ``signoff/bias_core.toml`` (the start-up fault before the sensing start-up read 1200 us at tt, 0 C).
    * - E2
      - Once bias_core is drawn, a patch to its schematic alone never reaches a simulation.
      - high
      - A slip in the drawn core patches the schematic and the layout script alike, and its build redraws.
-     - ``tests/faults/startup_discharge.patch`` with ``build = "make layout"``, aimed at ``core_startup``.
+     - ``tests/faults/kick_on_sense_node.patch`` with ``build = "make layout"``, aimed at ``core_recovery``.
    * - E3
      - The two-point trim removes every constant offset and gain, so such a slip can't move a trimmed figure.
      - high
@@ -252,3 +252,83 @@ below lists the findings in the same form.
      - Every crossing keeps a bound of one oscillator period without clock latency, and only its hold check
        is false.
      - ``flow/constraint.sdc`` and the ``flow_slack`` row.
+
+4. Findings on the repairs, the fourth corner and the remaining blocks
+---------------------------------------------------------------------
+
+The state with every row met at three corners and the core drawn was reviewed against the plan of the repairs,
+the fs_low corner and the drawing of the other blocks. The table below lists the findings in the same form.
+D1 and R4 are covered by the drawing of mirror_bank, relax_osc and out_buffer, which is not built yet and is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - U1
+     - Both loops opened on their loop-break pins after start-up and the gate sides held at VSSA for 100 us
+       left the PTAT reference dead at 0 C at every corner, because each start-up was a one-shot on a
+       capacitor and the zero-current state a DC solution. A mismatch sample at ss_cold fell into it in DC.
+     - high
+     - A start-up that senses the running current in each reference: a cascoded copy holds the kick gate
+       low, a PMOS pull-up lifts it while the current is missing (the PTAT pull-up a copy of the threshold
+       reference's current, the threshold pull-up gated by its own VCN).
+     - The ``core_recovery`` row of ``signoff/bias_core.toml`` (``benches/core_recovery.sp``, extracted core,
+       four corners, 0 and 70 C, within 5 %), ``core_startup`` at four corners, the ``kick_on_sense_node``
+       fault, and the mismatch bench without its operating-point retries.
+   * - F1
+     - At fs, 1.62 V, 70 C the comparator tripped below VREF by an offset that moved with the threshold, so the
+       threshold reading was 52 mV off and the supply shift 1.73 C.
+     - high
+     - The cause was the ramp input XPA in triode with fast PMOS and slow NMOS, not only the flavour
+       difference. The load and XN2 are identical lvt units, so X balances at XA with about 0.15 V for XPA.
+       fs_low is a locked corner of both configurations.
+     - The ``comparator_offset`` row (``benches/osc_trip.py``, trip less VREF within 2 mV at four corners,
+       0 and 70 C, nominal and +-40 mV) and every row at fs_low. The supply shift at fs_low is still
+       1.79 C and is listed in ``signoff/pending``.
+   * - D1
+     - mirror_bank, relax_osc and out_buffer have no layout, so the monitor's rows, the supply current among
+       them, run on their schematics.
+     - high
+     - Each block drawn by its own script with a configuration of kind analog and its locked row.
+     - Not built yet. The three locked limits files are copied into ``signoff/`` and each block has a pending
+       row.
+   * - R1
+     - CI with a fourth corner would not fit 30 minutes on 8 cores.
+     - high
+     - A budget from each run's CPU time (``doc/ci_budget.md``). The trim bench stops each run from the
+       frequency of the run before it, about 11 % less CPU.
+     - The wall time that ``.ci/run`` prints, and the README's budget.
+   * - R2
+     - The first diagnosis of F1 (the two NMOS flavours) did not explain an offset growing from 8 to 66 mV
+       with a shift that moves both flavours alike, and its sizing rule needed a width below the kit's least.
+     - high
+     - The oscillator was swept alone at fs, 1.62 V, 70 C with each device's saturation margin, which showed
+       XPA in triode. XN2 and the load are one lvt unit size.
+     - ``benches/osc_trip.py`` prints X, XA, NBC, TAIL and every margin, recorded in
+       ``doc/design_failures.md``. The ``comparator_offset`` row.
+   * - R3
+     - A weaker XN2 would lose to the release device XPR with a trip at RB low, which brings back the lock-up
+       with EN high through the supply ramp.
+     - high
+     - XN2 stays lvt at the load's current density and sinks 12.4 uA against XPR's 3.3 uA at ss, 0 C, 1.62 V,
+       +40 mV.
+     - The ``powerup_running`` row at four corners.
+   * - R4
+     - The per-block supply shares used the wrong slope, and the buffer's share left out the resets.
+     - medium
+     - Shares of 0.5 %, 0.15 % and 0.16 % of f_P, and 24 nA for a buffer, in the locked limits files.
+     - The ``osc_supply``, ``copy_supply`` and ``buffer_current`` rows, not built yet (pending).
+   * - R5
+     - The start-up margin was set at ss_cold, while the threshold reference's current is lowest with fast
+       NMOS at 70 C and -40 mV, and a pull-up set by an NMOS threshold moves with the shift.
+     - medium
+     - Each sense copy is sized at its reference's lowest current (PTAT 6.3 nA at 18.8 nA, threshold 5.7 nA
+       at 19 nA), and both pull-ups are PMOS.
+     - ``core_recovery`` prints each pull-up's and kick's current at every corner, and the trim bench prints
+       both kick gates' voltages in its +-40 mV runs.

@@ -48,6 +48,13 @@ def test_deck_restores_the_coefficient_once():
     assert "option reltol=1e-05" in text and text.count("mult=1e12") == 2
 
 
+def test_false_point_is_solved_again_nudged():
+    lines = mismatch.solve_lines(1.8, "op", mismatch.nudged("mid"))
+    assert sum(line.strip() == "op" for line in lines) == 1 + len(mismatch.NUDGES_V)
+    assert sum(line.strip() == "end" for line in lines) == len(mismatch.NUDGES_V)
+    assert "let nudged = $mid_p - 1.1e-05" in [line.strip() for line in lines]
+
+
 def test_only_the_overflow_message_is_let_through():
     assert mismatch.OVERFLOW.search("Error: 4.28849e+177, 2 out of range for ^")
     assert not mismatch.OVERFLOW.search("Error: no such vector vam_ibp#branch")

@@ -77,13 +77,13 @@ def test_nmos_count_mismatch_fails():
 
 def test_nodesets_of_the_schematic():
     assert dict(setup().nodesets) == {"xdut.vgn": 0.45, "xdut.xcore.xptat.vcn": 0.53, "xdut.xcore.xptat.sr": 0.064,
-                                      "xdut.xcore.xptat.rp1": 0.0512}
+                                      "xdut.xcore.xptat.rp1": 0.0512, "xdut.xcore.xvth.g1": 0.45}
 
 
 def test_nodesets_of_the_flat_core_and_notes_for_the_rest():
     found = setup(FLAT)
     assert dict(found.nodesets) == {"xdut.vgn": 0.45, "xdut.xcore.xptat_vcn": 0.53, "xdut.xcore.xptat_sr": 0.064,
-                                    "xdut.xcore.xptat_rp1": 0.0512}
+                                    "xdut.xcore.xptat_rp1": 0.0512, "xdut.xcore.xvth_g1": 0.45}
     assert len(found.notes) == 3
     assert all(note.startswith("note: no net xdut.xcore.xptat.rp") for note in found.notes)
 

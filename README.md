@@ -29,7 +29,7 @@ The blocks are listed in the following table.
 |---|---|---|
 | Threshold reference | `cells/vth_ref.spice` | Vgs/R self-biased source, I_V = V_GS / R_V, R_V = 33 units of res_xhigh_po |
 | PTAT reference | `cells/ptat_ref.spice` | subthreshold beta multiplier, K = 8, R_P = 5 units |
-| Bias core | `cells/bias_core.spice` | both references, with each loop-break pair (VGN and VGK, D1 and M2G) brought out as two pins that the level above joins; drawn by `layout/bias_core.py` |
+| Bias core | `cells/bias_core.spice` | both references, each with a start-up that senses its running current, and each loop-break pair (VGN and VGK, D1 and M2G) brought out as two pins that the level above joins; drawn by `layout/bias_core.py` |
 | Mirror bank | `cells/mirror_bank.spice` | cascoded PMOS copies, enable on the cascode gates |
 | Relaxation oscillator | `cells/relax_osc.spice` | 0.52 pF MIM ramp to VREF through an NMOS-and-MIM filter, comparator biased from its own channel |
 | Output buffer | `cells/out_buffer.spice` | first stage tripping at an NMOS V_GS, then inverters |
@@ -69,11 +69,22 @@ Two commands set up a fresh machine and run everything. Both install the Python 
 ## 3. Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and is the project's sign-off.
-`signoff run signoff/mobilitysense.toml` runs every bench at the typical, slow-cold and fast-hot corners and
-holds each figure to the specification's limits in `signoff/mobilitysense.limits.toml`, which is a locked
-copy, and plants its two faults (`tests/faults/window_off_by_one.patch` against the logic bench and `tests/faults/vref_from_core.patch` against the model's agreement). `signoff run signoff/bias_core.toml` checks the drawn core alone: DRC, LVS, its extraction and its
-start-up row from `signoff/bias_core.limits.toml`, also locked, and its two planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
-`signoff/pending`, which also lists every part of the specification that is not built yet.
+`signoff run signoff/mobilitysense.toml` runs every bench at the four locked corners (tt; ss, 1.62 V, 0 C;
+ff, 1.98 V, 70 C; fs, 1.62 V, 70 C) and holds each figure to the specification's limits in
+`signoff/mobilitysense.limits.toml`, which is a locked copy, and plants its two faults
+(`tests/faults/window_off_by_one.patch` against the logic bench and `tests/faults/vref_from_core.patch` against
+the model's agreement). `signoff run signoff/bias_core.toml` checks the drawn core alone: DRC, LVS, its
+extraction, the start-up row from `signoff/bias_core.limits.toml`, also locked, the project's own recovery row,
+and its two planted faults (`tests/faults/kick_on_sense_node.patch` against the recovery row and
+`tests/faults/crossed_k_unit.patch` against LVS). The locked files of the three blocks still to be drawn
+(`signoff/mirror_bank.limits.toml`, `signoff/relax_osc.limits.toml`, `signoff/out_buffer.limits.toml`) are
+copied but have no configuration yet. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failure is listed in `signoff/pending`, which also lists every part of the specification that is not
+built yet.
+
+CI must end within 30 minutes on 8 cores. The budget, made from each run's CPU time, is kept in
+`doc/ci_budget.md`. Most of it goes to the trim bench (12 points of 7 transient runs, about 6300 s of CPU), the
+conversion bench (about 2250 s) and the model bench with its fault (about 2000 s).
 
 ## 4. Results
 
@@ -132,4 +143,5 @@ The table below is the row table of `signoff run signoff/bias_core.toml` on comm
 | `doc/design_review.rst` | review findings with the test or run that covers each |
 | `doc/design_failures.md` | failures met while designing, with cause and fix |
 | `doc/crossings.md` | block and trim benches at the crossings of the ranges, and the trim bench under mismatch |
+| `doc/ci_budget.md` | CPU time of each bench and the CI budget |
 | `signoff/pending` | rows not met and parts not built, with reasons |

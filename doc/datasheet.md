@@ -28,6 +28,21 @@ The monitor is made of the blocks in the table below.
 | Decoder and trim | `mobilitysense/decoder.py` | temperature and threshold shift from the two codes |
 | Model | `mobilitysense/model.py` | references, channels, codes, trim and noise from block figures |
 
+Each reference has a start-up that senses its running current. A cascoded copy of the reference's current pulls
+the kick gate kg to VSSA, and a weak PMOS pull-up lifts kg while that current is missing, so that the kick device
+injects current into the loop's diode side until the reference runs again. The table below lists the devices and
+the currents measured by the recovery bench on the extracted core at every corner, 0 and 70 C. The kick current
+with the references running is at most 3.4 pA, below 0.02 % of either reference.
+
+| Reference | Pull-up | Sense copy | Kick | Pull-up current, running |
+|---|---|---|---|---|
+| PTAT | two lvt PMOS in series on the threshold reference's gate line vgpv, a copy of its current | XMS (W/L 2/3) under the cascode XMSC on VCN, 1/3 of a unit, 6.3 nA at the lowest current | vcp to VSSA | 0.57 to 1.44 nA |
+| Threshold | a PMOS diode under a PMOS gated by the reference's VCN, nA with VCN down | XMS (W/L 1.2/3) under XMSC, 0.3 of XM1, 5.7 nA at 19 nA | vgp to g1, beside the follower | 0.002 to 0.73 nA |
+
+Because the PTAT pull-up copies the threshold reference's current, a collapse of both references restarts the
+threshold reference first and the PTAT reference from it. The pull-up current is the start-up's whole supply
+current once the reference runs, because the sense copy then sits in triode and carries just that current.
+
 ## 2. Pins
 
 The analog top has the pins in the table below.
@@ -152,6 +167,19 @@ temperature, the transistor trim pair and one transistor read, side by side, and
 temperatures. The model's own records (`make model-records`) run the blocks from 0 to 70 C in 10 C steps at
 each corner and supply, and read the model in 1 C steps. The model has no start-up figure.
 
+The model's supply shift reads 0.1 to 0.2 C above the transistors' at tt, and the excess lies in the
+comparator's figures. At tt, 0 C the model's f_P rises by 0.460 % from 1.62 to 1.98 V and the trim bench's by
+0.333 %. The reference current is not the cause, because an operating point of the whole monitor gives the same
+change of IBP as the block runs (20.584 to 20.609 nA, +0.120 %). Nor is the bank's ramp copy, which moves by
++0.068 % in the block runs and the ramp slope by +0.080 % in the oscillator bench. The rest of the model's
+change, +0.271 %, comes from the trip offset (+0.057 %) and the delay share (+0.214 %), which the model bench takes
+from a short transient around one trip, while in the whole monitor the same two give about +0.13 %. The model is
+left as it is, so its supply shift is the larger one. These figures come from the schematic oscillator of commit
+b487130, before the comparator's repair, and the model records from commit 64ba676 (`signoff sim
+signoff/mobilitysense.toml trim --corner tt`, `signoff sim benches/blocks.toml osc --corner tt --at temp=0 --at
+vdd=1.62,1.98`, and an operating point of the trim bench's 1.62 V deck with ammeters on both reference lines).
+They were not repeated after the repair.
+
 ## 8. Noise estimate
 
 This is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the
@@ -202,7 +230,7 @@ The trimmed temperature error is shown below, the model as lines and the transis
 ![temperature error](curve_temperature_error.png)
 
 The reading at 1.98 V less the reading at 1.62 V is shown below. The model's shift is about 0.1 to 0.2 C larger than the
-transistors'. The cause has not been traced.
+transistors', for the reason given in section 7.
 
 ![supply shift](curve_supply_shift.png)
 

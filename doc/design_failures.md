@@ -38,6 +38,36 @@ node sr at the top of R_P fell 13 mV below ground about 70 us into the 100 us ra
 its final value, and the first rail bound of 10 mV failed the conversion bench. No junction conducts at 13 mV,
 while the model's false solutions sit volts outside the rails, so the bound of every bench is 50 mV.
 
+**A collapsed PTAT reference never started again.** Each start-up was a one-shot on a MOS capacitor that the
+running reference discharged, so the zero-current state stayed a DC solution. With both loops opened on their
+loop-break pins and the gate sides held at VSSA for 100 us, the PTAT reference stayed dead at 0 C at every
+corner. Both references now sense their own current. A copy of the running current holds the kick gate kg low,
+and a weak pull-up lifts it while that current is missing (datasheet, section 1).
+
+**A fixed PMOS pull-up could not serve both corners.** Diode chains of PMOS as the pull-up's bias were swept at
+every corner, 0 and 70 C (schematic, hand-written decks that are not kept). Chains in strong inversion spread
+by 3 to 16 times but carry hundreds of nA, while subthreshold chains spread by 75 to 1300 times between ss, 0 C
+and ff, 70 C. A chain inside 2 nA at ff, 70 C gave about 10 pA at ss, 0 C, which restarted the reference in
+500 us or more. The threshold reference's pull-up is therefore a PMOS diode under a PMOS gated by its own VCN,
+which conducts nA with the cascode bias down and only 2 to 730 pA with the reference running.
+
+**The same gated pull-up left the PTAT reference dead after a collapse at ss, 0 C.** Gated by VCN, and then by
+VGN, it stayed nearly shut through the 100 us hold, because at pA both nodes decay slowly (VCN 0.46 V and VGN
+0.32 V at the end of the hold, extracted core, tt and ss_cold at 0 C), and the loop then settled at zero. It
+recovered on the schematic, whose kick gate carries less capacitance. The PTAT pull-up is now a PMOS copy of the
+threshold reference's current through its gate line vgpv, 0.57 to 1.44 nA, which the PTAT reference's sense copy
+(6.3 nA at its lowest current) beats by at least 4.4 times. A collapse of both references restarts the threshold
+reference first and the PTAT reference from it.
+
+**The sense copy on its gate alone held the kick off in a stuck state.** With the PTAT reference's copy fed only
+from the loop's gate, the reference stuck at ss, 0 C after the supply ramp with VGN at 0.49 V, VCN at 0.11 V,
+the cascodes off and no current, while the copy held kg low. Each copy now sits under a cascode on VCN, so it
+senses nothing while the cascodes are off.
+
+**A threshold kick that pulled vgp to VSSA latched.** Held on, it pulled vgp to 0.1 V, starved the follower XM2
+and held the loop in the kick state. The kick now runs from vgp to g1 beside the follower, and with the
+reference running its V_GS is about -0.45 V.
+
 ## 2. Drawn core
 
 **The loop-break pairs coupled across the loop.** The first layout ran the VGN and VGK tracks side by side in one
@@ -210,6 +240,14 @@ analyses run at reltol = 1e-5, because 1e-4 moved the delay share by 0.2 % betwe
 offset trips the ramp at 0.492 V, so the measure at 0.5 V found nothing. The trip is timed from 2 mV below the
 ramp's peak when the peak is under VREF. osc_relax also ended before its seventh period at ff with high
 resistors and capacitors, and now runs for 180 us.
+
+**The recovery bench's hold pushed R_P's top node 220 mV below VSSA.** Pulling VGK to VSSA through a switch
+within a microsecond coupled the K side's source sr below ground through the gate capacitance of the eight K
+units, and the rail check failed. The bench now pulls both gate sides down through 10 MOhm, which still holds
+them within 0.3 mV of VSSA for the last 10 us of the hold, and sr stays within 13 mV of the rails.
+
+**The recovery bench's operating point overflowed res_xhigh_po at ss, 0 C.** The transient starts with every node
+at VSSA under the supply ramp (uic), which is the bench's real initial state.
 
 ## 6. Model and planted faults
 
