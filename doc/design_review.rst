@@ -279,8 +279,10 @@ listed in ``signoff/pending``.
        low, a PMOS pull-up lifts it while the current is missing (the PTAT pull-up a copy of the threshold
        reference's current, the threshold pull-up gated by its own VCN).
      - The ``core_recovery`` row of ``signoff/bias_core.toml`` (``benches/core_recovery.sp``, extracted core,
-       four corners, 0 and 70 C, within 5 %), ``core_startup`` at four corners, the ``kick_on_sense_node``
-       fault, and the mismatch bench without its operating-point retries.
+       four corners, 0 and 70 C, within 5 %), ``core_startup`` at four corners and the ``kick_on_sense_node``
+       fault. The mismatch bench keeps its operating-point retries: without them three of 30 samples at tt
+       fell into res_xhigh_po's false solutions (one drew 34.8 uA from the supply), which the start-up does
+       not remove, and the mismatch record at ss_cold was not rerun (both in ``signoff/pending``).
    * - F1
      - At fs, 1.62 V, 70 C the comparator tripped below VREF by an offset that moved with the threshold, so the
        threshold reading was 52 mV off and the supply shift 1.73 C.
