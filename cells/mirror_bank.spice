@@ -29,9 +29,12 @@ XCBD  VCP   ENB   VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as
 * ------------------------------------------------------------------------------
 * Enable switches on the output cascode gates
 * ------------------------------------------------------------------------------
-XSP1  VCP   EN    VCOP VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ pass, long for low leakage
+* The passes are PMOS because VCP sits only about 0.38 V below VDDA. An NMOS pass
+* there was barely on, and junction leakage at 70 C pulled VCOP 23 mV further
+* below VCP at 1.98 V than at 1.62 V, which raised the copies by 0.7% (fs, 70 C).
+XSP1  VCP   ENB   VCOP VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ pass, PMOS to carry VCP whole
 XSP2  VCOP  EN    VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ off pull-up
-XSV1  VCP   EN    VCOV VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ pass, long for low leakage
+XSV1  VCP   ENB   VCOV VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ pass, PMOS to carry VCP whole
 XSV2  VCOV  EN    VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ off pull-up
 
 * ------------------------------------------------------------------------------
