@@ -160,6 +160,39 @@ fs_low, 70 C now reads the -40 and +40 mV shifts 0.5 and 2.5 mV off (52 mV befor
 1.79 C (1.73 C before) against 1.5 C, most of it outside the oscillator. These runs are on the schematic of
 the cell of commit c1907fb, which differs from the one simulated only in comments.
 
+**The mirror bank's copies rose 0.7% from 1.62 to 1.98 V at fs, 70 C.** The output cascode gates VCOP and VCOV
+were fed from VCP through NMOS passes, and VCP sits only about 0.38 V below VDDA there, so the passes were
+barely on. Junction leakage at 70 C then held VCOP below VCP, by 23 mV more at 1.98 V than at 1.62 V, because
+the pass's body effect grows with its source voltage. The output mirror devices gained that much V_SD and their
+current rose with it. The passes are now PMOS with their gates on ENB, which carry VCP whole, and the EN-low
+state is unchanged (outputs, bias and cascode gates as before, 0.40 nA of leakage a ramp output at ff_hot).
+The copy_supply block bench holds the bank alone at a fixed 25 nA into IBP and IBV, each ramp output at
+0.25 V and each comparator output into a replica of the oscillator's ICMP diode. The table below gives its
+figures before and after (`signoff sim benches/blocks.toml copy_supply --corner X --schematic`, the cell of
+commit aa3a464 and of the commit that changed the passes, schematic).
+
+| Corner | Change before | Change after | VCOP drop change, before | VCOP drop change, after |
+|---|---|---|---|---|
+| fs_low | +0.71% | +0.060% | 27.6 mV | 4.1 mV |
+| ff_hot | +0.145% | +0.079% | not printed | 3.9 mV |
+
+At fs_low, 1.62 V the signal-path devices keep these saturation margins, |V_DS| - max(|V_DSsat|, 4 U_T): the
+input cascodes XPI3 and XVI3 6 mV, the input mirror devices 33 mV, the ramp copies 40 mV, the comparator
+copies 39 mV and every output cascode more than 0.9 V. The input cascode is nearly in triode, which leaves the
+input mirror 7 mV less V_SD than the copies and sets the copies 0.5% above 25 nA, a gain that the trim removes.
+XPC1 reads -84 mV because it is the lower half of one long stacked device.
+
+With the new passes the osc block bench (`signoff sim benches/blocks.toml osc --corner fs_low --at
+vdd=1.62,1.98 --schematic`) gives a period change of -0.12% from 1.62 to 1.98 V (-0.69% before), of which
+the ramp slope is -0.066% and the delay -0.055%. The delay moved less because the comparator copy no longer
+moves. The trim bench at fs_low, 70 C (`signoff sim signoff/mobilitysense.toml trim --corner fs_low --at
+temp=70`, extracted core with the other blocks on the schematic) reads a supply shift of 0.50 C (1.79 C
+before), with f_P rising 0.27% from 1.62 to 1.98 V, a temperature error of -0.08 to 0.42 C and a threshold
+reading -1.2 to 1.9 mV off. The references' own share there is +0.13% for IBP and +0.33% for IBV (core_startup
+bench on the extracted core, `signoff sim signoff/bias_core.toml core_startup --corner fs_low --at
+vdd=1.62,1.98`, IBP 27.383 to 27.419 nA). The powerup bench still counts at least 8 edges at fs_low and 6 at
+ss_cold, at 0 and 70 C (`signoff sim signoff/mobilitysense.toml powerup --corner X`, schematic blocks).
+
 ## 4. Conversion logic
 
 **The co-simulation ran its transient twice.** A deck with both a .tran line and a .control block with run
