@@ -169,7 +169,7 @@ state is unchanged (outputs, bias and cascode gates as before, 0.40 nA of leakag
 The copy_supply block bench holds the bank alone at a fixed 25 nA into IBP and IBV, each ramp output at
 0.25 V and each comparator output into a replica of the oscillator's ICMP diode. The table below gives its
 figures before and after (`signoff sim benches/blocks.toml copy_supply --corner X --schematic`, the cell of
-commit aa3a464 and of the commit that changed the passes, schematic).
+commit aa3a464 and of commit 6a18a66, schematic).
 
 | Corner | Change before | Change after | VCOP drop change, before | VCOP drop change, after |
 |---|---|---|---|---|
@@ -192,6 +192,8 @@ reading -1.2 to 1.9 mV off. The references' own share there is +0.13% for IBP an
 bench on the extracted core, `signoff sim signoff/bias_core.toml core_startup --corner fs_low --at
 vdd=1.62,1.98`, IBP 27.383 to 27.419 nA). The powerup bench still counts at least 8 edges at fs_low and 6 at
 ss_cold, at 0 and 70 C (`signoff sim signoff/mobilitysense.toml powerup --corner X`, schematic blocks).
+The osc_trip bench at fs_low gives trips of -0.30 to -0.72 mV, as in the table above. The trim bench has not
+been rerun at tt or ss_cold, nor at fs_low, 0 C.
 
 ## 4. Conversion logic
 
