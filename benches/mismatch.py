@@ -33,10 +33,12 @@ PIN_MARGIN_V = 0.1
 # voltage at which its pull-up sources TRIP_A into the clamp. That current rises
 # from pA to uA within 0.4 mV, so the choice of level hardly moves the trip. After
 # the first temperature the search starts from the trip extrapolated from the
-# runs before, and falls back to the wide range if the trip lies outside.
+# runs before, and falls back to the wide range if the trip lies outside. The
+# wide range spans 150 mV either side of VREF, because the comparator's small lvt
+# load units give random trip offsets of 40 mV and more under mismatch.
 TRIP_A = 1e-7
-WIDE_SPAN_V = 0.06
-WIDE_STEPS = 10
+WIDE_SPAN_V = 0.15
+WIDE_STEPS = 12
 NARROW_SPAN_V = 0.001
 NARROW_STEPS = 4
 
