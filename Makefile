@@ -51,7 +51,7 @@ signoff: rtl layout
 BLOCK_BENCHES := refs_dc osc_bank osc_relax osc_shift osc_kick
 
 blocks:
-	@for corner in tt ss_cold ff_hot; do \
+	@for corner in tt ss_cold ff_hot fs_low; do \
 	  $(SIGNOFF) sim benches/blocks.toml osc --corner $$corner --at vdd=1.62,1.8,1.98 || exit 1; \
 	  for bench in $(BLOCK_BENCHES); do \
 	    $(SIGNOFF) sim benches/blocks.toml $$bench --corner $$corner --schematic || exit 1; \
@@ -112,7 +112,7 @@ mismatch-trim: rtl layout
 # figures to mobilitysense/records/ (read by the logic bench) and the tables to
 # doc/records/. The mismatch spread uses the mismatch bench's 30 samples.
 
-RECORD_CORNERS  := tt ss_cold ff_hot
+RECORD_CORNERS  := tt ss_cold ff_hot fs_low
 RECORD_SUPPLIES := 1.62 1.8 1.98
 RECORD_JOBS     := $(foreach corner,$(RECORD_CORNERS),$(foreach vdd,$(RECORD_SUPPLIES),$(corner):$(vdd)))
 

@@ -215,7 +215,7 @@ def block_run(folder, header, cells, setup, temp_c, res, vdd):
 def transistor_run(folder, header, cells, setup, label, temp_c, res):
     scale = min(1.0, (temp_c + decoder.KELVIN) / (decoder.TRIM_LOW_C + decoder.KELVIN))
     stop = trim_bench.stop_time(trim_bench.SLOWEST_HZ * scale)
-    f_p, f_v, _ = trim_bench.run(label, folder, header, cells, setup, temp_c, res, trim_bench.TRIM_VDD, 0.0, stop)
+    f_p, f_v, _, _ = trim_bench.run(label, folder, header, cells, setup, temp_c, res, trim_bench.TRIM_VDD, 0.0, stop)
     return f_p, f_v
 
 

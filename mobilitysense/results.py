@@ -27,7 +27,7 @@ RUNS = {
         "Yosys and OpenROAD on sky130hd, which simulate no process corner of their own and are listed under tt."),
     "bias_core": (
         "The drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, "
-        "and the start-up rows on the extracted layout."),
+        "and the start-up and recovery rows on the extracted layout."),
 }
 
 

@@ -81,7 +81,7 @@ The monitor is specified under the conditions in the table below.
 | VREF | | 0.5 | | V |
 | Clock | | 32.768 | | kHz |
 | N | 4 | | 10 | |
-| Process corners signed off | tt, ss with 1.62 V and 0 C, ff with 1.98 V and 70 C | | | |
+| Process corners signed off | tt, ss with 1.62 V and 0 C, ff with 1.98 V and 70 C, fs with 1.62 V and 70 C | | | |
 
 ## 4. Key parameters
 
@@ -209,10 +209,12 @@ because the references' flicker noise dominates over long windows.
 
 ## 9. Layout
 
-The bias core is drawn by `layout/bias_core.py` (klayout.db), 140.19 x 86.89 um: the beta multiplier in a
+The bias core is drawn by `layout/bias_core.py` (klayout.db), 146.45 x 85.89 um: the beta multiplier in a
 common-centroid array, the sense pair and the PMOS mirror pairs and cascodes in ABBA order in one n-well, and
 R_P's 5 and R_V's 33 units interdigitated in one row of 40 strips with a dummy at each end. It is DRC clean in
-the kit's KLayout deck and Magic's full rules, and its Magic extraction matches the schematic in netgen.
+the kit's KLayout deck and Magic's full rules, and its Magic extraction matches the schematic in netgen. The
+start-ups' sense copies, cascodes and kicks sit in the NMOS periphery row, and their PMOS pull-ups, 16 um and
+8 um long, in the row of bias sources at the top of the n-well.
 
 ![bias core layout](bias_core_layout.png)
 

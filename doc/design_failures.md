@@ -225,6 +225,14 @@ ss_cold, at 0 and 70 C (`signoff sim signoff/mobilitysense.toml powerup --corner
 The osc_trip bench at fs_low gives trips of -0.30 to -0.72 mV, as in the table above. The trim bench has not
 been rerun at tt or ss_cold, nor at fs_low, 0 C.
 
+**The repaired comparator's random offset outgrew the mismatch bench's trip search.** The lvt load and XN2 units
+of w = 0.42 um, l = 0.5 um match poorly, and under mismatch the P comparator's trip lies 25 mV from VREF at one
+sigma (-71 to +30 mV over 15 samples at tt, 0 C, `signoff sim signoff/mobilitysense.toml mismatch --corner tt
+--samples 15` on commit af7b88e, schematic). Two samples of 30 tripped outside the search's 60 mV either side of
+VREF and failed the bench. The search now spans 150 mV. The trim takes the offset out as a gain, and the
+trimmed error under mismatch stays at 0.19 C at 3 sigma, but larger load units would cut the offset at the cost
+of delay (823 ns at w = 1 um, l = 2 um).
+
 ## 4. Conversion logic
 
 **The co-simulation ran its transient twice.** A deck with both a .tran line and a .control block with run
