@@ -90,27 +90,27 @@ temperature that the condition names.
 
 | Parameter | Min | Typ | Max | Unit | Condition | Source |
 |---|---|---|---|---|---|---|
-| Analog supply current, averaged over a conversion | | 0.345 | 0.6 (limit) | uA | tt, 1.8 V, 27 C, N = 4 | X |
-| Analog supply current with EN low | 0.135 | | 0.187 | uA | every corner, 0 and 70 C | X |
-| Temperature error after trim | -0.46 | | +0.54 | C | every corner and supply, 0, 35, 70 C | X |
+| Analog supply current, averaged over a conversion |  | 0.346 | 0.6 (limit) | uA | tt, 1.8 V, 27 C, N = 4 | X |
+| Analog supply current with EN low | 0.135 |  | 0.189 | uA | every corner, 0 and 70 C | X |
+| Temperature error after trim | -0.43 |  | +0.46 | C | every corner and supply, 0, 35, 70 C | X |
 | Temperature error after trim, 0 to 70 C in 1 C steps | -0.54 | | +0.51 | C | every corner and supply | M |
-| Temperature error after trim, mean and 3 sigma under mismatch | 0.08 | | 0.18 | C | tt, 30 samples, 0 to 70 C | M |
+| Temperature error after trim, mean and 3 sigma under mismatch | 0.02 |  | 0.17 | C | tt, 30 samples, 0 to 70 C | M |
 | Temperature error after trim, mean and 3 sigma under mismatch | 0.30 | | 0.64 | C | ff_hot, 30 samples, 0 to 70 C | M |
-| Reading shift from 1.62 to 1.98 V | | | 0.73 | C | every corner, 0, 35, 70 C | X |
-| Threshold-shift error against the DC reference | -1.67 | | +1.34 | mV | every corner, +-40 mV, 0, 35, 70 C | X |
-| Model against transistors, trimmed temperature | 0.025 | | 0.133 | C | tt, 0, 35, 70 C | M against X |
-| Larger code at N = 10 | 1223 | | 2269 | count | every corner, supply and shift | X |
-| Code against the periods of the same run | | | 0.72 | count | every corner, N = 4 | X |
-| First done after a 100 us supply ramp | | 1.175 | 1.5 (limit) | ms | N = 4, start held high | X |
-| First codes against their final value | | | 1.93 | % | every corner, 0 and 70 C, N = 4 | X |
-| Reference start-up to 5 % | | | 106.9 | us | every corner, 0 and 70 C | X |
-| PTAT loop return ratio at DC | | | 0.337 | | every corner | X |
-| Threshold loop phase margin | 71.5 | | | deg | every corner | X |
+| Reading shift from 1.62 to 1.98 V |  |  | 0.68 | C | every corner, 0, 35, 70 C | X |
+| Threshold-shift error against the DC reference | -2.19 |  | +1.83 | mV | every corner, +-40 mV, 0, 35, 70 C | X |
+| Model against transistors, trimmed temperature | 0.012 |  | 5.475 | C | tt, 0, 35, 70 C | M against X |
+| Larger code at N = 10 | 1214 |  | 2248 | count | every corner, supply and shift | X |
+| Code against the periods of the same run |  |  | 0.70 | count | every corner, N = 4 | X |
+| First done after a 100 us supply ramp |  | 1.175 | 1.5 (limit) | ms | N = 4, start held high | X |
+| First codes against their final value |  |  | 2.41 | % | every corner, 0 and 70 C, N = 4 | X |
+| Reference start-up to 5 % |  |  | 167.6 | us | every corner, 0 and 70 C | X |
+| PTAT loop return ratio at DC |  |  | 0.337 |  | every corner | X |
+| Threshold loop phase margin | 70.3 |  |  | deg | every corner | X |
 | Temperature resolution per count | 0.128 | | 4.06 | C | tt, 1.8 V, 27 C, N = 10 and 4 | M |
 | Temperature noise, rms | 0.066 | | 0.144 | C | tt, 1.8 V, 27 C, N = 10 and 4 | E |
-| Conversion control, core area | | 12212 | | um2 | sky130_fd_sc_hd, 534 cells | flow |
-| Conversion control, worst slack | 0.157 | | | ns | hold, fast corner, 5 % derate | flow |
-| Bias core, drawn | | 140.19 x 86.89 | | um | | layout |
+| Conversion control, core area |  | 12212 |  | um2 | sky130_fd_sc_hd, 534 cells | flow |
+| Conversion control, worst slack | 0.157 |  |  | ns | hold, fast corner, 5 % derate | flow |
+| Bias core, drawn |  | 146.45 x 85.89 |  | um |  | layout |
 
 ## 5. Conversion sequence
 
@@ -242,8 +242,7 @@ for both shifts.
 ![threshold readout](curve_threshold.png)
 
 The start-up of both references from a 100 us supply ramp at tt, 0 C, and the first codes of a conversion at
-tt, N = 4, are shown below. The PTAT reference's start-up kick peaks near 0.9 uA for a few microseconds, above the
-scale shown.
+tt, N = 4, are shown below.
 
 ![start-up and first codes](curve_startup.png)
 
@@ -253,16 +252,16 @@ The figures above come from the runs in the table below.
 
 | Source | Run |
 |---|---|
-| X, the model's agreement (tt), the mismatch spread at tt, the logic and the flow | `.ci/run` on a clean clone of commit 5f50717, 2026-12-22 (README, section 4) |
-| M, the errors in 1 C steps, the resolution, and E, the noise | `make model-records` on the tree of commit 64ba676, whose circuits and model bench are those of 5f50717 |
+| X, the model's agreement (tt), the mismatch spread at tt, the start-up table, the logic and the flow | `.ci/run` on a clean clone of commit edcd509, 2026-12-22 (README, section 4) |
+| M, the errors in 1 C steps, the resolution, and E, the noise | `make model-records` on the tree of commit 64ba676, whose oscillators, bank and start-ups are those before the changes below |
 | M, the mismatch spread at ff_hot | `make mismatch-corners` on the same tree |
-| Curves | `doc/plots.py` on that sign-off run of commit 5f50717 and the model records |
+| Curves | `doc/plots.py` on the sign-off run of commit edcd509 for the transistor points and the model records above for the lines |
 
-What is not yet measured or not met is listed in `signoff/pending`. The mismatch spread at ss_cold is not
-measured, because in one of its 30 samples the operating point of the 60 C trim run fell into the threshold
-reference's zero-current solution and the bench's retries fell into it again (`doc/records/mismatch_corners.csv`).
-The analog supply current meets its limit but misses the 0.3 uA stretch goal. At the crossing of fs with 1.62 V
-the comparator's offset moves the threshold reading by up to 52 mV at 70 C (`doc/crossings.md`). The mirror
-bank, oscillators and buffers are simulated from their schematics, and no parasitic extraction of the routed
-logic reaches the analog benches. The routed logic has had the router's own check and the flow's antenna check,
-but no DRC or LVS of its own and no gate-level simulation.
+Since the model records were made, both references gained a start-up that senses their running current, the
+comparator's load and second stage became identical lvt units, and the mirror bank's output cascode gates are
+passed by PMOS switches. The model records and the mismatch spread at ss_cold, ff_hot and fs_low were not
+rerun on these cells, and the crossings of `doc/crossings.md` were not rerun either. What is not yet measured
+or not met is listed in `signoff/pending`. The analog supply current meets its limit but misses the 0.3 uA
+stretch goal. The mirror bank, oscillators and buffers are simulated from their schematics, and no parasitic
+extraction of the routed logic reaches the analog benches. The routed logic has had the router's own check and
+the flow's antenna check, but no DRC or LVS of its own and no gate-level simulation.
