@@ -61,6 +61,11 @@ STOP_MARGIN = 1.5
 STOP_SPARE_S = 1.5e-6
 NUDGES_V = (3e-6, -11e-6, 29e-6)
 
+# Every false solution prints itself under this name. Only the kit resistor's
+# false solution, a res_xhigh_po node more than rails.LIMIT_MV outside the rails,
+# is solved again; any other fails the sample.
+REJECTED = "op_rejected"
+
 # Nodesets, by schematic path and mapped to the netlist simulated. Newton steps
 # from zero can drive the voltage term of res_xhigh_po into overflow.
 NODESETS = (
@@ -253,6 +258,10 @@ def card_lines(cap_w_um, cap_l_um):
     ]
 
 
+# Supply current of an analysis, least only, less what the clamps sink from the comparator outputs
+SUPPLY = "vecmin(-i(vsup) - i(vam_out_p) - i(vam_out_v))"
+
+
 def check_lines(setup, start=""):
     """Control lines that print the supply, the pins and the reference currents of an analysis.
 
@@ -261,7 +270,7 @@ def check_lines(setup, start=""):
     in a transient they carry the displacement current of every ramp reset.
     """
     return [
-        "let op_isup = vecmin(-i(vsup) - i(vam_out_p) - i(vam_out_v))",
+        f"let op_isup = {SUPPLY}",
         *(f"let op_{name}_{bound} = vec{bound}({vector})" for bound in ("min", "max")
           for name, vector in (("pin_p", "v(ibp)"), ("pin_v", "v(ibv)"))),
         *(f"let op_{name}_{bound} = {vector}{start}" for bound in ("min", "max")
@@ -272,26 +281,44 @@ def check_lines(setup, start=""):
     ]
 
 
-def solve_lines(vdd, analysis, again, start=""):
-    """An analysis, redone with the clamps moved by each of NUDGES_V in turn while its operating point is false.
+def solve_lines(vdd, analysis, again, nodes, start=""):
+    """An analysis, redone with the clamps moved by each of NUDGES_V in turn while its operating point is false
+    and a res_xhigh_po node of it lies more than rails.LIMIT_MV outside the rails.
 
-    Some clamp voltages give a false operating point from any start, while a few uV away the same circuit
-    solves. again(nudge) gives the alters for a nudge. The search reads the ramp node itself, not the clamp.
+    Some clamp voltages give the kit resistor's false solution from any start, while a few uV away the same
+    circuit solves. A solution that is false in another way is not solved again, and neither is one still false
+    after the last nudge. Every rejected solution prints a line "op_rejected = RAIL_MV ISUP_A RETRIED": how far
+    the worst of nodes lies outside the rails in mV, the least supply current as op_check prints it, and 1 where
+    it is solved again or 0 where not. again(nudge) gives the alters for a nudge. The search reads the ramp node
+    itself, not the clamp.
     """
     low, high = REFERENCE_RANGE_A
     pins = " | ".join(f"(vecmin(v({pin})) lt {PIN_MARGIN_V}) | (vecmax(v({pin})) gt {vdd - PIN_MARGIN_V})"
                       for pin in ("ibp", "ibv"))
     currents = " | ".join(f"(i({meter}){start} lt {low}) | (i({meter}){start} gt {high})" for meter in ("vam_ibp", "vam_ibv"))
-    lines = [analysis]
-    for depth, nudge in enumerate(NUDGES_V):
-        indent = "  " * depth
-        lines += [f"{indent}let op_false = {pins} | {currents}",
-                  f"{indent}if op_false",
-                  f'{indent}  echo "op_retry = 1"',
-                  *(f"{indent}  {line}" for line in again(nudge)),
-                  f"{indent}  {analysis}"]
-    lines += ["  " * depth + "end" for depth in reversed(range(len(NUDGES_V)))]
-    return lines
+    worst = rails.worst_lines(nodes)
+    echo = f'echo "{REJECTED} = $&op_rail_mv $&op_isup'
+
+    def attempt(nudges):
+        lines = [analysis,
+                 f"let op_false = {pins} | {currents}",
+                 "if op_false",
+                 *(f"  {line}" for line in worst),
+                 "  let op_rail_mv = 1e3 * rails_worst",
+                 f"  let op_isup = {SUPPLY}"]
+        if nudges:
+            lines += [f"  if op_rail_mv gt {rails.LIMIT_MV:g}",
+                      f'    {echo} 1"',
+                      *(f"    {line}" for line in again(nudges[0])),
+                      *(f"    {line}" for line in attempt(nudges[1:])),
+                      "  else",
+                      f'    {echo} 0"',
+                      "  end"]
+        else:
+            lines += [f'  {echo} 0"']
+        return lines + ["end"]
+
+    return attempt(NUDGES_V)
 
 
 def clamp_lines(variable, nudge=0.0):
@@ -320,7 +347,7 @@ def search_lines(setup, vdd, brackets, steps):
     for channel in CHANNELS:
         lines += [f"  let mid = ($low_{channel} + $high_{channel}) / 2",
                   f'  set mid_{channel} = "$&mid"']
-    steps_lines = clamp_lines("mid") + solve_lines(vdd, "op", nudged("mid")) + check_lines(setup)
+    steps_lines = clamp_lines("mid") + solve_lines(vdd, "op", nudged("mid"), setup.rails) + check_lines(setup)
     lines += ["  " + line for line in steps_lines]
     for channel in CHANNELS:
         lines += [f"  let trip_in = v(ramp_{channel})",
@@ -363,7 +390,7 @@ def mean_lines(setup, vdd):
     lines = []
     for channel in CHANNELS:
         lines += [f"let mean = ($low_{channel} + $high_{channel}) / 4", f'set mean_{channel} = "$&mean"']
-    return lines + [*clamp_lines("mean"), *solve_lines(vdd, "op", nudged("mean")), *check_lines(setup)]
+    return lines + [*clamp_lines("mean"), *solve_lines(vdd, "op", nudged("mean"), setup.rails), *check_lines(setup)]
 
 
 def deck(header, cells, setup, temp_c, res, vdd, brackets, steps, data):
@@ -404,7 +431,7 @@ def deck(header, cells, setup, temp_c, res, vdd, brackets, steps, data):
         *clamp_lines("start"),
         *rails.save_lines(setup.rails),
         "save v(ramp_p) v(ramp_v) v(osc_p) v(osc_v) i(vsup) v(ibp) v(ibv) i(vam_ibp) i(vam_ibv) i(vam_out_p) i(vam_out_v)",
-        *solve_lines(vdd, f"tran {STEP_S} $stop", nudged("start"), "[0]"),
+        *solve_lines(vdd, f"tran {STEP_S} $stop", nudged("start"), setup.rails, "[0]"),
         *check_lines(setup, "[0]"),
         f"wrdata {data.name} v(ramp_p) v(ramp_v) v(osc_p) v(osc_v)",
         ".endc",
@@ -447,6 +474,52 @@ def printed(text):
         elif name in PRINTED or name == "op_check" or name.startswith(("search_", "clamp_")):
             raise BenchError(f"unexpected count of values in {line.strip()!r}")
     return values, checks, search, clamps
+
+
+@dataclass(frozen=True)
+class Rejection:
+    rail_mv: float
+    isup_a: float
+    retried: bool
+
+
+def rejections(label, text):
+    """Every rejected solution that a log prints, in order; a line that can't be read fails."""
+    found = []
+    for line in text.split("\n"):
+        if not re.match(rf"\s*{REJECTED}\b", line):
+            continue
+        unreadable = BenchError(f"{label}: unreadable rejected solution {line.strip()!r}")
+        _, _, rest = line.partition(" = ")
+        try:
+            rail_mv, isup_a, retried = (float(word) for word in rest.split())
+        except ValueError:
+            raise unreadable from None
+        if not (math.isfinite(rail_mv) and math.isfinite(isup_a)) or retried not in (0.0, 1.0):
+            raise unreadable
+        if retried and not rail_mv > rails.LIMIT_MV:
+            raise BenchError(f"{label}: a solution {rail_mv:.4g} mV outside the rails was solved again,"
+                             f" within the {rails.LIMIT_MV:g} mV that the deck allows: {line.strip()!r}")
+        found.append(Rejection(rail_mv, isup_a, bool(retried)))
+    return found
+
+
+def check_rejections(label, found, log):
+    """A note for every rejected solution; fails on the first that was not solved again, else returns their count."""
+    for one in found:
+        action = "solved again a few uV away" if one.retried else "not solved again"
+        print(f"{label}: rejected a false operating point, res_xhigh_po {one.rail_mv:.1f} mV outside the rails,"
+              f" {one.isup_a * 1e6:.4g} uA from the supply; {action}")
+    for one in found:
+        if one.retried:
+            continue
+        if one.rail_mv > rails.LIMIT_MV:
+            reason = f"still false after all {len(NUDGES_V)} nudges"
+        else:
+            reason = f"not the kit resistor's false solution (limit {rails.LIMIT_MV:g} mV), so not solved again"
+        raise BenchError(f"{label}: false operating point, res_xhigh_po {one.rail_mv:.1f} mV outside the rails,"
+                         f" {one.isup_a * 1e6:.4g} uA from the supply; {reason}; see {log}")
+    return len(found)
 
 
 def check_operating_points(label, checks, vdd, count):
@@ -508,6 +581,26 @@ def ramp_timing(label, channel, time, ramp, trip_v):
     return slope, float(lows[0] - LOW_SHARE * trip_v / slope - trips[0])
 
 
+def single_trip(label, channel, edges, time, ramp, trip_v):
+    """The buffer switches once in the transient, and not before the ramp has come within SLOPE_TO_V of its trip.
+
+    An edge before that, or a second one, is the comparator latch leaving its state without a trip, as a solver
+    jump does, and the delay timed from it would be wrong.
+    """
+    name = channel.upper()
+    edges = edges[edges > OPEN_S]
+    if edges.size == 0:
+        raise BenchError(f"{label}: the {name} buffer did not switch at the trip")
+    if edges.size > 1:
+        raise BenchError(f"{label}: the {name} buffer switched {edges.size} times where the ramp tripped once,"
+                         f" at {', '.join(f'{edge * 1e6:.4f}' for edge in edges)} us")
+    keep = time > OPEN_S
+    near = waveform.crossings(time[keep], ramp[keep], trip_v - SLOPE_TO_V)
+    if near.size == 0 or edges[0] < near[0]:
+        raise BenchError(f"{label}: the {name} buffer switched at {edges[0] * 1e6:.4f} us, before its ramp came"
+                         f" within {SLOPE_TO_V * 1e3:g} mV of the trip")
+
+
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
@@ -519,6 +612,7 @@ def run(label, folder, header, cells, setup, temp_c, res, vdd, brackets, steps):
     data.unlink(missing_ok=True)
     returncode, text, notes, log = command.simulate(path, folder)
     values, checks, search, clamps = printed(text)
+    retries = check_rejections(label, rejections(label, text), log)
     check_operating_points(label, checks, vdd, steps + 2)
     overflows = command.check_log(label, returncode, text, notes, log, allowed=OVERFLOW)
     missing = set(PRINTED) - set(values) | {f"clamp_{channel}_v" for channel in CHANNELS if channel not in clamps}
@@ -537,17 +631,16 @@ def run(label, folder, header, cells, setup, temp_c, res, vdd, brackets, steps):
     if overflows:
         print(f"{label}: {overflows} Newton steps overflowed the voltage term of res_xhigh_po;"
               " every analysis that followed passed its checks")
-    retries = text.count("op_retry = 1")
     if retries:
-        print(f"{label}: {retries} false operating points solved again a few uV away")
+        print(f"{label}: {retries} false operating points solved again a few uV away; every analysis that followed"
+              " passed its checks")
     signals = waveform.read_wrdata(data, ["ramp_p", "ramp_v", "osc_p", "osc_v"])
     channels, trips, c_eff = {}, {}, {}
     for channel in CHANNELS:
         trip = trip_voltage(label, channel, search[channel])
         slope, delay = ramp_timing(label, channel, *signals[f"ramp_{channel}"], trip)
-        edges = waveform.crossings(*signals[f"osc_{channel}"], vdd / 2)
-        if edges[edges > OPEN_S].size == 0:
-            raise BenchError(f"{label}: the {channel.upper()} buffer did not switch at the trip")
+        single_trip(label, channel, waveform.crossings(*signals[f"osc_{channel}"], vdd / 2),
+                    *signals[f"ramp_{channel}"], trip)
         trips[channel] = trip
         c_eff[channel] = values[f"ramp_{channel}_a"] / slope
         channels[channel] = model.Channel(

@@ -105,7 +105,7 @@ def noise_deck(header, cells, setup, temp_c, res, vdd):
     lines += ["", "* comparators at their trips"]
     for channel in CHANNELS:
         lines += [f"let trip = ($low_{channel} + $high_{channel}) / 2", f'set trip_{channel} = "$&trip"']
-    lines += [*mismatch.clamp_lines("trip"), *mismatch.solve_lines(vdd, "op", mismatch.nudged("trip")),
+    lines += [*mismatch.clamp_lines("trip"), *mismatch.solve_lines(vdd, "op", mismatch.nudged("trip"), setup.rails),
               *mismatch.check_lines(setup)]
     for channel in CHANNELS:
         lines += [f"let level = v(ramp_{channel})", f'echo "trip_{channel}_v = $&level"',
@@ -158,6 +158,7 @@ def run_noise(folder, header, cells_text, setup, temp_c, res, vdd):
     returncode, text, notes, log = command.simulate(path, folder)
     command.check_log(label, returncode, text, notes, log, allowed=mismatch.OVERFLOW)
     _, checks, _, _ = mismatch.printed(text)
+    mismatch.check_rejections(label, mismatch.rejections(label, text), log)
     mismatch.check_operating_points(label, checks, vdd, mismatch.WIDE_STEPS + 2)
     command.rail_excess(label, text, mismatch.WIDE_STEPS + 2, log)
     values = noise_values(text)
@@ -214,8 +215,9 @@ def block_run(folder, header, cells, setup, temp_c, res, vdd):
 
 def transistor_run(folder, header, cells, setup, label, temp_c, res):
     scale = min(1.0, (temp_c + decoder.KELVIN) / (decoder.TRIM_LOW_C + decoder.KELVIN))
-    stop = trim_bench.stop_time(trim_bench.SLOWEST_HZ * scale)
-    f_p, f_v, _, _ = trim_bench.run(label, folder, header, cells, setup, temp_c, res, trim_bench.TRIM_VDD, 0.0, stop)
+    frequencies = (trim_bench.SLOWEST_HZ * scale, trim_bench.FASTEST_HZ)
+    f_p, f_v, _, _ = trim_bench.run(label, folder, header, cells, setup, temp_c, res, trim_bench.TRIM_VDD, 0.0,
+                                    frequencies, trim_bench.FINE)
     return f_p, f_v
 
 

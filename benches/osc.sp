@@ -111,5 +111,6 @@ print period_p_us period_v_us delta_p_pct delta_v_pct td_p_us td_v_us
 print ramp_peak_p_v ramp_peak_v_v ramp_min_p_mv trip_p_ns pulse_p_ns
 print iavg_ua i_bank_na i_osc_p_na i_osc_v_na i_buf_na
 print out_p_off_v out_v_off_v iidle_na iidle_total_na
+wrdata osc.txt v(out_p) v(out_v)
 .endc
 .end

@@ -55,8 +55,9 @@ def resistor_nodes(text, top_lines=()):
 # Figure
 # ------------------------------------------------------------------------------
 
-def check_lines(nodes, high="vdda", low=None):
-    """Control lines that print res_rail_excess_mv for the current plot (an operating point or a transient)."""
+def worst_lines(nodes, high="vdda", low=None):
+    """Control lines that leave the worst excess over the rails, in V, in the vector rails_worst and its node in
+    $rails_node, for the current plot; they print nothing."""
     if not nodes:
         raise ValueError("no res_xhigh_po nodes to check")
     floor = f"v({low})" if low else "0"
@@ -68,10 +69,15 @@ def check_lines(nodes, high="vdda", low=None):
                       "  let rails_worst = rails_step",
                       f"  set rails_node = {node}_{side}",
                       "end"]
-    lines += [f"let {FIGURE} = 1e3 * rails_worst",
-              'echo "rail check: worst node $rails_node"',
-              f'echo "{FIGURE} = $&{FIGURE}"']
     return lines
+
+
+def check_lines(nodes, high="vdda", low=None):
+    """Control lines that print res_rail_excess_mv for the current plot (an operating point or a transient)."""
+    return [*worst_lines(nodes, high, low),
+            f"let {FIGURE} = 1e3 * rails_worst",
+            'echo "rail check: worst node $rails_node"',
+            f'echo "{FIGURE} = $&{FIGURE}"']
 
 
 def save_lines(nodes, high="vdda", low=None):

@@ -6,10 +6,11 @@
 Every temperature is an ngspice run of its own, because the card's resistor coefficient is put back through
 the sheet-resistance parameter, which is read once per run. Each run prints one unit resistor against the card.
 
-The transient is nearly all of a run's time, so each run stops once the slower channel has given its cycles,
-at a frequency taken from the nearest run before it: the 10 C trim from a fixed floor, the 60 C trim from the
-10 C one, the first read from the trim pair at the point's temperature, the other reads from the first, and
-the threshold runs from the read at 1.8 V.
+The transient is nearly all of a run's time, so each run stops once both channels have given their cycles.
+ngspice halts the transient at breakpoints one period apart and counts the edges in between; the first
+breakpoint and the latest end come from a frequency band taken from the nearest run before it: the 10 C trim
+from a fixed band, the 60 C trim from the 10 C one, the first read from the trim pair at the point's
+temperature, the other reads from the first, and the threshold runs from the read at 1.8 V.
 """
 
 import sys
@@ -76,14 +77,28 @@ KICK_GATES = (
 # with EN high at the operating point the comparator latch can rest in reset.
 CYCLES = 20
 EN_RISE_S = 5e-6
-SETTLE_S = 60e-6
+SETTLE_S = 30e-6
 SLOWEST_HZ = 50e3
+FASTEST_HZ = 160e3
 MARGIN = 0.9
 # A negative shift lowers V_GS and with it f_V, by the shift and the current
 # feedback term (about 1.1 times the shift), so twice the shift is allowed.
 SHIFT_ALLOWANCE = 2.0
-STEP_S = 25e-9
-RELTOL = 1e-4
+
+
+@dataclass(frozen=True)
+class Numerics:
+    """Largest time step and relative tolerance of a transient."""
+    step_s: float
+    reltol: float
+
+
+# The trim rows run coarser than the model bench's transistor runs, because
+# their limits leave about 1 C and 8 mV of room, against 0.5 C for the model's
+# agreement, and the trim bench is the largest share of CI. The comparison of
+# the two is in doc/ci_budget.md.
+ROWS = Numerics(step_s=50e-9, reltol=1e-3)
+FINE = Numerics(step_s=25e-9, reltol=1e-4)
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "mobilitysense.spice"
@@ -199,7 +214,7 @@ def require_kick_gates(setup):
                                    " so the threshold runs can't print the kick gates")
 
 
-def deck(header, cells, setup, temp_c, res, vdd, shift, data, stop):
+def deck(header, cells, setup, temp_c, res, vdd, shift, data, band, numerics=ROWS):
     check = rails.check_lines(setup.rails)
     lines = [
         f"* trim run at {temp_c:g} C, {vdd:g} V, shift {shift * 1e3:+.0f} mV",
@@ -242,14 +257,51 @@ def deck(header, cells, setup, temp_c, res, vdd, shift, data, stop):
         f"if isup_op > {FALSE_OP_A}",
         "  quit",
         "end",
-        f"option reltol={RELTOL}",
-        f"tran {STEP_S} {stop:.4g}",
+        f"option reltol={numerics.reltol:g}",
+        *transient_lines(band, vdd, numerics.step_s),
         *check,
         f"wrdata {data.name} v(osc_p) v(osc_v)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def transient_lines(band, vdd, step=ROWS.step_s):
+    """A transient that halts once both oscillators have CYCLES + 1 rising edges after SETTLE_S.
+
+    Breakpoints stand one period of the band's upper frequency apart, from the time at which that frequency
+    would give the edges; the transient ends at the stop time of the band's lower frequency at the latest.
+    """
+    low_hz, high_hz = band
+    if not 0.0 < low_hz <= high_hz:
+        raise BenchError(f"frequency band {low_hz:g} to {high_hz:g} Hz is empty")
+    first, every, last = SETTLE_S + CYCLES / high_hz, 1.0 / high_hz, stop_time(low_hz)
+    checks = int((last - first) / every) + 2
+    lines = [f"stop when time > {first:.6g}",
+             f"tran {step:g} {last:.6g}",
+             "let checks = 0",
+             f"while checks < {checks}",
+             "  let samples = length(time)",
+             "  let now = time[samples - 1]",
+             f"  if now ge {last - step:.6g}",
+             "    break",
+             "  end",
+             f"  let late = time[1,samples - 1] gt {SETTLE_S}"]
+    for name in ("osc_p", "osc_v"):
+        lines += [f"  let high = v({name}) gt {vdd / 2:g}",
+                  f"  let edges_{name} = mean((high[1,samples - 1] gt high[0,samples - 2]) * late) * (samples - 1)"]
+    lines += [f"  if (edges_osc_p gt {CYCLES + 0.5}) & (edges_osc_v gt {CYCLES + 0.5})",
+              "    break",
+              "  end",
+              f"  let next = now + {every:.6g}",
+              "  delete all",
+              "  stop when time > $&next",
+              "  resume",
+              "  let checks = checks + 1",
+              "end",
+              "delete all"]
+    return lines
 
 
 def analyses(shift):
@@ -260,6 +312,11 @@ def analyses(shift):
 def stop_time(slowest_hz):
     """Long enough for CYCLES whole periods after the settling time, with two spare."""
     return SETTLE_S + (CYCLES + 2) / slowest_hz
+
+
+def frequency_band(expected_hz):
+    """Frequency band of a run whose slower channel is expected near expected_hz."""
+    return MARGIN * expected_hz, expected_hz / MARGIN
 
 
 def expected_slowest(low, high, temp_c):
@@ -277,10 +334,10 @@ def shifted_slowest(read, shift, vgs):
     return min(f_p, f_v * factor)
 
 
-def run(label, folder, header, cells, setup, temp_c, res, vdd, shift, stop):
+def run(label, folder, header, cells, setup, temp_c, res, vdd, shift, frequencies, numerics=ROWS):
     path = folder / f"{label}.sp"
     data = folder / f"{label}.txt"
-    path.write_text(deck(header, cells, setup, temp_c, res, vdd, shift, data, stop))
+    path.write_text(deck(header, cells, setup, temp_c, res, vdd, shift, data, frequencies, numerics))
     data.unlink(missing_ok=True)
     returncode, text, notes, log = command.simulate(path, folder)
     values = _printed(text, kick_names(setup) if shift else ())
@@ -363,13 +420,13 @@ def main():
     for note in setup.notes:
         print(note)
 
-    def point(label, at_c, vdd, slowest_hz, shift=0.0):
-        return run(label, folder, header, cells, setup, at_c, res, vdd, shift, stop_time(slowest_hz))
+    def point(label, at_c, vdd, frequencies, shift=0.0):
+        return run(label, folder, header, cells, setup, at_c, res, vdd, shift, frequencies)
 
     try:
-        low = point("trim_10c", decoder.TRIM_LOW_C, TRIM_VDD, SLOWEST_HZ)
+        low = point("trim_10c", decoder.TRIM_LOW_C, TRIM_VDD, (SLOWEST_HZ, FASTEST_HZ))
         # f_P rises with temperature and f_V hardly moves, so the 10 C run bounds both at 60 C.
-        high = point("trim_60c", decoder.TRIM_HIGH_C, TRIM_VDD, MARGIN * min(low[:2]))
+        high = point("trim_60c", decoder.TRIM_HIGH_C, TRIM_VDD, (MARGIN * min(low[:2]), FASTEST_HZ))
         # The decoder knows the card's nominal coefficient only, as it would on silicon,
         # whatever sheet value the run restored.
         trim = decoder.trim(low[:2], high[:2])
@@ -381,7 +438,7 @@ def main():
         readings, counts, reads = [], [], {}
         slowest = expected_slowest(low, high, temp_c)
         for vdd in SUPPLIES:
-            f_p, f_v, _, _ = point(f"read_{vdd:g}v", temp_c, vdd, MARGIN * slowest)
+            f_p, f_v, _, _ = point(f"read_{vdd:g}v", temp_c, vdd, frequency_band(slowest))
             reads[vdd] = (f_p, f_v)
             slowest = min(f_p, f_v)
             reading = decoder.temperature(trim, f_p)
@@ -394,7 +451,7 @@ def main():
 
         for shift in SHIFTS:
             slowest = shifted_slowest(reads[TRIM_VDD], shift, trim.vgs_line(temp_c))
-            f_p, f_v, moved, kicks = point(f"shift_{shift * 1e3:+.0f}mv", temp_c, TRIM_VDD, MARGIN * slowest, shift)
+            f_p, f_v, moved, kicks = point(f"shift_{shift * 1e3:+.0f}mv", temp_c, TRIM_VDD, frequency_band(slowest), shift)
             for name, volts in kicks.items():
                 print(f"kick_gate_{name}_v = {volts:.6g}")
             print(f"shift {shift * 1e3:+.0f} mV: kick gate "

@@ -11,6 +11,12 @@ class WaveformError(ValueError):
     pass
 
 
+# A period more than this share away from the median of its neighbours is an
+# extra or a missing edge, such as a solver jump in the comparator latch.
+PERIOD_TOLERANCE = 0.02
+NEIGHBOURS = 5
+
+
 def read_wrdata(path, names):
     """Read an ngspice `wrdata` file of len(names) vectors into {name: (time, value)}.
 
@@ -61,14 +67,39 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def mean_period(edges, cycles=20, before=None):
-    """Mean period of the last `cycles` whole periods ending at or before `before` (default: the last edge)."""
+def check_periods(edges, start, stop, tolerance=PERIOD_TOLERANCE, neighbours=NEIGHBOURS):
+    """Fail on a period inside [start, stop] that departs by more than tolerance from the median of the
+    periods around it, up to `neighbours` either side taken from the whole record.
+
+    A slow drift moves the neighbours with the period and passes; an extra edge gives two short periods and a
+    missing one a long period, and each fails with the time at which it ends.
+    """
     edges = np.asarray(edges, dtype=float)
-    if before is not None:
-        edges = edges[edges <= before]
-    if edges.size < cycles + 1:
-        raise WaveformError(f"{edges.size} edges, {cycles + 1} needed for {cycles} periods")
-    return (edges[-1] - edges[-1 - cycles]) / cycles
+    periods = np.diff(edges)
+    if periods.size < 2:
+        raise WaveformError(f"{edges.size} edges, three or more needed to check the periods")
+    if not np.all(periods > 0.0):
+        raise WaveformError("edges are not in rising order")
+    for index in np.nonzero((edges[:-1] >= start) & (edges[1:] <= stop))[0]:
+        low, high = max(0, index - neighbours), min(periods.size, index + neighbours + 1)
+        around = np.delete(periods[low:high], index - low)
+        median = float(np.median(around))
+        departure = periods[index] / median - 1.0
+        if abs(departure) > tolerance:
+            raise WaveformError(f"the period ending at {edges[index + 1] * 1e6:.4f} us is {periods[index] * 1e6:.4f} us,"
+                                f" {departure * 100:+.1f}% from the median {median * 1e6:.4f} us of the periods"
+                                f" around it (an extra or a missing edge)")
+
+
+def mean_period(edges, cycles=20, before=None):
+    """Mean period of the last `cycles` whole periods ending at or before `before` (default: the last edge),
+    each of them checked against its neighbours."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges if before is None else edges[edges <= before]
+    if inside.size < cycles + 1:
+        raise WaveformError(f"{inside.size} edges, {cycles + 1} needed for {cycles} periods")
+    check_periods(edges, inside[-1 - cycles], inside[-1])
+    return (inside[-1] - inside[-1 - cycles]) / cycles
 
 
 def frequency(edges, cycles=20, before=None):
@@ -84,11 +115,13 @@ def count_between(edges, start, stop):
 
 
 def expected_count(edges, start, stop, per_count=1):
-    """Count that the oscillator's own periods predict for a window: its length over the mean period in it."""
-    inside = np.asarray(edges, dtype=float)
-    inside = inside[(inside >= start) & (inside <= stop)]
+    """Count that the oscillator's own periods predict for a window: its length over the mean period in it,
+    each period of the window checked against its neighbours."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
     if inside.size < 2:
         raise WaveformError("fewer than two edges inside the window")
+    check_periods(edges, start, stop)
     period = (inside[-1] - inside[0]) / (inside.size - 1)
     return (stop - start) / period / per_count
 

@@ -291,8 +291,8 @@ listed in ``signoff/pending``.
        difference. The load and XN2 are identical lvt units, so X balances at XA with about 0.15 V for XPA.
        fs_low is a locked corner of both configurations.
      - The ``comparator_offset`` row (``benches/osc_trip.py``, trip less VREF within 2 mV at four corners,
-       0 and 70 C, nominal and +-40 mV) and every row at fs_low. The supply shift at fs_low is still
-       1.79 C and is listed in ``signoff/pending``.
+       0 and 70 C, nominal and +-40 mV) and every row at fs_low, the supply shift among them (met in the run
+       that the README names).
    * - D1
      - mirror_bank, relax_osc and out_buffer have no layout, so the monitor's rows, the supply current among
        them, run on their schematics.
@@ -334,3 +334,63 @@ listed in ``signoff/pending``.
        at 19 nA), and both pull-ups are PMOS.
      - ``core_recovery`` prints each pull-up's and kick's current at every corner, and the trim bench prints
        both kick gates' voltages in its +-40 mV runs.
+
+5. Findings on the sensing start-up, the repaired comparator and the fs_low corner
+-------------------------------------------------------------------------------
+
+The state with every binding row but the model's agreement met at four corners on the extracted core was
+reviewed device by device, its benches rerun at single points and the failing row traced to its waveform. The
+table below lists the findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - G1
+     - In the model bench's transistor read at tt, 35 C the PTAT latch node Y fell from 1.80 to 0.44 V within
+       one 5.7 ns step with no trip at X, the 20-period window held a 4.5 us period, and the read was 40.41 C
+       against the model's 34.94 C.
+     - high
+     - Gear integration in every transient of the monitor, which ran the same deck without a jump at 25, 50 and
+       100 ns. Every measurement of periods checks each period of its window against the median of up to five
+       either side and fails beyond 2 %, and the one-trip transients fail on a buffer edge before the trip or
+       on a second one.
+     - ``model_agreement`` at 0, 35 and 70 C and the ``vref_from_core`` fault. ``tests/test_waveform.py``
+       (clean record, slow drift, extra edge, missing edge, 2 % either way), ``tests/test_osc_post.py``,
+       ``tests/test_mismatch.py::test_single_trip_fails_on_a_missing_second_or_early_edge``. The trim,
+       model, mismatch and conversion benches and the oscillator bench use the check. The cause and the runs
+       are in ``doc/design_failures.md``.
+   * - G2
+     - ``model_agreement``, met at the landing before, read 5.47 C and was moved into ``signoff/pending`` with
+       the fault aimed at it, so CI passed with a binding row missed.
+     - high
+     - A row that was met and now fails is traced and repaired, never listed as pending.
+     - ``signoff/pending`` holds no locked row, and both configurations end SIGNOFF PASS in the run that the
+       README names.
+   * - G3
+     - The mismatch bench solved every rejected operating point again with its clamps moved a few uV, and took
+       whatever it found, so a real second state of a mismatched circuit would pass unseen.
+     - medium
+     - A rejected solution is solved again only when a res_xhigh_po node lies more than 50 mV outside the rails.
+       Any other rejected solution fails the sample, which stays in the record.
+     - Every rejected solution is printed as ``op_rejected`` with its rail figure and supply current, and
+       ``tests/test_mismatch.py`` covers the retry rule on the deck, in ngspice and on log text. The record of
+       ``make mismatch-corners`` in ``doc/records/mismatch_corners.csv`` and ``doc/crossings.md``.
+   * - G4
+     - CI took 1772 s on 8 cores and both configurations 14,259 s of CPU, about two hours on a 2-core machine.
+     - high
+     - Each trim and model run ends once both oscillators have 20 periods after a 30 us settling time, and the
+       trim rows run at a 50 ns step, chosen from a comparison of trimmed figures at 25 and 50 ns.
+     - ``.ci/run`` prints the CPU time of the whole run beside its wall time, and ``doc/ci_budget.md`` holds
+       the comparison and the budget.
+   * - G5
+     - The F1 row said that the supply shift at fs_low was 1.79 C and pending, while the landed run read 0.68 C
+       at worst.
+     - low
+     - The F1 row follows the last run.
+     - This table.

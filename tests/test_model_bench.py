@@ -100,3 +100,13 @@ def test_record_runs_missing_raises(tmp_path):
     run = tmp_path / "tt_1.8" / "spec" / "model_record" / "tt_vdd_1.8"
     run.mkdir(parents=True)
     assert records.record_runs(tmp_path) == [("tt", 1.8, run)]
+
+
+@pytest.mark.parametrize("temp_c, slowest", [(0.0, 50e3 * 273.15 / 283.15), (35.0, 50e3), (70.0, 50e3)])
+def test_transistor_runs_at_the_fine_step(monkeypatch, temp_c, slowest):
+    calls = []
+    monkeypatch.setattr(model_bench.trim_bench, "run", lambda *args: calls.append(args) or (90e3, 91e3, 0.0, {}))
+    assert model_bench.transistor_run("f", "h", "c", None, "read", temp_c, "typical") == (90e3, 91e3)
+    frequencies, numerics = calls[0][-2:]
+    assert frequencies == (pytest.approx(slowest), model_bench.trim_bench.FASTEST_HZ)
+    assert numerics == model_bench.trim_bench.Numerics(step_s=25e-9, reltol=1e-4)

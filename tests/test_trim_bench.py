@@ -31,7 +31,7 @@ def setup(core=HIERARCHICAL):
 
 
 def make(shift, temp_c=70.0, res="high", core=HIERARCHICAL):
-    return trim_bench.deck("h.spice", "c.spice", setup(core), temp_c, res, 1.62, shift, Path("d.txt"), 4.5e-4)
+    return trim_bench.deck("h.spice", "c.spice", setup(core), temp_c, res, 1.62, shift, Path("d.txt"), (80e3, 100e3))
 
 
 @pytest.mark.parametrize("values", [(1.0, 2.5, 0.5), (0.5, 2.5, 1.0), (2.5, 0.5, 1.0)])
@@ -171,7 +171,49 @@ def test_main_without_environment(monkeypatch):
 def test_stop_time_holds_the_cycles():
     stop = trim_bench.stop_time(80e3)
     assert (stop - trim_bench.SETTLE_S) * 80e3 == pytest.approx(trim_bench.CYCLES + 2)
-    assert "tran 2.5e-08 0.00045" in make(0.0)
+    assert "tran 5e-08 0.000305" in make(0.0)
+
+
+def test_transient_halts_once_both_channels_have_their_edges():
+    lines = trim_bench.transient_lines((80e3, 100e3), 1.8)
+    # first breakpoint where 100 kHz gives 20 periods after 30 us, then one 10 us period apart
+    assert lines[:2] == ["stop when time > 0.00023", "tran 5e-08 0.000305"]
+    assert "  let next = now + 1e-05" in lines
+    assert "while checks < 9" in lines
+    assert "  let late = time[1,samples - 1] gt 3e-05" in lines
+    assert "  if now ge 0.00030495" in lines
+    assert "  let high = v(osc_p) gt 0.9" in lines and "  let high = v(osc_v) gt 0.9" in lines
+    assert "  if (edges_osc_p gt 20.5) & (edges_osc_v gt 20.5)" in lines
+    assert lines.index("  resume") > lines.index("  stop when time > $&next") > lines.index("  delete all")
+    assert lines[-2:] == ["end", "delete all"]
+
+
+@pytest.mark.parametrize("frequencies", [(100e3, 80e3), (0.0, 80e3), (-1.0, 80e3)])
+def test_transient_needs_a_band(frequencies):
+    with pytest.raises(trim_bench.BenchError, match="band"):
+        trim_bench.transient_lines(frequencies, 1.8)
+
+
+def test_fine_step_for_the_model_bench():
+    lines = trim_bench.transient_lines((80e3, 100e3), 1.8, trim_bench.FINE.step_s)
+    assert lines[1] == "tran 2.5e-08 0.000305"
+    assert "  if now ge 0.000304975" in lines
+
+
+@pytest.mark.parametrize("numerics, option, tran", [
+    (trim_bench.ROWS, "option reltol=0.001", "tran 5e-08 0.000305"),
+    (trim_bench.FINE, "option reltol=0.0001", "tran 2.5e-08 0.000305"),
+])
+def test_numerics_reach_the_deck(numerics, option, tran):
+    lines = trim_bench.deck("h.spice", "c.spice", setup(), 70.0, "high", 1.62, 0.0, Path("d.txt"), (80e3, 100e3),
+                            numerics).split("\n")
+    assert lines.index(option) < lines.index(tran)
+
+
+def test_frequency_band_about_the_expected_frequency():
+    low, high = trim_bench.frequency_band(90e3)
+    assert low == pytest.approx(81e3)
+    assert high == pytest.approx(100e3)
 
 
 def test_slowest_on_the_trim_lines():
@@ -286,4 +328,4 @@ def test_shift_run_without_kick_gate_prints_fails(tmp_path, monkeypatch):
     text = "r_unit_ohm = 5e5\ni_sense_a = 2.5e-8\nvgs_before_v = 0.47\nvgs_after_v = 0.51\nisup_op_a = 1.5e-7\nkick_gate_ptat_v = 0.01\n"
     monkeypatch.setattr(trim_bench.command, "simulate", lambda path, folder: (0, text, "", tmp_path / "shift.log"))
     with pytest.raises(trim_bench.BenchError, match="printed no kick_gate_vth_v"):
-        trim_bench.run("shift", tmp_path, "h.spice", "c.spice", setup(KICK), 27.0, "typical", 1.8, 0.04, 4.5e-4)
+        trim_bench.run("shift", tmp_path, "h.spice", "c.spice", setup(KICK), 27.0, "typical", 1.8, 0.04, (80e3, 100e3))

@@ -88,3 +88,71 @@ def test_wrdata_garbled(tmp_path, text, message):
 def test_wrdata_missing(tmp_path):
     with pytest.raises(waveform.WaveformError, match="cannot read"):
         waveform.read_wrdata(tmp_path / "none.txt", ["a"])
+
+
+# ------------------------------------------------------------------------------
+# Period check
+# ------------------------------------------------------------------------------
+
+def edges_of(periods, start=20e-6):
+    return start + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def test_clean_record_passes():
+    edges = edges_of(np.full(40, 11.2e-6))
+    waveform.check_periods(edges, edges[0], edges[-1])
+    assert waveform.mean_period(edges, 20) == pytest.approx(11.2e-6)
+
+
+def test_slow_drift_passes():
+    # 20 % over 60 periods, as the first conversion after power-up
+    periods = np.linspace(13.4e-6, 11.2e-6, 60)
+    edges = edges_of(periods)
+    waveform.check_periods(edges, edges[0], edges[-1])
+    assert waveform.expected_count(edges, edges[0], edges[-1]) == pytest.approx(60.0)
+
+
+def test_extra_edge_fails_with_its_time():
+    # a solver jump 4.5 us into a period of 11.2 us
+    edges = np.sort(np.append(edges_of(np.full(40, 11.2e-6)), 20e-6 + 25 * 11.2e-6 + 4.5e-6))
+    with pytest.raises(waveform.WaveformError, match=r"ending at 304\.5000 us"):
+        waveform.check_periods(edges, edges[0], edges[-1])
+    with pytest.raises(waveform.WaveformError, match="extra or a missing edge"):
+        waveform.mean_period(edges, 20)
+
+
+def test_missing_edge_fails():
+    edges = np.delete(edges_of(np.full(40, 11.2e-6)), 30)
+    with pytest.raises(waveform.WaveformError, match=r"ending at 367\.2000 us is 22\.4000 us, \+100\.0%"):
+        waveform.mean_period(edges, 20)
+    with pytest.raises(waveform.WaveformError, match="extra or a missing edge"):
+        waveform.expected_count(edges, edges[0], edges[-1])
+
+
+@pytest.mark.parametrize("departure, fails", [(0.019, False), (0.021, True), (-0.019, False), (-0.021, True)])
+def test_tolerance_is_two_percent_either_way(departure, fails):
+    periods = np.full(30, 10e-6)
+    periods[15] *= 1.0 + departure
+    edges = edges_of(periods)
+    if fails:
+        with pytest.raises(waveform.WaveformError, match="from the median"):
+            waveform.check_periods(edges, edges[0], edges[-1])
+    else:
+        waveform.check_periods(edges, edges[0], edges[-1])
+
+
+def test_only_the_window_is_judged():
+    # the odd period lies before the window, as a start-up edge would
+    periods = np.full(40, 10e-6)
+    periods[2] = 4e-6
+    edges = edges_of(periods)
+    assert waveform.mean_period(edges, 20) == pytest.approx(10e-6)
+    with pytest.raises(waveform.WaveformError, match="from the median"):
+        waveform.check_periods(edges, edges[0], edges[-1])
+
+
+def test_garbled_edges_fail():
+    with pytest.raises(waveform.WaveformError, match="rising order"):
+        waveform.check_periods(np.array([1e-6, 3e-6, 2e-6, 4e-6]), 0.0, 1.0)
+    with pytest.raises(waveform.WaveformError, match="three or more"):
+        waveform.check_periods(np.array([1e-6, 2e-6]), 0.0, 1.0)

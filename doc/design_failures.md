@@ -292,6 +292,22 @@ them within 0.3 mV of VSSA for the last 10 us of the hold, and sr stays within 1
 **The recovery bench's operating point overflowed res_xhigh_po at ss, 0 C.** The transient starts with every node
 at VSSA under the supply ramp (uic), which is the bench's real initial state.
 
+**A solver jump in the comparator latch counted as an oscillator edge.** The model bench's transistor read at
+tt, 35 C (`signoff sim signoff/mobilitysense.toml model --corner tt --at temp=35`, commit 4503b86) read
+40.41 C where the model read 34.94 C. At 423.9 us the PTAT oscillator's latch node Y fell from 1.80 to 0.44 V
+within one 5.7 ns step while X stayed at 0.1 mV and the ramp stood at 0.20 V. Y is held by 6 nA and the latch has
+a second stable state with OUT high, and the trapezoidal rule, which does not damp a stiff node, carried Y into
+it. The ramp was reset early, so one period of the 20-period window was 4.52 us against 11.17 us, and f_P read
+92.23 kHz against 89.50 kHz. The read deck of that run was simulated again to 500 us under the sign-off's
+.spiceinit with only the integration method and step changed. Gear integration at 25, 50 and 100 ns and a
+trapezoidal 5 ns step ran without a jump, with f_P of 89.54, 89.61, 90.10 and 89.37 kHz and 335, 287, 252 and
+1078 s of CPU against 318 s for the trapezoidal 25 ns run. Every transient of the monitor now uses gear
+integration (`[spice]` in `signoff/mobilitysense.toml` and `benches/blocks.toml`). Every measurement of
+periods also checks each period of its window against the median of up to five periods either side and fails
+on a departure of more than 2 %, naming the period's time (`benches/waveform.py`, `check_periods`), and the
+mismatch and model benches fail when the buffer switches before its ramp reaches the trip or more than once in
+their one-trip transient.
+
 ## 6. Model and planted faults
 
 **The body of res_xhigh_po makes no noise in .noise.** One unit of 0.53 MOhm gave 2 % of its 4kTR density,
