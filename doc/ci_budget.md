@@ -1,110 +1,75 @@
 # mobilitysense CI budget
 
 CI (`.ci/run`, which calls `make test`) runs the unit tests and then `signoff run` on signoff/bias_core.toml and
-signoff/mobilitysense.toml. It must end within 30 minutes on 8 cores with the four locked corners tt, ss_cold,
-ff_hot and fs_low. signoff runs independent simulations side by side, and every ngspice run holds one core, so
-the budget is kept in CPU time and divided by 8. The last CI with three corners took 1587 s.
+signoff/mobilitysense.toml, with the four locked corners tt, ss_cold, ff_hot and fs_low. The budget is the CPU
+time of every process that CI starts, user and system, and it is held to 9000 s so that CI also ends within its
+time limit on a machine with two cores. `.ci/run` prints that CPU time beside its wall time. signoff runs
+independent simulations side by side and every ngspice run holds one core.
 
-## 1. CPU time per run
+## 1. Cost of one run
 
-Each bench was run once at tt, 0 C, on the cells of commit b487130 (bias_core extracted, the other blocks on
-their schematics), one or two simulations at a time:
+Nearly all of the CPU time goes to transients of the whole monitor. The table below gives single runs on the
+machine of the CI run named in section 4, each made while other simulations shared the machine, so each figure
+may be a few percent high. The deck runs are the transistor read of
+`signoff sim signoff/mobilitysense.toml model --corner tt --at temp=35` on commit 4503b86, simulated again to
+500 us under the sign-off's .spiceinit with only the integration method and step changed.
 
-    signoff sim signoff/mobilitysense.toml conversion --corner tt --at temp=0
-    signoff sim signoff/mobilitysense.toml conversion --corner ff_hot --at temp=70
-    signoff sim signoff/mobilitysense.toml mismatch --corner tt --samples 2 -j 1
-    signoff sim signoff/mobilitysense.toml powerup startup loop --corner tt --at temp=0 -j 1
-    signoff sim signoff/mobilitysense.toml logic flow -j 1
-    signoff sim signoff/bias_core.toml core_startup --corner tt --at temp=0
-    signoff run signoff/bias_core.toml --only drc,lvs,pex -j 1
+| Run | Simulated | Time points | CPU |
+|---|---|---|---|
+| read deck, trapezoidal, 25 ns | 500 us | 24903 | 318 s |
+| read deck, gear, 25 ns | 500 us | 28135 | 335 s |
+| read deck, gear, 50 ns | 500 us | 18984 | 287 s |
+| read deck, gear, 100 ns | 500 us | 14412 | 252 s |
+| read deck, trapezoidal, 5 ns | 500 us | 104935 | 1078 s |
+| read deck, gear, 25 ns, reltol 1e-3 | 300 us | 12765 | 139 s |
+| read deck, gear, 50 ns, reltol 1e-3 | 300 us | 7214 | 128 s |
+| model bench at tt, 35 C, before the cuts (commit 4503b86) | 8 runs | | 978 s |
+| model bench at tt, 35 C, after the cuts (commit 58b31ad) | 8 runs | | 595 s |
 
-The trim bench's times before the cut are those of
-`signoff sim signoff/mobilitysense.toml trim --corner tt` on commit b487130 (1758 s of user time for three
-temperatures), and after the cut those of
-`signoff sim signoff/mobilitysense.toml trim --corner tt --at temp=0,70 -j 2` on commit 3c4a696 (1048 s for two).
-The model bench was not run whole, because it starts eight ngspice runs at once. Its time is the sum of its
-parts: three trim-bench runs of 500 us (about 100 s each, from the trim bench's logs) and its block, noise and
-unit-resistor runs, which were run one at a time (8.7 s, 5.0 s and 0.2 s).
+A time point of the whole monitor costs about 11 to 17 ms, so a transient's cost follows the number of points,
+which the step sets on the ramps and the tolerance sets at the trips. Doubling the step saves only 14 %,
+because the points that it removes are the cheap ones.
 
-The runs that a whole CI makes are counted from the rows. Each row with `at = {temp = [0, 70]}` runs at both
-temperatures at each corner, the rows held to tt alone add the corner's own 27 C, and a [[fault]] reruns its
-row. The table below gives the budget with four corners.
+## 2. Step and tolerance of the trim runs
 
-| Bench | Runs | CPU per run | Total, before | Total, after the trim cut |
-|---|---|---|---|---|
-| trim | 12 points (4 corners, 0, 35 and 70 C), 7 ngspice runs each | 586 s before, 524 s after | 7030 s | 6290 s |
-| conversion | 9 (4 corners at 0 and 70 C, tt at 27 C) | 228 s (tt, 0 C) to 259 s (ff_hot, 70 C) | 2250 s | 2250 s |
-| model | 3 (tt at 0, 35 and 70 C), 8 ngspice runs each | about 330 s | 1000 s | 1000 s |
-| model, fault vref_from_core | 3 | about 330 s | 1000 s | 1000 s |
-| mismatch | 30 samples at tt, 8 ngspice runs each | 45 s | 1350 s | 1350 s |
-| powerup | 8 | 52 s | 420 s | 420 s |
-| startup | 8 | 5 s | 40 s | 40 s |
-| loop | 8 | 2 s | 20 s | 20 s |
-| logic and flow | 1 | 140 s | 140 s | 140 s |
-| bias_core: DRC, LVS, extraction, core_startup at 8 points, its two faults | 1 | about 90 s | 90 s | 90 s |
-| unit tests | 1 | 4 s | 4 s | 4 s |
-| Total | | | 13340 s | 12600 s |
+The trim rows leave room of about 1 C against their limits (temperature error within 2.5 C and supply shift at
+most 1.5 C, worst 0.46 and 0.68 C at the last landing), while the model's agreement allows 0.5 C. The trim bench
+was run at tt, 0, 35 and 70 C, with gear integration, the early stop of section 3 and a 60 us settling time, at
+three settings (`signoff sim signoff/mobilitysense.toml trim --corner tt --at temp=T` on the tree of commit
+58b31ad with `SETTLE_S` and the numerics set as listed). The table below gives its figures. The 25 ns runs met
+the bench's 40-minute limit before their +40 mV run while they shared the machine, so they have no +40 mV figure.
 
-Over 8 cores the total is 1670 s before the cut and 1580 s after it, if the cores were kept busy. The three
-corners of the last CI give 10950 s by the same count, or 1370 s over 8 cores, against the 1587 s measured, so
-signoff kept the cores about 86% busy. At that share the four corners take about 1940 s (32 minutes) before the
-cut and 1830 s (30.5 minutes) after it. The longest single run is one trim point, about 9 minutes on one core,
-so the end of CI is set by the total and not by one run.
+| Figure | 25 ns, 1e-4 | 50 ns, 1e-4 | 50 ns, 1e-3 |
+|---|---|---|---|
+| temp_error_c at 0 C, 1.62 / 1.8 / 1.98 V | -0.347 / +0.052 / +0.336 | -0.179 / -0.020 / +0.492 | -0.047 / +0.057 / +0.053 |
+| temp_error_c at 35 C | -0.345 / -0.021 / +0.293 | -0.330 / +0.005 / +0.193 | -0.148 / -0.062 / +0.334 |
+| temp_error_c at 70 C | -0.186 / +0.059 / +0.362 | -0.401 / -0.040 / +0.151 | +0.341 / +0.350 / +0.617 |
+| supply_shift_c at 0 / 35 / 70 C | 0.682 / 0.638 / 0.549 | 0.671 / 0.523 / 0.552 | 0.103 / 0.483 / 0.275 |
+| vth_error_mv at -40 mV, 0 / 35 / 70 C | 0.916 / 1.106 / 0.893 | 1.155 / 1.124 / 0.842 | 1.346 / 1.270 / 1.234 |
+| vth_error_mv at +40 mV, 0 / 35 / 70 C | | -1.611 / -1.343 / -1.030 | -0.738 / -0.602 / -0.981 |
+| code_max_n10 at 0 / 35 / 70 C | | 1542 / 1560 / 1698 | 1544 / 1561 / 1696 |
+| CPU per point, 0 / 35 / 70 C | over 1413 / 1331 / 1369 s | 1381 / 1286 / 1301 s | 850 / 797 / 851 s |
 
-## 2. Where the trim bench's time goes
+Against 25 ns, 1e-4, the 50 ns runs at 1e-4 move the trimmed readings by up to 0.21 C and save under 10 % of the
+CPU. At 1e-3 they move by up to 0.53 C and the supply shift by up to 0.58 C, and save about 40 %. The same deck
+at 25 ns, 1e-4 runs 0.19 % fast against a 5 ns trapezoidal run and at 25 ns, 1e-3 0.05 % fast, so the tolerance
+moves the readings about as much as the step, and the trim takes out the common part. The trim rows run at
+50 ns and 1e-3, where every figure keeps at least 1.8 C, 0.9 C and 8 mV of room at tt. The model bench keeps
+25 ns and 1e-4 for its transistor runs, because its limit is 0.5 C.
 
-Nearly all of a trim run is its transient. In a run at tt, 0 C and 1.8 V the two operating points took 0.09 s and
-0.19 s and the transient 172 s (`rusage` in the deck). A transient's time follows its simulated length, about
-0.19 s per simulated microsecond at a 25 ns step, so a run's time is set by its stop time. Merging the runs of
-one temperature into one ngspice session would save the operating points and the loading alone, under 1% of
-the run, and was not done.
+## 3. Runs that end once their periods are in
 
-Each run now stops at 0.9 of the frequency taken from the nearest run already measured, in place of 0.8 of the
-10 C trim's frequency scaled to the point. The table below gives the simulated length of each run at tt.
+A trim or model run needs 20 whole periods of each oscillator after the settling time. Each run now halts its
+transient at breakpoints one period apart (ngspice's `stop when` and `resume`), counts both oscillators' edges
+after the settling time, and ends as soon as both have 21. The first breakpoint and the latest end come from a
+frequency band taken from the run before it, so a run ends within one period of its last edge. Before, each run
+stopped at a fixed time with 0.9 of the expected frequency and two spare periods, and the 10 C trim and the model
+bench's runs at 500 us. At tt, 35 C with a 60 us settling time, the 10 C trim ended at 329 us and the 60 C trim at 285 us.
 
-| Run | Before, 0 C | After, 0 C | Before, 70 C | After, 70 C |
-|---|---|---|---|---|
-| trim_10c | 500 us | 500 us | 500 us | 500 us |
-| trim_60c | 411 us | 372 us | 411 us | 372 us |
-| read_1.62v, read_1.8v, read_1.98v | 424 us each | 392 to 394 us | 411 us each | 327 to 328 us |
-| shift_-40mv | 424 us | 391 us | 411 us | 393 us |
-| shift_+40mv | 424 us | 391 us | 411 us | 327 us |
-| Sum of run times | 586 s | 544 s | 593 s | 505 s |
+The settling time before the first counted edge is 30 us, down from 60 us. In the 500 us gear run at 25 ns of
+section 1, the first edges come at 17 us, and 20-period windows that start at 10, 20, 30, 45, 60 and 100 us give
+f_P within 120 ppm of one another (0.02 C), so the oscillators have settled by their first edge.
 
-## 3. Figures before and after the cut
+## 4. CI
 
-The figures at tt are given in the table below, before (commit b487130) and after (commit 3c4a696).
-
-| Figure | 0 C before | 0 C after | 70 C before | 70 C after |
-|---|---|---|---|---|
-| temp_error_c at 1.62 V | -0.3610 | -0.3723 | -0.2447 | -0.2026 |
-| temp_error_c at 1.8 V | -0.0549 | -0.0596 | 0.0273 | 0.0892 |
-| temp_error_c at 1.98 V | 0.2006 | 0.2134 | 0.3020 | 0.3305 |
-| supply_shift_c | 0.5616 | 0.5858 | 0.5467 | 0.5331 |
-| vth_error_mv at -40 mV | 0.6445 | 0.7025 | 1.0238 | 0.9976 |
-| vth_error_mv at +40 mV | -1.6719 | -1.6352 | -0.6347 | -0.6416 |
-| code_max_n10 | 1552 | 1552 | 1706 | 1706 |
-
-The threshold errors agree within 0.06 mV and the codes exactly. The temperature errors move by up to 0.06 C
-and the supply shift by up to 0.024 C, because the frequency is taken over the last 20 periods before the
-stop, and a shorter run takes them earlier. A 900 us run at tt, 0 C, 1.8 V shows the size of that effect: over
-the 20-period windows that start at successive edges, f_P scatters by 150 ppm rms (592 ppm from lowest to
-highest) and f_V by 200 ppm rms, where 0.1 C is about 610 ppm of f_P. The first window, from the first edge at
-19 us, lies within that scatter, so the oscillators have settled by their first edge. The scatter is that of
-the transient's time steps at reltol = 1e-4, and the figures before and after are two draws from it.
-
-## 4. Further cuts
-
-The cuts below were looked at and not made. Each saving is CPU time for a whole CI with four corners.
-
-| Cut | Saving | Evidence and cost |
-|---|---|---|
-| Trim settling time 60 to 30 us | about 470 s | the first window from 19 us agrees with the later ones at tt, 0 C; other corners not yet seen, and the model bench shares the constant |
-| Model bench's transistor runs stopped from its own block runs' frequencies, as in the trim bench | about 480 s, the fault rerun included | the block runs take 9 s and would run first; the model's frequencies agree with the transistors within about 0.5% |
-| Fault vref_from_core aimed at a row shorter than model_agreement | up to 1000 s | the fault reruns three model points of eight ngspice runs each |
-| Transient step 25 to 50 ns | about 30% of every trim and model run | rejected: f_P moved by 700 ppm (0.11 C) and its scatter grew from 150 to 560 ppm rms |
-| One ngspice session for the reads of a point | under 1% | rejected: the operating points take under a second |
-
-The trim pair at 10 and 60 C is simulated again at every temperature point of a corner, and the model bench
-repeats it at tt, about 2300 s of the trim bench alone. signoff runs each temperature point as its own command
-and benches share no results, so that repeat stays.
+The CPU time and wall time of the whole CI are those that `.ci/run` printed in the run that the README names.
