@@ -8,9 +8,7 @@ CAPTURE_CYCLES clock periods before done. The first codes are compared with the 
 the last periods before the oscillators are disabled, so that only one quantization enters.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -70,21 +68,7 @@ def figures(signals, vdd, n=N):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"conversion figures need SIGNOFF_DIR and SIGNOFF_VDD: {error}", file=sys.stderr)
-        return 1
-    try:
-        signals = waveform.read_wrdata(folder / "conversion.txt", NAMES)
-        result = figures(signals, vdd)
-    except waveform.WaveformError as error:
-        print(f"conversion figures failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return waveform.post("conversion", "conversion.txt", NAMES, figures)
 
 
 if __name__ == "__main__":

@@ -2,9 +2,8 @@
 # osc_post.py  period check of the oscillator bench
 # ==============================================================================
 
-import os
+import argparse
 import sys
-from pathlib import Path
 
 from . import waveform
 
@@ -12,10 +11,10 @@ WINDOW_S = (80e-6, 380e-6)
 NAMES = ["out_p", "out_v"]
 
 
-def figures(signals, vdd):
-    start, stop = WINDOW_S
+def figures(signals, vdd, window=WINDOW_S):
+    start, stop = window
     result = {}
-    for name in NAMES:
+    for name in signals:
         time, value = signals[name]
         if time[-1] < stop:
             raise waveform.WaveformError(f"the record ends at {time[-1] * 1e6:.1f} us, before the window closes")
@@ -25,21 +24,13 @@ def figures(signals, vdd):
     return result
 
 
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"oscillator figures need SIGNOFF_DIR and SIGNOFF_VDD: {error}", file=sys.stderr)
-        return 1
-    try:
-        result = figures(waveform.read_wrdata(folder / "osc.txt", NAMES), vdd)
-    except waveform.WaveformError as error:
-        print(f"oscillator figures failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value}")
-    return 0
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.osc_post")
+    parser.add_argument("--names", nargs="+", default=NAMES)
+    parser.add_argument("--window", nargs=2, type=float, default=WINDOW_S)
+    options = parser.parse_args(argv)
+    return waveform.post("oscillator", "osc.txt", options.names,
+                         lambda signals, vdd: figures(signals, vdd, options.window))
 
 
 if __name__ == "__main__":

@@ -43,5 +43,6 @@ let pulse_ns = (tp2-tp1)*1e9
 meas tran idd avg i(vddo) from=t1 to=t2
 let i_osc_na = -idd*1e9
 print period_us f_khz ramp_peak ramp_min trip_reset_us pulse_ns i_osc_na
+wrdata osc.txt v(out)
 .endc
 .end

@@ -34,117 +34,12 @@ CLV   OUT_V 0 5f
 
 .options reltol=1e-4
 .control
-* every NMOS delvto read as evaluated and raised by 40 mV
+* every NMOS delvto read as evaluated and raised by 40 mV, listed from the netlist
 let dv_before = @m.xoscp.xn2.msky130_fd_pr__nfet_01v8_lvt[delvto]
-let dv = @m.xbank.xnc1.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbank.xnc1.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbank.xnc2.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbank.xnc2.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbank.xcb1.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbank.xcb1.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbank.xenn.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbank.xenn.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbank.xcbd.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbank.xcbd.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbank.xsp1.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbank.xsp1.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbank.xsv1.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbank.xsv1.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xnrs.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xnrs.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xnd.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xnd.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xnb.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xnb.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xnbc.msky130_fd_pr__nfet_01v8_lvt[delvto] + 0.04
-alter @m.xoscp.xnbc.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&dv
-let dv = @m.xoscp.xnla.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xnla.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xnlb.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xnlb.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xn2.msky130_fd_pr__nfet_01v8_lvt[delvto] + 0.04
-alter @m.xoscp.xn2.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&dv
-let dv = @m.xoscp.xn2c.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xn2c.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xnf.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xnf.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xnfl.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xnfl.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xno.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xno.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xnol.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xnol.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xnxr.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xnxr.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xnd2.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xnd2.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xnd1.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xnd1.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xne.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xne.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xnxc.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xnxc.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscp.xnrc.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscp.xnrc.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xnrs.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xnrs.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xnd.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xnd.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xnb.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xnb.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xnbc.msky130_fd_pr__nfet_01v8_lvt[delvto] + 0.04
-alter @m.xoscv.xnbc.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&dv
-let dv = @m.xoscv.xnla.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xnla.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xnlb.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xnlb.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xn2.msky130_fd_pr__nfet_01v8_lvt[delvto] + 0.04
-alter @m.xoscv.xn2.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&dv
-let dv = @m.xoscv.xn2c.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xn2c.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xnf.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xnf.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xnfl.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xnfl.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xno.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xno.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xnol.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xnol.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xnxr.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xnxr.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xnd2.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xnd2.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xnd1.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xnd1.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xne.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xne.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xnxc.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xnxc.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xoscv.xnrc.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xoscv.xnrc.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbufp.xn1.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbufp.xn1.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbufp.xne.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbufp.xne.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbufp.xn2.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbufp.xn2.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbufp.xn3.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbufp.xn3.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbufp.xn4.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbufp.xn4.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbufv.xn1.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbufv.xn1.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbufv.xne.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbufv.xne.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbufv.xn2.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbufv.xn2.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbufv.xn3.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbufv.xn3.msky130_fd_pr__nfet_01v8[delvto] = $&dv
-let dv = @m.xbufv.xn4.msky130_fd_pr__nfet_01v8[delvto] + 0.04
-alter @m.xbufv.xn4.msky130_fd_pr__nfet_01v8[delvto] = $&dv
+shell PYTHONPATH=$ROOT python3 -m benches.shift $ROOT/benches/osc_shift.sp 0.04
+source shift.ngs
 let dv_after = @m.xoscp.xn2.msky130_fd_pr__nfet_01v8_lvt[delvto]
 let shift_check_mv = (dv_after - dv_before)*1e3
-let nmos_shifted = 53
 print shift_check_mv nmos_shifted
 save v(ramp_p) v(ramp_v) v(out_p) v(out_v) v(osc_p) v(osc_v) i(vbank) i(voscp) i(voscv) i(vbuf)
 tran 2n 410u 0 10n
@@ -223,5 +118,6 @@ print period_p_us period_v_us delta_p_pct delta_v_pct td_p_us td_v_us
 print ramp_peak_p_v ramp_peak_v_v ramp_min_p_mv trip_p_ns pulse_p_ns
 print iavg_ua i_bank_na i_osc_p_na i_osc_v_na i_buf_na
 print out_p_off_v out_v_off_v iidle_na iidle_total_na
+wrdata osc.txt v(out_p) v(out_v)
 .endc
 .end

@@ -3,6 +3,9 @@
 # ==============================================================================
 
 import math
+import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -150,3 +153,22 @@ def settle_time(time, value, final, tolerance):
     if last == time.size - 1:
         raise WaveformError("the signal is still outside its band at the end of the record")
     return float(time[last + 1])
+
+
+def post(subject, data, names, figures):
+    """Main of a deck's post script: figures(signals, vdd) of the run's wrdata file printed as name = number
+    lines; returns the exit status, 1 where the environment, the record or a figure fails."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"{subject} figures need SIGNOFF_DIR and SIGNOFF_VDD: {error}", file=sys.stderr)
+        return 1
+    try:
+        result = figures(read_wrdata(folder / data, names), vdd)
+    except WaveformError as error:
+        print(f"{subject} figures failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -38,3 +38,14 @@ def test_short_record_fails():
     edges = np.arange(3e-6, 300e-6, 11.1e-6)
     with pytest.raises(waveform.WaveformError, match="before the window closes"):
         osc_post.figures(record(edges, edges, stop=300e-6), 1.8)
+
+
+def test_one_channel_and_its_window_from_the_command_line(tmp_path, monkeypatch, capsys):
+    edges = np.arange(3e-6, 178e-6, 11.1e-6)
+    time, value = pulses(edges, stop=180e-6)
+    (tmp_path / "osc.txt").write_text("".join(f"{t:.9e} {v:.4f}\n" for t, v in zip(time, value)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert osc_post.main(["--names", "out", "--window", "70e-6", "175e-6"]) == 0
+    assert capsys.readouterr().out == "out_periods_checked = 8\n"
+    assert osc_post.main(["--names", "out", "--window", "70e-6", "190e-6"]) == 1

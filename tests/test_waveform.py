@@ -156,3 +156,25 @@ def test_garbled_edges_fail():
         waveform.check_periods(np.array([1e-6, 3e-6, 2e-6, 4e-6]), 0.0, 1.0)
     with pytest.raises(waveform.WaveformError, match="three or more"):
         waveform.check_periods(np.array([1e-6, 2e-6]), 0.0, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Post-script main
+# ------------------------------------------------------------------------------
+
+def test_post_prints_figures(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.txt").write_text("0 0.0\n1e-6 1.8\n2e-6 0.0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    figures = lambda signals, vdd: {"peak_v": float(signals["out"][1].max()), "half_v": vdd / 2}
+    assert waveform.post("test", "run.txt", ["out"], figures) == 0
+    assert capsys.readouterr().out == "peak_v = 1.8\nhalf_v = 0.9\n"
+
+
+def test_post_fails_without_environment_or_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert waveform.post("test", "run.txt", ["out"], lambda signals, vdd: {}) == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert waveform.post("test", "run.txt", ["out"], lambda signals, vdd: {}) == 1
+    assert "test figures failed: cannot read" in capsys.readouterr().err
