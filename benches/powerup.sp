@@ -21,6 +21,10 @@ cl_v      osc_v    0      5f
 shell PYTHONPATH=$ROOT python3 -m benches.rails $ROOT/benches/powerup.sp
 save v(osc_p) v(osc_v) v(vdda)
 source rails_save.ngs
+* Trapezoidal integration with a tight truncation control, not gear, because
+* at a 50 ns step gear holds the latch on its unstable balance when the first
+* trip meets the release device still on.
+option method=trap trtol=1
 tran 50n 600u
 source rails.ngs
 wrdata powerup.txt v(osc_p) v(osc_v)

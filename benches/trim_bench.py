@@ -7,7 +7,7 @@ Every temperature is an ngspice run of its own, because the card's resistor coef
 the sheet-resistance parameter, which is read once per run. Each run prints one unit resistor against the card.
 
 The transient is nearly all of a run's time, so each run stops once both channels have given their cycles.
-ngspice halts the transient at breakpoints one period apart and counts the edges in between; the first
+ngspice halts the transient at breakpoints one period apart and counts the edges in between. The first
 breakpoint and the latest end come from a frequency band taken from the nearest run before it: the 10 C trim
 from a fixed band, the 60 C trim from the 10 C one, the first read from the trim pair at the point's
 temperature, the other reads from the first, and the threshold runs from the read at 1.8 V.

@@ -280,9 +280,8 @@ listed in ``signoff/pending``.
        reference's current, the threshold pull-up gated by its own VCN).
      - The ``core_recovery`` row of ``signoff/bias_core.toml`` (``benches/core_recovery.sp``, extracted core,
        four corners, 0 and 70 C, within 5 %), ``core_startup`` at four corners and the ``kick_on_sense_node``
-       fault. The mismatch bench keeps its operating-point retries: without them three of 30 samples at tt
-       fell into res_xhigh_po's false solutions (one drew 34.8 uA from the supply), which the start-up does
-       not remove, and the mismatch record at ss_cold was not rerun (both in ``signoff/pending``).
+       fault. The mismatch bench solves an operating point again only for res_xhigh_po's false solution
+       (G3), and the record of ``make mismatch-corners`` lists every sample that failed.
    * - F1
      - At fs, 1.62 V, 70 C the comparator tripped below VREF by an offset that moved with the threshold, so the
        threshold reading was 52 mV off and the supply shift 1.73 C.
@@ -357,10 +356,12 @@ table below lists the findings in the same form.
        against the model's 34.94 C.
      - high
      - Gear integration in every transient of the monitor, which ran the same deck without a jump at 25, 50 and
-       100 ns. Every measurement of periods checks each period of its window against the median of up to five
-       either side and fails beyond 2 %, and the one-trip transients fail on a buffer edge before the trip or
-       on a second one.
-     - ``model_agreement`` at 0, 35 and 70 C and the ``vref_from_core`` fault. ``tests/test_waveform.py``
+       100 ns, except the powerup bench, which runs the trapezoidal rule at trtol = 1 because gear at 50 ns held
+       the latch on its unstable balance after power-up. Every measurement of periods checks each period of its
+       window against the median of up to five either side and fails beyond 2 %, and the one-trip transients
+       fail on a buffer edge before the trip or on a second one.
+     - ``model_agreement`` at 0, 35 and 70 C, the ``vref_from_core`` fault and ``powerup_running`` at four
+       corners. ``tests/test_waveform.py``
        (clean record, slow drift, extra edge, missing edge, 2 % either way), ``tests/test_osc_post.py``,
        ``tests/test_mismatch.py::test_single_trip_fails_on_a_missing_second_or_early_edge``. The trim,
        model, mismatch and conversion benches and the oscillator bench use the check. The cause and the runs

@@ -110,3 +110,33 @@ def test_transistor_runs_at_the_fine_step(monkeypatch, temp_c, slowest):
     frequencies, numerics = calls[0][-2:]
     assert frequencies == (pytest.approx(slowest), model_bench.trim_bench.FASTEST_HZ)
     assert numerics == model_bench.trim_bench.Numerics(step_s=25e-9, reltol=1e-4)
+
+
+def write_samples(folder, corner, logs):
+    for sample, text in logs.items():
+        path = folder / f"mismatch_{corner}" / "spec" / "mismatch" / f"{corner}_sample_{sample}"
+        path.mkdir(parents=True)
+        (path / "command.log").write_text(text)
+
+
+def test_mismatch_record_lists_failed_samples(tmp_path, monkeypatch):
+    write_samples(tmp_path, "ss_cold", {
+        1: "temp_error_max_c = -0.5\n", 2: "temp_error_max_c = -0.4\n", 10: "temp_error_max_c = -0.6\n",
+        3: "mismatch bench failed: run_60c_1.8v: still false; see /x/run.log\n",
+    })
+    write_samples(tmp_path, "tt", {1: "temp_error_max_c = 0.1\n", 2: "temp_error_max_c = 0.2\n"})
+    out = tmp_path / "mismatch_corners.csv"
+    monkeypatch.setattr(records, "MISMATCH_OUT", out)
+    assert records.collect_mismatch(tmp_path) == 2
+    rows = out.read_text().splitlines()
+    assert rows[1] == "corner,samples,mean_less_3sigma_c,mean_plus_3sigma_c,failed"
+    # -0.5 +- 3 x 0.1, sample standard deviation
+    assert rows[2] == 'ss_cold,3 of 4,-0.8000,-0.2000,"sample 3: run_60c_1.8v: still false"'
+    assert rows[3].startswith("tt,2 of 2,") and rows[3].endswith(",")
+
+
+@pytest.mark.parametrize("text", ["", "temp_error_max_c = 0.1\ntemp_error_max_c = 0.2\n", "temp_error_max_c = x\n"])
+def test_mismatch_record_garbled_sample_fails(tmp_path, text):
+    write_samples(tmp_path, "tt", {1: "temp_error_max_c = 0.1\n", 2: text})
+    with pytest.raises(records.RecordError):
+        records.collect_mismatch(tmp_path)

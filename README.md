@@ -82,9 +82,16 @@ copied but have no configuration yet. Only a last line of SIGNOFF PASS is signed
 every failure is listed in `signoff/pending`, which also lists every part of the specification that is not
 built yet.
 
-CI must end within 30 minutes on 8 cores. The budget, made from each run's CPU time, is kept in
-`doc/ci_budget.md`. Most of it goes to the trim bench (12 points of 7 transient runs, about 6300 s of CPU), the
-conversion bench (about 2250 s) and the model bench with its fault (about 2000 s).
+The transients of the monitor use gear integration, because the trapezoidal rule let the comparator latch jump
+between its two stable states within one time step. The powerup bench is the exception and runs the trapezoidal
+rule with a tight truncation control, because at its step gear held the latch on its unstable balance after
+power-up (`doc/design_failures.md`). Every measurement of oscillator periods checks each period of
+its window against its neighbours, so an extra or a missing edge fails the run instead of moving a reading. The
+trim and model benches end each run as soon as both oscillators have their 20 periods.
+
+The sign-off's CPU time, user and system of every process, is to stay within 9000 s, so that CI also fits its
+time limit on a machine with two cores. `.ci/run` prints it beside the wall time, and `doc/ci_budget.md` gives the
+cost of each kind of run and the comparison behind the trim runs' step and tolerance.
 
 ## 4. Results
 

@@ -164,7 +164,8 @@ between the simulated temperatures.
 
 The model bench (`benches/model_bench.py`) runs the block simulations at 10 and 60 C and at its own
 temperature, the transistor trim pair and one transistor read, side by side, and compares the two trimmed
-temperatures. The model's own records (`make model-records`) run the blocks from 0 to 70 C in 10 C steps at
+temperatures. Its transistor runs take a 25 ns step and a relative tolerance of 1e-4, finer than the trim rows'
+50 ns and 1e-3, because the agreement allows only 0.5 C (`doc/ci_budget.md`). The model's own records (`make model-records`) run the blocks from 0 to 70 C in 10 C steps at
 each corner and supply, and read the model in 1 C steps. The model has no start-up figure.
 
 The model's supply shift reads 0.1 to 0.2 C above the transistors' at tt, and the excess lies in the

@@ -308,6 +308,18 @@ on a departure of more than 2 %, naming the period's time (`benches/waveform.py`
 mismatch and model benches fail when the buffer switches before its ramp reaches the trip or more than once in
 their one-trip transient.
 
+**Gear integration held the latch on its unstable balance after power-up.** With gear integration in every
+transient, the powerup bench (EN high from the start of the supply ramp) read no edge of the PTAT oscillator at
+tt, 0 C and ff_hot, 0 C in the clean-clone CI of commit 756166f. At tt, 0 C the first trip came at 102.7 us with
+the release node RB at 0.99 V, so the release device was still on and fought XN2. Y stopped at 0.74 V and OUT at
+0.53 V, the reset device stayed half on and the ramp crept up to 1.26 V by 600 us. The same deck ran normally
+with gear at a 10 ns step and with trapezoidal integration at trtol = 1 and a 50 ns step, both of which flip
+the latch at 102.7 us and give the next edges at 107.3 and 110.0 us. A balance of the latch is an unstable
+equilibrium, and the backward-difference rule at a step much longer than the latch's regeneration time damps
+the growing mode, so it holds the balance. The powerup bench now integrates with the trapezoidal rule at
+trtol = 1, which costs about 8 % more time points than before. The benches that measure periods keep gear,
+because in steady oscillation the ramp drives the latch through its trip.
+
 ## 6. Model and planted faults
 
 **The body of res_xhigh_po makes no noise in .noise.** One unit of 0.53 MOhm gave 2 % of its 4kTR density,
