@@ -72,4 +72,20 @@ f_P within 120 ppm of one another (0.02 C), so the oscillators have settled by t
 
 ## 4. CI
 
-The CPU time and wall time of the whole CI are those that `.ci/run` printed in the run that the README names.
+The table below gives the CPU time and wall time that `.ci/run` printed on clean clones on this machine. The run of
+commit 756166f shared the machine with `make crossings` and `make mismatch-corners` for most of its length, so
+its wall time is long and its CPU time a few percent high. It failed on the powerup row, which the next commit
+repaired (`doc/design_failures.md`).
+
+| Commit | CPU time | Wall time | Verdict |
+|---|---|---|---|
+| 756166f | 29534 s | 5918 s | bias_core PASS, mobilitysense FAIL (powerup_running) |
+| be10afb | 31260 s | 3999 s | bias_core PASS, mobilitysense PASS, exit 0 |
+
+The budget of 9000 s is not met. Three cuts were made and measured: runs that end once their periods are in,
+with a 30 us settling time (section 3), a 50 ns step for the trim rows (under 10 % of their CPU) and a 1e-3
+tolerance for them (about 40 %). On this machine a time point of the whole monitor costs 11 to 17 ms, so the
+largest remaining shares are the nine conversion runs (1.95 ms each, about 900 s of CPU for the one at tt, 0 C), the twelve trim
+points (about 800 s each), the 30 mismatch samples (about 170 s each) and the model bench with its fault (six
+points of about 600 s). The next cuts would have to shorten the conversion run or share the trim pair between the
+temperatures of a corner, which the sign-off's benches do not allow today.
