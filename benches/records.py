@@ -94,9 +94,9 @@ def collect_models(folder):
 def sample_results(path):
     """{sample: worst error in C, or the reason it failed} from the command logs of one corner's samples."""
     results = {}
-    logs = Path(path).glob("spec/mismatch/*_sample_*/command.log")
-    for log in sorted(logs, key=lambda log: int(log.parent.name.rsplit("_", 1)[1])):
-        sample = int(log.parent.name.rsplit("_", 1)[1])
+    logs = {int(log.parent.name.rsplit("_", 1)[1]): log
+            for log in Path(path).glob("spec/mismatch/*_sample_*/command.log")}
+    for sample, log in sorted(logs.items()):
         text = log.read_text()
         worst = re.findall(r"(?m)^temp_error_max_c = (\S+)$", text)
         failed = re.findall(r"(?m)^mismatch bench failed: (.*?)(?:; see .*)?$", text)
