@@ -5,24 +5,12 @@
 import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-GRID = 0.005
+from rows import (Canvas, DUMMY, TRACK, contacts, column_names, draw_columns, draw_stack,  # noqa: E402
+                  finger_centroids, group_offsets, rows_placed as place_rows, stub)
+
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "bias_core.gds")
-
-# ------------------------------------------------------------------------------
-# Layers (GDS layer, datatype)
-# ------------------------------------------------------------------------------
-
-LAYERS = {
-    "nwell":   (64, 20), "diff":    (65, 20), "tap":     (65, 44),
-    "poly":    (66, 20), "licon":   (66, 44), "polyres": (66, 13),
-    "li":      (67, 20), "mcon":    (67, 44), "met1":    (68, 20),
-    "via":     (68, 44), "met2":    (69, 20), "via2":    (69, 44),
-    "met3":    (70, 20), "met3lbl": (70, 5),  "met3pin": (70, 16),
-    "nsdm":    (93, 44), "psdm":    (94, 20), "npc":     (95, 20),
-    "lvtn":    (125, 44), "urpm":   (79, 20),
-}
 
 # ------------------------------------------------------------------------------
 # Devices, as in cells/ptat_ref.spice and cells/vth_ref.spice
@@ -147,9 +135,7 @@ def device(name):
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# A row lists its fingers left to right as (device, finger width, net on the
-# left side): "s" puts the source left, "d" the drain. Neighbours whose facing
-# nets agree share one diffusion. A dummy is (None, width, length, model).
+# Fingers as in layout/rows.py: (device, finger width, net on the left side).
 
 def P(name, width, left="s"):
     return ("ptat." + name, width, left)
@@ -157,10 +143,6 @@ def P(name, width, left="s"):
 
 def V(name, width, left="s"):
     return ("vth." + name, width, left)
-
-
-def DUMMY(width, length, model):
-    return (None, width, length, model)
 
 
 NMOS_DUMMY    = DUMMY(3, 3, "nfet_01v8")
@@ -242,102 +224,19 @@ GROUPS = [
 ]
 
 # ------------------------------------------------------------------------------
-# Geometry (um)
+# Resistor geometry (um)
 # ------------------------------------------------------------------------------
 
-REGION     = 0.34    # contacted source or drain
-SEGMENT    = 0.8     # diffusion to diffusion between segments
-HEAD       = 0.485   # gate contact head above the diffusion
-ENDCAP     = 0.15
-TAP_HEIGHT = 0.41
-TAP_GAP    = 0.6
-TRACK      = 0.5
-ROW_GAP    = 0.6
-COLUMN     = 0.9
 STRIP      = 0.83    # resistor pitch
 BODY       = 73.0
 NEAR_LANE  = 1.0     # vth links, across the head pads
 FAR_LANE   = 2.535   # ptat links, beyond the vth heads
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def place_row(fingers, tie):
-    """Fingers and diffusion segments of one row in row coordinates."""
-    segments, placed, x = [], [], 0.0
-    previous = None
-    for entry in fingers:
-        if entry[0] is None:
-            width, length, model = entry[1], entry[2], entry[3]
-            name, left, gate, right = None, tie, tie, tie
-        else:
-            name, width, side = entry
-            dev = device(name)
-            if dev["b"] != tie:
-                raise ValueError("%s has its body on %s, not on the well's %s" % (name, dev["b"], tie))
-            model, length = dev["model"], dev["l"]
-            left, right = (dev["s"], dev["d"]) if side == "s" else (dev["d"], dev["s"])
-            gate = dev["g"]
-        shared = (previous is not None and previous["right"] == left
-                  and previous["w"] == width and previous["model"] == model)
-        if not shared:
-            if previous is not None:
-                x += REGION + SEGMENT
-            segments.append({"x0": x, "w": width, "model": model, "regions": [(x, left)]})
-        segment = segments[-1]
-        gate_x0 = x + REGION
-        finger = {"name": name, "model": model, "w": width, "l": length, "left": left,
-                  "gate": gate, "right": right, "x0": gate_x0, "x1": gate_x0 + length}
-        placed.append(finger)
-        segment["regions"].append((finger["x1"], right))
-        x = finger["x1"]
-        segment["x1"] = x + REGION
-        previous = finger
-    return segments, placed, x + REGION
-
-
 def rows_placed():
     """Rows in stack coordinates, bottom to top, without drawing."""
-    drawn = {}
-    for _, _, fingers in ROWS:
-        for entry in fingers:
-            if entry[0] is not None:
-                drawn[entry[0]] = drawn.get(entry[0], 0) + entry[1]
-    for block, (devices, _) in BLOCKS.items():
-        for local, values in devices.items():
-            if abs(drawn.get(block + "." + local, 0) - values[5]) > 1e-9:
-                raise ValueError("%s.%s drawn %s wide" % (block, local, drawn.get(block + "." + local)))
-    rows, y = [], 0.0
-    for name, kind, fingers in ROWS:
-        tie = "VSSA" if kind == "n" else "VDDA"
-        segments, placed, width = place_row(fingers, tie)
-        tap_y = y
-        diff_y = tap_y + TAP_HEIGHT + TAP_GAP
-        top = diff_y + max(f["w"] for f in placed) + HEAD + 0.4
-        nets = []
-        for segment in segments:
-            for _, net in segment["regions"]:
-                if net not in nets:
-                    nets.append(net)
-        for finger in placed:
-            if finger["gate"] not in nets:
-                nets.append(finger["gate"])
-        # a loop-break pair takes the channel's outer tracks, with the tie net beside the first
-        for first, second in LOOP_BREAKS:
-            if first in nets and second in nets:
-                rest = [n for n in nets if n not in (first, second, tie)]
-                nets = [second] + ([tie] if tie in nets else []) + rest + [first]
-        tracks = {net: top + 0.2 + TRACK * k for k, net in enumerate(nets)}
-        row_top = top + 0.2 + TRACK * len(nets)
-        for finger in placed:
-            finger["y"] = diff_y
-        rows.append({"name": name, "kind": kind, "tie": tie, "segments": segments,
-                     "fingers": placed, "width": width, "tap_y": tap_y, "diff_y": diff_y,
-                     "tracks": tracks, "top": row_top})
-        y = row_top + ROW_GAP
-    return rows
+    names = [block + "." + local for block, (devices, _) in BLOCKS.items() for local in devices]
+    return place_rows(ROWS, device, names, LOOP_BREAKS)
 
 
 def resistor_ends(name):
@@ -370,16 +269,7 @@ def strip_heads():
 
 def centroids(rows=None):
     """Width-weighted centroid (x, y) of every device, in its own array's frame."""
-    rows = rows or rows_placed()
-    sums = {}
-    for row in rows:
-        for f in row["fingers"]:
-            if f["name"] is None:
-                continue
-            entry = sums.setdefault(f["name"], [0.0, 0.0, 0.0])
-            entry[0] += f["w"] * (f["x0"] + f["x1"]) / 2
-            entry[1] += f["w"] * (f["y"] + f["w"] / 2)
-            entry[2] += f["w"]
+    sums = finger_centroids(rows or rows_placed())
     for position, name in enumerate(STRIPS):
         if name is not None:
             sums[name] = [position * STRIP, BODY / 2, 1.0]
@@ -388,126 +278,12 @@ def centroids(rows=None):
 
 def centroid_offsets():
     """Largest x and y distance between the centroids of the sets of each group."""
-    points = centroids()
-    result = {}
-    for group, sets in GROUPS:
-        centres = []
-        for members in sets:
-            xs = [points[m][0] for m in members]
-            ys = [points[m][1] for m in members]
-            centres.append((sum(xs) / len(xs), sum(ys) / len(ys)))
-        dx = max(c[0] for c in centres) - min(c[0] for c in centres)
-        dy = max(c[1] for c in centres) - min(c[1] for c in centres)
-        result[group] = (round(dx, 6), round(dy, 6))
-    return result
+    return group_offsets(centroids(), GROUPS)
 
 
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
-
-class Canvas:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("bias_core")
-        self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        self.top.shapes(self.index[layer]).insert(
-            db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
-
-    def square(self, layer, x, y, half):
-        self.box(layer, x - half, y - half, x + half, y + half)
-
-    def text(self, layer, label, x, y):
-        self.top.shapes(self.index[layer]).insert(db.DText(label, db.DTrans(snap(x), snap(y))))
-
-
-def contacts(length, size, space, edge):
-    """Centres of a column of cuts along a length, kept edge from both ends."""
-    count = max(1, int((length - 2 * edge - size) // (size + space)) + 1)
-    span = count * size + (count - 1) * space
-    start = (length - span) / 2 + size / 2
-    return [start + k * (size + space) for k in range(count)]
-
-
-def stub(canvas, x, y0, y1):
-    canvas.box("met1", x - 0.13, y0, x + 0.13, y1 + 0.16)
-    canvas.square("via", x, y1, 0.075)
-
-
-def draw_mos_row(canvas, row, ox, oy, reach):
-    tie = row["tie"]
-    implant = "nsdm" if row["kind"] == "n" else "psdm"
-    tap_implant = "psdm" if row["kind"] == "n" else "nsdm"
-    diff_y = oy + row["diff_y"]
-    ends = {}
-
-    # diffusion, implant and threshold marker of each segment
-    for segment in row["segments"]:
-        x0, x1 = ox + segment["x0"], ox + segment["x1"]
-        canvas.box("diff", x0, diff_y, x1, diff_y + segment["w"])
-        canvas.box(implant, x0 - 0.125, diff_y - 0.125, x1 + 0.125, diff_y + segment["w"] + 0.125)
-        if segment["model"].endswith("_lvt"):
-            canvas.box("lvtn", x0 - 0.18, diff_y - 0.18, x1 + 0.18, diff_y + segment["w"] + 0.18)
-
-        # source and drain contacts
-        for x, net in segment["regions"]:
-            cx = ox + x + REGION / 2
-            cuts = contacts(segment["w"], 0.17, 0.17, 0.06)
-            for cy in cuts:
-                canvas.square("licon", cx, diff_y + cy, 0.085)
-            li0, li1 = diff_y + cuts[0] - 0.165, diff_y + cuts[-1] + 0.165
-            canvas.box("li", cx - 0.085, li0, cx + 0.085, li1)
-            vias = contacts(li1 - li0, 0.17, 0.19, 0.0)
-            for cy in vias:
-                canvas.square("mcon", cx, li0 + cy, 0.085)
-            bottom = li0 + vias[0] - 0.085 - 0.06
-            stub(canvas, cx, bottom, oy + row["tracks"][net])
-            ends.setdefault(net, []).append(cx)
-
-    # gates with a contact head above the diffusion
-    for f in row["fingers"]:
-        x0, x1 = ox + f["x0"], ox + f["x1"]
-        top = diff_y + f["w"]
-        canvas.box("poly", x0, diff_y - ENDCAP, x1, top + HEAD)
-        cx, cy = (x0 + x1) / 2, top + 0.32
-        canvas.square("licon", cx, cy, 0.085)
-        canvas.box("npc", cx - 0.185, cy - 0.185, cx + 0.185, cy + 0.185)
-        canvas.box("li", cx - 0.2, cy - 0.085, cx + 0.2, cy + 0.085)
-        canvas.square("mcon", cx, cy, 0.085)
-        stub(canvas, cx, cy - 0.145, oy + row["tracks"][f["gate"]])
-        ends.setdefault(f["gate"], []).append(cx)
-
-    # tap rail under the row, on met1 to the tie column
-    ty0, ty1 = oy + row["tap_y"], oy + row["tap_y"] + TAP_HEIGHT
-    tx0, tx1 = ox, ox + row["width"]
-    canvas.box("tap", tx0, ty0, tx1, ty1)
-    canvas.box(tap_implant, tx0 - 0.125, ty0 - 0.125, tx1 + 0.125, ty1 + 0.125)
-    for cx in contacts(tx1 - tx0, 0.17, 0.17, 0.1):
-        canvas.square("licon", tx0 + cx, (ty0 + ty1) / 2, 0.085)
-    canvas.box("li", tx0, ty0 + 0.035, tx1, ty1 - 0.035)
-    for cx in contacts(tx1 - tx0, 0.17, 0.19, 0.1):
-        canvas.square("mcon", tx0 + cx, (ty0 + ty1) / 2, 0.085)
-    rail_y = (ty0 + ty1) / 2
-    canvas.box("met1", tx0, rail_y - 0.16, reach[tie] + 0.2, rail_y + 0.16)
-
-    # channel tracks on met2 towards the columns
-    for net, y in row["tracks"].items():
-        xs = ends[net]
-        canvas.box("met2", min(xs) - 0.16, oy + y - 0.16, max(max(xs) + 0.16, reach.get(net, 0) + 0.2),
-                   oy + y + 0.16)
-    return ends
-
-
-def via_stack(canvas, x, y):
-    canvas.square("via", x, y, 0.075)
-    canvas.square("met2", x, y, 0.185)
-    canvas.square("via2", x, y, 0.1)
-
 
 def draw_resistors(canvas, ox, oy, external):
     heads = strip_heads()
@@ -584,43 +360,14 @@ def draw_resistors(canvas, ox, oy, external):
 
 
 def build():
-    canvas = Canvas()
+    canvas = Canvas("bias_core")
     rows = rows_placed()
-    stack_width = max(row["width"] for row in rows)
 
     # columns: every net met in more than one place, and every port
     external = set(net for row in rows for net in row["tracks"])
-    places = {}
-    for row in rows:
-        for net in row["tracks"]:
-            places.setdefault(net, set()).add(row["name"])
-        places.setdefault(row["tie"], set()).add(row["name"] + " tap")
-    for net in sorted(set(n for pair in strip_heads() for n in pair) & external):
-        places.setdefault(net, set()).add("resistors")
-    names = [n for n in places if len(places[n]) > 1 or n in PORTS]
-    names += [p for p in PORTS if p not in names]
-    # the two nets of each loop-break pair at opposite ends of the columns
-    names = ([first for first, _ in LOOP_BREAKS] + [n for n in names if all(n not in pair for pair in LOOP_BREAKS)]
-             + [second for _, second in LOOP_BREAKS])
-    column_x0 = stack_width + 1.5
-    reach = {net: column_x0 + COLUMN * k for k, net in enumerate(names)}
-    spans = {net: [] for net in names}
-
-    # MOS stack
-    for row in rows:
-        draw_mos_row(canvas, row, 0.0, 0.0, reach)
-        for net, y in row["tracks"].items():
-            if net in reach:
-                canvas.square("via2", reach[net], y, 0.1)
-                spans[net].append(y)
-        rail_y = row["tap_y"] + TAP_HEIGHT / 2
-        via_stack(canvas, reach[row["tie"]], rail_y)
-        spans[row["tie"]].append(rail_y)
-    nwell_rows = [row for row in rows if row["kind"] == "p"]
-    if nwell_rows:
-        canvas.box("nwell", -0.6, nwell_rows[0]["tap_y"] - 0.6,
-                   max(r["width"] for r in nwell_rows) + 0.6,
-                   max(r["diff_y"] + max(f["w"] for f in r["fingers"]) for r in nwell_rows) + HEAD + 0.6)
+    heads = set(n for pair in strip_heads() for n in pair) & external
+    names = column_names(rows, PORTS, LOOP_BREAKS, {net: {"resistors"} for net in sorted(heads)})
+    reach, spans = draw_stack(canvas, rows, names)
 
     # resistor row right of the columns. Its channel lies above every track of
     # the stack, because both reach the same columns from opposite sides.
@@ -639,16 +386,7 @@ def build():
         canvas.square("via2", reach[net], ty, 0.1)
         spans[net].append(ty)
 
-    # columns on met3, ports labelled at their top
-    for net, x in reach.items():
-        ys = spans[net] or [0.0]
-        y0, y1 = min(ys) - 0.3, max(ys) + 0.3
-        if y1 - y0 < 2.0:
-            y1 = y0 + 2.0
-        canvas.box("met3", x - 0.2, y0, x + 0.2, y1)
-        if net in PORTS:
-            canvas.box("met3pin", x - 0.2, y1 - 1.0, x + 0.2, y1)
-            canvas.text("met3lbl", net, x, y1 - 0.5)
+    draw_columns(canvas, reach, spans, PORTS)
     return canvas
 
 

@@ -1,11 +1,11 @@
 # ==============================================================================
-# build.mk  drawn bias core and its picture
+# build.mk  drawn blocks and their pictures
 # ==============================================================================
 
-LAYOUT_GDS     := build/gds/bias_core.gds
-LAYOUT_SCRIPT  := layout/bias_core.py
+LAYOUT_CELLS   := bias_core
+LAYOUT_GDS     := $(LAYOUT_CELLS:%=build/gds/%.gds)
+LAYOUT_PICTURE := $(LAYOUT_CELLS:%=doc/%_layout.png)
 LAYOUT_RENDER  := layout/render.py
-LAYOUT_PICTURE := doc/bias_core_layout.png
 PYTHON         ?= python3
 
 # Keep the including Makefile's default goal
@@ -17,10 +17,10 @@ layout: $(LAYOUT_GDS)
 
 layout-png: $(LAYOUT_PICTURE)
 
-$(LAYOUT_GDS): $(LAYOUT_SCRIPT)
-	$(PYTHON) $(LAYOUT_SCRIPT) $@
+build/gds/%.gds: layout/%.py layout/rows.py
+	$(PYTHON) $< $@
 
-$(LAYOUT_PICTURE): $(LAYOUT_GDS) $(LAYOUT_RENDER)
-	$(PYTHON) $(LAYOUT_RENDER) $(LAYOUT_GDS) $@
+doc/%_layout.png: build/gds/%.gds $(LAYOUT_RENDER)
+	$(PYTHON) $(LAYOUT_RENDER) $< $@
 
 .DEFAULT_GOAL := $(layout_saved_goal)
