@@ -2,30 +2,11 @@
 # test_layout.py  tables, matching and ports of the drawn core
 # ==============================================================================
 
-import importlib.util
-import pathlib
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+from layout_tables import port_labels, schematic, script
 
-spec = importlib.util.spec_from_file_location("bias_core_layout", ROOT / "layout" / "bias_core.py")
-layout = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(layout)
-
-
-def schematic(cell):
-    """Instances of a cell file as name: (nodes, model, parameters)."""
-    instances = {}
-    for line in (ROOT / "cells" / cell).read_text().splitlines():
-        line = line.split("$")[0].strip()
-        if not line.startswith("X"):
-            continue
-        words = line.split()
-        parameters = dict(word.split("=") for word in words if "=" in word)
-        nodes = [word for word in words[1:] if "=" not in word]
-        instances[words[0]] = (nodes[:-1], nodes[-1], parameters)
-    return instances
+layout = script("bias_core")
 
 
 # ------------------------------------------------------------------------------
@@ -107,11 +88,6 @@ def test_strip_links_pair_up():
 
 def test_ports_labelled_on_metal():
     canvas = layout.build()
-    labels = set()
-    index = canvas.index["met3lbl"]
-    for shape in canvas.top.shapes(index).each():
-        if shape.is_text():
-            labels.add(shape.text_string)
-    assert labels == set(layout.PORTS)
+    assert port_labels(canvas) == set(layout.PORTS)
     box = canvas.top.dbbox()
     assert box.width() < 150 and box.height() < 120
