@@ -29,7 +29,6 @@ XNDV  NDV NDV 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.5
 .control
 set num_threads=1
 set outputs = ( vrp vcp vrv vcv )
-set pl = msky130_fd_pr__pfet_01v8_lvt
 
 * ------------------------------------------------------------------------------
 * Low supply, with the saturation margins
@@ -49,20 +48,37 @@ end
 let vsg_mirror_v = v(vdda) - v(ibp)
 echo "vsg_mirror_v = $&vsg_mirror_v"
 
-* The margin is |V_DS| - max(|V_DSsat|, 4 U_T), as in refs_dc.sp, because BSIM4's
-* vdsat reads only a few tens of mV in weak inversion. XPC1 is the lower half of
-* one long stacked device, so it is printed but left out of the worst margin.
+* The extracted netlist renumbers its devices, so V_SD comes from the nodes and
+* the margin is V_SD - 4 U_T, the saturation limit in weak inversion. On the
+* schematic BSIM4's vdsat of the mirror units reads up to 10 mV above 4 U_T.
+* XPC1 is the upper half of one long stacked device, so it is printed but left
+* out of the worst margin.
 let vsat = 4 * 8.617333e-5 * ($temp + 273.15)
+let vsd_xpi1 = v(vdda) - v(xbank.npi)
+let vsd_xpi3 = v(xbank.npi) - v(ibp)
+let vsd_xpr1 = v(vdda) - v(xbank.npr)
+let vsd_xpr3 = v(xbank.npr) - v(ramp_p)
+let vsd_xpk1 = v(vdda) - v(xbank.npk)
+let vsd_xpk2 = v(xbank.npk) - v(cmp_p)
+let vsd_xvi1 = v(vdda) - v(xbank.nvi)
+let vsd_xvi3 = v(xbank.nvi) - v(ibv)
+let vsd_xvr1 = v(vdda) - v(xbank.nvr)
+let vsd_xvr3 = v(xbank.nvr) - v(ramp_v)
+let vsd_xvk1 = v(vdda) - v(xbank.nvk)
+let vsd_xvk2 = v(xbank.nvk) - v(cmp_v)
+let vsd_xpc1 = v(vdda) - v(xbank.nca)
+let vsd_xpc2 = v(xbank.nca) - v(xbank.ncd)
+let vsd_xpb2 = v(xbank.ncc) - v(xbank.vcp)
 let worst = 10
 foreach dev xpi1 xpi3 xpr1 xpr3 xpk1 xpk2 xvi1 xvi3 xvr1 xvr3 xvk1 xvk2 xpc2 xpb2
-  let margin = abs(@m.xbank.{$dev}.{$pl}[vds]) - max(abs(@m.xbank.{$dev}.{$pl}[vdsat]), vsat)
+  let margin = vsd_{$dev} - vsat
   let margin_mv = margin * 1e3
   echo "margin_{$dev}_mv = $&margin_mv"
   if margin lt worst
     let worst = margin
   end
 end
-let margin_xpc1_mv = (abs(@m.xbank.xpc1.{$pl}[vds]) - max(abs(@m.xbank.xpc1.{$pl}[vdsat]), vsat)) * 1e3
+let margin_xpc1_mv = (vsd_xpc1 - vsat) * 1e3
 echo "margin_xpc1_mv = $&margin_xpc1_mv"
 let margin_min_mv = worst * 1e3
 echo "margin_min_mv = $&margin_min_mv"
