@@ -41,7 +41,10 @@ xctrl     clk rst_n start n3 n2 n1 n0 osc_p osc_v en done temp_code vth_code
 
 .control
 shell PYTHONPATH=$ROOT python3 -m benches.rails $ROOT/benches/conversion.sp
-tran 50n 1.95m
+* The codes are compared with the periods of the same run, so the step need not
+* resolve the ramp. At 100 ns the run takes about a fifth less CPU than at 50 ns,
+* and the supply current reads 0.5 % lower (doc/ci_budget.md).
+tran 100n 1.95m
 source rails.ngs
 wrdata conversion.txt v(osc_p) v(osc_v) v(done) v(en) v(temp_code) v(vth_code) i(vsup)
 .endc

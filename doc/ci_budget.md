@@ -30,6 +30,15 @@ A time point of the whole monitor costs about 11 to 17 ms, so a transient's cost
 which the step sets on the ramps and the tolerance sets at the trips. Doubling the step saves only 14 %,
 because the points that it removes are the cheap ones.
 
+Most of a time point goes to the kit's res_xhigh_po model. ngspice's `rusage all` on the first 300 us of the
+conversion deck at tt (tt, 27 C, 50 ns, gear, run alone) gave 90 s of CPU, 65 s of it in loading the matrix and
+5 s in factoring it (1379 equations, 23667 iterations). The same deck with the card's voltage-dependent body
+resistance replaced by its constant value, in a copy of the model file outside the project, took 38 s for the
+same 8344 time points. The body expression of the 40 units (a square root and a hyperbolic tangent of node
+voltages, with their derivatives) is evaluated at every iteration and takes about 58 % of the run. KLU in place
+of the default sparse solver took 85 s. Neither is a cut that the sign-off can take: the card is the kit's, and
+the solver saves 6 %.
+
 ## 2. Step and tolerance of the trim runs
 
 The trim rows leave room of about 1 C against their limits (temperature error within 2.5 C and supply shift at
@@ -70,7 +79,28 @@ The settling time before the first counted edge is 30 us, down from 60 us. In th
 section 1, the first edges come at 17 us, and 20-period windows that start at 10, 20, 30, 45, 60 and 100 us give
 f_P within 120 ppm of one another (0.02 C), so the oscillators have settled by their first edge.
 
-## 4. CI
+## 4. Step of the conversion run
+
+The conversion bench compares each code with the oscillator periods of the same run, so its step need not
+resolve the ramp as the trim rows must. The table below compares the conversion run at three points at a 50 ns
+step (the clean-clone CI of commit be10afb) with the same bench at 100 ns (`signoff sim
+signoff/mobilitysense.toml conversion --corner C --at temp=0` on commit 4f75156 with only the step changed,
+three runs sharing the machine). Doubling the step takes out 30 % of the time points and about a fifth of the
+time, and moves every figure well inside its limit.
+
+| Figure | tt, 0 C, 50 / 100 ns | ss_cold, 0 C, 50 / 100 ns | ff_hot, 0 C, 50 / 100 ns |
+|---|---|---|---|
+| code_error_counts (at most 1) | 0.598 / 0.699 | 0.670 / 0.702 | 0.192 / 0.539 |
+| first_code_error_pct (at most 5) | 0.78 / 1.66 | 2.31 / 1.80 | 0.40 / 1.01 |
+| iavg_ua | 0.3370 / 0.3352 | 0.2809 / 0.2799 | 0.4173 / 0.4160 |
+| f_p_khz | 78.16 / 78.57 | 60.05 / 60.27 | 104.87 / 105.51 |
+| time points | 63936 / 44670 | 57941 / 39582 | 71139 / 52482 |
+| run time | 932 / 813 s | 798 / 702 s | 1345 / 1000 s |
+
+The conversion bench runs at 100 ns. The supply current reads 0.5 % lower than at 50 ns, against a limit that
+leaves 43 % of room at tt.
+
+## 5. CI
 
 The table below gives the CPU time and wall time that `.ci/run` printed on clean clones on this machine. The run of
 commit 756166f shared the machine with `make crossings` and `make mismatch-corners` for most of its length, so
@@ -82,9 +112,9 @@ repaired (`doc/design_failures.md`).
 | 756166f | 29534 s | 5918 s | bias_core PASS, mobilitysense FAIL (powerup_running) |
 | be10afb | 31260 s | 3999 s | bias_core PASS, mobilitysense PASS, exit 0 |
 
-The budget of 9000 s is not met. Three cuts were made and measured: runs that end once their periods are in,
-with a 30 us settling time (section 3), a 50 ns step for the trim rows (under 10 % of their CPU) and a 1e-3
-tolerance for them (about 40 %). On this machine a time point of the whole monitor costs 11 to 17 ms, so the
+The budget of 9000 s is not met. Four cuts were made and measured: runs that end once their periods are in,
+with a 30 us settling time (section 3), a 50 ns step for the trim rows (under 10 % of their CPU), a 1e-3
+tolerance for them (about 40 %) and a 100 ns step for the conversion run (about a fifth of its time, section 4). On this machine a time point of the whole monitor costs 11 to 17 ms, so the
 largest remaining shares are the nine conversion runs (1.95 ms each, about 900 s of CPU for the one at tt, 0 C), the twelve trim
 points (about 800 s each), the 30 mismatch samples (about 170 s each) and the model bench with its fault (six
 points of about 600 s). The next cuts would have to shorten the conversion run or share the trim pair between the
