@@ -7,12 +7,15 @@
 * ------------------------------------------------------------------------------
 * Current-starved first stage
 * ------------------------------------------------------------------------------
-* The pull-up is a weak long PMOS, so S1 falls once XN1 sinks more than a few
-* tenths of a uA and the trip sits at an NMOS V_GS. EN low opens the pull-down and
-* leaves S1 at VDDA.
-XP1   S1    VSSA VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=20  ad=0.12  as=0.12  pd=1.42  ps=1.42   $ starved pull-up
+* The pull-up is a weak PMOS, so S1 falls once XN1 sinks a few uA and the trip
+* sits at an NMOS V_GS. XPI opens the pull-up while IN is high, so the stage draws
+* no current through the pulse. EN low opens the pull-down, and XPE holds S1 at
+* VDDA whatever IN does.
+XP1   SP    VSSA VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=5   ad=0.12  as=0.12  pd=1.42  ps=1.42   $ starved pull-up, l = 5 is enough once XPI removes its pulse current
+XPI   S1    IN   SP   VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ pull-up off through the pulse, short for little load on IN
 XN1   S1    IN   NE   VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ input
 XNE   NE    EN   VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ enable
+XPE   S1    EN   VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ holds S1 at VDDA with EN low
 
 * ------------------------------------------------------------------------------
 * Inverters
