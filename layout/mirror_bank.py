@@ -7,8 +7,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import (COLUMN, HEAD, TAP_HEIGHT, Canvas, DUMMY, column_names, draw_columns,  # noqa: E402
-                  draw_mos_row, finger_centroids, group_offsets, rows_placed as place_rows, via_stack)
+from rows import (Canvas, DUMMY, column_names, draw_columns, draw_stack, finger_centroids,  # noqa: E402
+                  group_offsets, rows_placed as place_rows)
 
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "mirror_bank.gds")
 
@@ -148,41 +148,13 @@ def centroid_offsets():
 # Drawing
 # ------------------------------------------------------------------------------
 
-def draw_rows(canvas, rows, names):
-    """Rows flush right against the columns, with their n-well; returns the columns and their spans.
-
-    The short rows keep their tracks short this way, which matters most for the ramp outputs, whose
-    wiring adds to the ramp capacitor.
-    """
-    stack_width = max(row["width"] for row in rows)
-    column_x0 = stack_width + 1.5
-    reach = {net: column_x0 + COLUMN * k for k, net in enumerate(names)}
-    spans = {net: [] for net in names}
-    for row in rows:
-        row["x"] = stack_width - row["width"]
-        draw_mos_row(canvas, row, row["x"], 0.0, reach)
-        for net, y in row["tracks"].items():
-            if net in reach:
-                canvas.square("via2", reach[net], y, 0.1)
-                spans[net].append(y)
-        rail_y = row["tap_y"] + TAP_HEIGHT / 2
-        via_stack(canvas, reach[row["tie"]], rail_y)
-        spans[row["tie"]].append(rail_y)
-
-    # one n-well over every PMOS row
-    wells = [row for row in rows if row["kind"] == "p"]
-    canvas.box("nwell", min(row["x"] for row in wells) - 0.6, wells[0]["tap_y"] - 0.6, stack_width + 0.6,
-               max(row["diff_y"] + max(f["w"] for f in row["fingers"]) for row in wells) + HEAD + 0.6)
-    return reach, spans
-
-
 def build():
     canvas = Canvas("mirror_bank")
     rows = rows_placed()
     if [row["kind"] for row in rows] != ["n"] + ["p"] * (len(rows) - 1):
         raise ValueError("the n-well needs the PMOS rows together above the NMOS row")
     names = column_names(rows, PORTS)
-    reach, spans = draw_rows(canvas, rows, names)
+    reach, spans = draw_stack(canvas, rows, names, flush="right")
     draw_columns(canvas, reach, spans, PORTS)
     return canvas
 

@@ -301,14 +301,18 @@ def column_names(rows, ports, loop_breaks=(), extra_places=None):
             + [second for _, second in loop_breaks])
 
 
-def draw_stack(canvas, rows, names):
-    """Draws the rows and their n-well; returns each column's x and the heights that it must reach."""
+def draw_stack(canvas, rows, names, flush="left"):
+    """Draws the rows and their n-well; returns each column's x and the heights that it must reach.
+
+    With flush "right" every row ends against the columns, which keeps the tracks of short rows short.
+    """
     stack_width = max(row["width"] for row in rows)
     column_x0 = stack_width + 1.5
     reach = {net: column_x0 + COLUMN * k for k, net in enumerate(names)}
     spans = {net: [] for net in names}
     for row in rows:
-        draw_mos_row(canvas, row, 0.0, 0.0, reach)
+        row["x"] = stack_width - row["width"] if flush == "right" else 0.0
+        draw_mos_row(canvas, row, row["x"], 0.0, reach)
         for net, y in row["tracks"].items():
             if net in reach:
                 canvas.square("via2", reach[net], y, 0.1)
@@ -318,8 +322,8 @@ def draw_stack(canvas, rows, names):
         spans[row["tie"]].append(rail_y)
     nwell_rows = [row for row in rows if row["kind"] == "p"]
     if nwell_rows:
-        canvas.box("nwell", -0.6, nwell_rows[0]["tap_y"] - 0.6,
-                   max(r["width"] for r in nwell_rows) + 0.6,
+        canvas.box("nwell", min(r["x"] for r in nwell_rows) - 0.6, nwell_rows[0]["tap_y"] - 0.6,
+                   max(r["x"] + r["width"] for r in nwell_rows) + 0.6,
                    max(r["diff_y"] + max(f["w"] for f in r["fingers"]) for r in nwell_rows) + HEAD + 0.6)
     return reach, spans
 

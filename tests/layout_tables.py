@@ -34,3 +34,27 @@ def port_labels(canvas, layer="met3lbl"):
     """Text labels of a drawn cell on one layer."""
     index = canvas.index[layer]
     return set(shape.text_string for shape in canvas.top.shapes(index).each() if shape.is_text())
+
+
+def assert_table_mirrors(devices, cell):
+    """A layout script's device table holds exactly the cell file's MOS, with their nets and sizes."""
+    import pytest
+
+    instances = schematic(cell)
+    assert set(instances) == set(devices)
+    for name, (model, drain, gate, source, bulk, width, length) in devices.items():
+        nodes, card, parameters = instances[name]
+        assert nodes == [drain, gate, source, bulk], name
+        assert card == "sky130_fd_pr__" + model, name
+        assert float(parameters["w"]) == pytest.approx(width), name
+        assert float(parameters["l"]) == pytest.approx(length), name
+
+
+def drawn_widths(rows):
+    """Total finger width of every device drawn in placed rows, dummies left out."""
+    drawn = {}
+    for row in rows:
+        for finger in row["fingers"]:
+            if finger["name"] is not None:
+                drawn[finger["name"]] = drawn.get(finger["name"], 0) + finger["w"]
+    return drawn

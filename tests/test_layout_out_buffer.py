@@ -4,7 +4,7 @@
 
 import pytest
 
-from layout_tables import port_labels, schematic, script
+from layout_tables import assert_table_mirrors, drawn_widths, port_labels, script
 
 layout = script("out_buffer")
 
@@ -14,21 +14,11 @@ layout = script("out_buffer")
 # ------------------------------------------------------------------------------
 
 def test_table_mirrors_schematic():
-    instances = schematic("out_buffer.spice")
-    assert set(instances) == set(layout.DEVICES)
-    for name, (model, drain, gate, source, bulk, width, length) in layout.DEVICES.items():
-        nodes, card, parameters = instances[name]
-        assert nodes == [drain, gate, source, bulk], name
-        assert card == "sky130_fd_pr__" + model, name
-        assert float(parameters["w"]) == pytest.approx(width), name
-        assert float(parameters["l"]) == pytest.approx(length), name
+    assert_table_mirrors(layout.DEVICES, "out_buffer.spice")
 
 
 def test_every_device_drawn_at_its_width():
-    drawn = {}
-    for row in layout.rows_placed():
-        for finger in row["fingers"]:
-            drawn[finger["name"]] = drawn.get(finger["name"], 0) + finger["w"]
+    drawn = drawn_widths(layout.rows_placed())
     assert set(drawn) == set(layout.DEVICES)
     for name, values in layout.DEVICES.items():
         assert drawn[name] == pytest.approx(values[5]), name
