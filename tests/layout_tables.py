@@ -36,12 +36,15 @@ def port_labels(canvas, layer="met3lbl"):
     return set(shape.text_string for shape in canvas.top.shapes(index).each() if shape.is_text())
 
 
-def assert_table_mirrors(devices, cell):
-    """A layout script's device table holds exactly the cell file's MOS, with their nets and sizes."""
+def assert_table_mirrors(devices, cell, others=()):
+    """A layout script's device table holds the cell file's MOS, with their nets and sizes.
+
+    others names the cell file's remaining instances, which the caller checks.
+    """
     import pytest
 
     instances = schematic(cell)
-    assert set(instances) == set(devices)
+    assert set(instances) == set(devices) | set(others)
     for name, (model, drain, gate, source, bulk, width, length) in devices.items():
         nodes, card, parameters = instances[name]
         assert nodes == [drain, gate, source, bulk], name

@@ -4,7 +4,7 @@
 
 import pytest
 
-from layout_tables import port_labels, schematic, script
+from layout_tables import assert_table_mirrors, port_labels, schematic, script
 
 layout = script("bias_core")
 
@@ -18,14 +18,8 @@ layout = script("bias_core")
     ("vth_ref.spice", layout.VTH, layout.VTH_RES),
 ])
 def test_tables_mirror_schematic(cell, devices, resistors):
+    assert_table_mirrors(devices, cell, resistors)
     instances = schematic(cell)
-    assert set(instances) == set(devices) | set(resistors)
-    for name, (model, drain, gate, source, bulk, width, length) in devices.items():
-        nodes, card, parameters = instances[name]
-        assert nodes == [drain, gate, source, bulk], name
-        assert card == "sky130_fd_pr__" + model, name
-        assert float(parameters["w"]) == pytest.approx(width), name
-        assert float(parameters["l"]) == pytest.approx(length), name
     for name, ends in resistors.items():
         nodes, card, parameters = instances[name]
         assert tuple(nodes) == ends, name
