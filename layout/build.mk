@@ -2,7 +2,7 @@
 # build.mk  drawn blocks and their pictures
 # ==============================================================================
 
-LAYOUT_CELLS   := bias_core
+LAYOUT_CELLS   := bias_core relax_osc
 LAYOUT_GDS     := $(LAYOUT_CELLS:%=build/gds/%.gds)
 LAYOUT_PICTURE := $(LAYOUT_CELLS:%=doc/%_layout.png)
 LAYOUT_RENDER  := layout/render.py
