@@ -3,7 +3,8 @@ relax_osc period against supply at fixed currents
 * osc_supply.sp  drawn oscillator period at 1.62, 1.8 and 1.98 V
 * ==============================================================================
 * Three copies of the oscillator run side by side, one at each supply, so that
-* one transient gives all three periods. The corner's own supply is not used.
+* one transient gives all three periods. Their sources are declared at the
+* corner's supply and set to 1.62, 1.8 and 1.98 V before the transient.
 *
 * The currents are those that the mirror bank delivers at its 25 nA input (see
 * benches/osc.sp): the ramp copy of two units, 25 nA, and the comparator copy of
@@ -15,9 +16,9 @@ relax_osc period against supply at fixed currents
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-VLOW  VDD_LOW  0 1.62
-VMID  VDD_MID  0 1.8
-VHIGH VDD_HIGH 0 1.98
+VLOW  VDD_LOW  0 {vdd}
+VMID  VDD_MID  0 {vdd}
+VHIGH VDD_HIGH 0 {vdd}
 
 * ------------------------------------------------------------------------------
 * Reference, currents and enable, one set per copy
@@ -59,6 +60,9 @@ CBHIGH BUF_HIGH 0 5f
 
 .options reltol=1e-4
 .control
+alter vlow dc = 1.62
+alter vmid dc = 1.8
+alter vhigh dc = 1.98
 save v(ramp_low) v(ramp_mid) v(ramp_high) v(out_low) v(out_mid) v(out_high)
 tran 2n 380u 0 20n
 
