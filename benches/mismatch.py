@@ -194,7 +194,7 @@ def prepare(cells_text, top_text):
 # Deck
 # ------------------------------------------------------------------------------
 
-NETS = {"0", "vdda", "vref", "en", "ibp", "ibv", "ramp_p", "ramp_v", "cmp_p", "cmp_v",
+NETS = {"0", "vdda", "vref", "en", "ibp", "ibv", "vgn", "d1", "ramp_p", "ramp_v", "cmp_p", "cmp_v",
         "cmp_out_p", "cmp_out_v", "osc_p", "osc_v"}
 
 

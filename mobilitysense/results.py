@@ -18,9 +18,9 @@ END = "<!-- end of results -->"
 # Configuration, and how its figures were made
 RUNS = {
     "mobilitysense": (
-        "Every bench simulates bias_core from its Magic extraction (capacitance only), and mirror_bank, "
-        "relax_osc and out_buffer from their schematics with estimated wire loads between the blocks, which "
-        "the sign-off tool reports as met on the schematic. The loop bench holds the extracted core alone. "
+        "Every bench simulates bias_core, mirror_bank, relax_osc and out_buffer from their Magic extractions "
+        "(capacitance only), with the wire loads between the blocks from the floorplan (doc/floorplan.md). "
+        "The loop bench holds the extracted core alone. "
         "The mismatch row comes from the model, whose block figures the mismatch bench simulates on the "
         "same netlists, and the model_agreement row compares the model, fed by the model bench's own block "
         "runs, with that bench's transistor runs. The logic rows come from Icarus and the flow rows from "
@@ -28,6 +28,15 @@ RUNS = {
     "bias_core": (
         "The drawn core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, "
         "and the start-up and recovery rows on the extracted layout."),
+    "mirror_bank": (
+        "The drawn mirror bank alone: DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and "
+        "netgen, and the supply row on the extracted layout."),
+    "relax_osc": (
+        "The drawn oscillator alone: DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and "
+        "netgen, the supply row on the extracted layout, and its planted layout fault."),
+    "out_buffer": (
+        "The drawn output buffer alone: DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic and "
+        "netgen, and the supply current row on the extracted layout."),
 }
 
 

@@ -349,3 +349,37 @@ one-shot on a capacitor, so with the kick's gate floating the dead state is a DC
 point after an alter can find it. The bench fails as it should, so the mismatch spread at ss_cold is not
 recorded. Not fixed.
 
+## 7. Drawn bank, oscillator and buffer
+
+**The bank's supply bench could not run on the extraction.** benches/copy_supply.sp read each device's V_DS and
+V_DSAT by its schematic name, and the extracted netlist names its devices afresh, so ngspice stopped with "no
+such device or model name". The bench takes each V_SD from node voltages and prints the margin as V_SD less
+4 U_T. On the schematic the mirror units' V_DSAT reads up to 10 mV above 4 U_T.
+
+**The first bank drawing loaded the ramp node with 28.5 fF of wiring.** About 100 um of met2 tracks ran beside
+the mirror's inner nodes, 5.5 % of the 0.52 pF ramp capacitor. Each row now ends flush against the met3
+columns, and the extraction gives RAMP_P 10.7 fF, CMP_P 7.5 fF, IBP 70.9 fF and EN 10.6 fF.
+
+**The drawn output buffer drew 25.4 nA against its 24 nA.** The starved pull-up XP1 carried about 0.54 uA for
+the whole output pulse (110 fC a period), and the wiring on S2, S3 and OUT added about 8 nA. Stacking XP1 saved
+little, because S1 then rose more slowly and the inverters' crossover current took back most of the saving
+(21.0 nA with two l = 20 um units, 20.9 nA with three). A keeper on S1 raised the current to 27.8 nA, and XP1's
+gate on IN (13.1 nA) would have put its 20 um gate on the oscillator's output. The pull-up is now switched off
+by IN through XPI for the whole pulse, with XPE holding S1 at VDDA while EN is low and XP1 shortened to
+l = 5 um, which gives 8.73 nA at tt on the extraction (`signoff run signoff/out_buffer.toml`).
+
+**The oscillator bench misread the output edge.** At its 10 ns step limit benches/osc.sp read the oscillator's
+rise time as 1.06 to 5 ns, depending on where the steps fell. With a 0.25 ns limit it is 4.59 ns after a foot
+of about 10 ns, which is what the buffer bench's stimulus copies. Edge figures are read only with a fine step.
+
+**The supply current misses its stretch goal of 0.3 uA.** Three changes were tried at tt, 1.8 V, 27 C with the
+conversion bench (`signoff sim signoff/mobilitysense.toml conversion --corner tt`, bias core, bank and buffers
+extracted, oscillators on the schematic, 100 ns step), against 0.3352 uA before them.
+
+| Change | iavg_ua | Result |
+|---|---|---|
+| Output buffer's pull-up switched off by IN through the pulse | 0.3275 | kept |
+| Comparator tail halved with one load unit a side (XPT3, XPT4, XNLA2, XNLB2 removed), on top of the buffer | 0.3040 | not kept, because one unit a side can't be drawn common centroid |
+| Comparator bias halved (XNB w = 1), on top of the buffer, which halves the tail, the latch hold and the release recharge | 0.2957 | not kept: the trim bench's read at tt, 70 C, 1.8 V failed its period check with an 8.16 us period among 11.38 us ones at 139.2 us, an extra edge that was not traced further |
+
+The row stays printed as missed.
