@@ -30,9 +30,9 @@ The blocks are listed in the following table.
 | Threshold reference | `cells/vth_ref.spice` | Vgs/R self-biased source, I_V = V_GS / R_V, R_V = 33 units of res_xhigh_po |
 | PTAT reference | `cells/ptat_ref.spice` | subthreshold beta multiplier, K = 8, R_P = 5 units |
 | Bias core | `cells/bias_core.spice` | both references, each with a start-up that senses its running current, and each loop-break pair (VGN and VGK, D1 and M2G) brought out as two pins that the level above joins; drawn by `layout/bias_core.py` |
-| Mirror bank | `cells/mirror_bank.spice` | cascoded PMOS copies, enable on the cascode gates |
-| Relaxation oscillator | `cells/relax_osc.spice` | 0.52 pF MIM ramp to VREF through an NMOS-and-MIM filter, comparator biased from its own channel |
-| Output buffer | `cells/out_buffer.spice` | first stage tripping at an NMOS V_GS, then inverters |
+| Mirror bank | `cells/mirror_bank.spice` | cascoded PMOS copies, enable on the cascode gates; drawn by `layout/mirror_bank.py` |
+| Relaxation oscillator | `cells/relax_osc.spice` | 0.52 pF MIM ramp to VREF through an NMOS-and-MIM filter, comparator biased from its own channel; drawn once by `layout/relax_osc.py` and placed twice |
+| Output buffer | `cells/out_buffer.spice` | first stage tripping at an NMOS V_GS with its pull-up switched off through the pulse, then inverters; drawn by `layout/out_buffer.py` |
 | Conversion control | `rtl/mobilitysense_ctrl.sv` | warm-up, 2^N-cycle window, hold registers, done |
 | Decoder and trim | `mobilitysense/decoder.py` | temperature from the PTAT code, threshold shift from the code ratio |
 | Model | `mobilitysense/model.py` | references, channels, codes, trim and noise from block figures at the same corner |
@@ -42,9 +42,17 @@ With EN low the oscillator and buffer outputs are clamped to VSSA, so the monito
 current between conversions. EN may also be held high through the supply ramp, and both oscillators then start
 on their own.
 
-The bias core is drawn by one klayout.db script (`make layout` writes `build/gds/bias_core.gds`), checked by
-the kit's KLayout deck, Magic and netgen, and every transistor row simulates its Magic extraction. The picture
-below is made by `make layout-png`.
+Every analog block is drawn by its own klayout.db script on the rows, channels and columns of
+`layout/rows.py` (`make layout` writes `build/gds/CELL.gds`), checked by the kit's KLayout deck, Magic and
+netgen, and every transistor row simulates the Magic extractions of all four. The wires between the blocks are
+estimated from the floorplan in `doc/floorplan.md`. The pictures are made by `make layout-png`.
+
+| Cell | Size (um) | Picture |
+|---|---|---|
+| bias_core | 146.45 x 85.89 | `doc/bias_core_layout.png` |
+| mirror_bank | 138.68 x 45.40 | `doc/mirror_bank_layout.png` |
+| relax_osc | 42.12 x 69.09 | `doc/relax_osc_layout.png` |
+| out_buffer | 14.28 x 14.05 | `doc/out_buffer_layout.png` |
 
 ![bias_core layout](doc/bias_core_layout.png)
 
@@ -76,9 +84,11 @@ ff, 1.98 V, 70 C; fs, 1.62 V, 70 C) and holds each figure to the specification's
 the model's agreement). `signoff run signoff/bias_core.toml` checks the drawn core alone: DRC, LVS, its
 extraction, the start-up row from `signoff/bias_core.limits.toml`, also locked, the project's own recovery row,
 and its two planted faults (`tests/faults/kick_on_sense_node.patch` against the recovery row and
-`tests/faults/crossed_k_unit.patch` against LVS). The locked files of the three blocks still to be drawn
-(`signoff/mirror_bank.limits.toml`, `signoff/relax_osc.limits.toml`, `signoff/out_buffer.limits.toml`) are
-copied but have no configuration yet. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+`tests/faults/crossed_k_unit.patch` against LVS). `signoff/mirror_bank.toml`, `signoff/relax_osc.toml` and
+`signoff/out_buffer.toml` check each of the other drawn blocks alone in the same way, with the supply row of its
+locked limits file on its extraction (copy_supply, osc_supply and buffer_current), and the oscillator's planted
+layout fault (`tests/faults/crossed_input_pair.patch`, which crosses the comparator's input pair) against LVS.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure is listed in `signoff/pending`, which also lists every part of the specification that is not
 built yet.
 

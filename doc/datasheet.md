@@ -8,8 +8,8 @@ each into a relaxation oscillator, whose 0.52 pF MIM ramp is reset to ground eac
 VREF = 0.5 V. The conversion control counts both oscillators over 2^N cycles of a 32.768 kHz clock, and the
 decoder turns the two codes into die temperature and threshold shift after a two-point trim.
 
-Every figure below names its source: **X** is a transistor simulation with the drawn bias core extracted by
-Magic and the other blocks from their schematics with estimated wire loads, **M** is the model, fed by block
+Every figure below names its source: **X** is a transistor simulation with every analog block drawn and
+extracted by Magic and the wires between the blocks estimated from the floorplan, **M** is the model, fed by block
 simulations at the same corner, and **E** is an estimate from ngspice's .noise, which has no periodic noise
 analysis. The runs are named in section 11.
 
@@ -20,10 +20,10 @@ The monitor is made of the blocks in the table below.
 | Block | File | Function |
 |---|---|---|
 | Bias core (drawn) | `cells/bias_core.spice`, `layout/bias_core.py` | PTAT reference (K = 8, R_P = 5 units of res_xhigh_po) and threshold reference (R_V = 33 units), each with its start-up |
-| Mirror bank | `cells/mirror_bank.spice` | cascoded lvt PMOS copies for both ramps and both comparators, enable on the cascode gates |
-| Relaxation oscillator | `cells/relax_osc.spice` | MIM ramp, comparator biased from its own channel, latch and reset, local VREF filter |
-| Output buffer | `cells/out_buffer.spice` | first stage tripping at an NMOS V_GS, inverters into the logic |
-| Analog top | `cells/mobilitysense.spice` | the blocks above with their wiring |
+| Mirror bank (drawn) | `cells/mirror_bank.spice`, `layout/mirror_bank.py` | cascoded lvt PMOS copies for both ramps and both comparators, enable on the cascode gates |
+| Relaxation oscillator (drawn) | `cells/relax_osc.spice`, `layout/relax_osc.py` | MIM ramp, comparator biased from its own channel, latch and reset, local VREF filter |
+| Output buffer (drawn) | `cells/out_buffer.spice`, `layout/out_buffer.py` | first stage tripping at an NMOS V_GS, its pull-up off through the pulse, inverters into the logic |
+| Analog top | `cells/mobilitysense.spice` | the blocks above with the wire loads between them (`doc/floorplan.md`) |
 | Conversion control | `rtl/mobilitysense_ctrl.sv` | warm-up, window, oscillator-domain counters and hold registers, done |
 | Decoder and trim | `mobilitysense/decoder.py` | temperature and threshold shift from the two codes |
 | Model | `mobilitysense/model.py` | references, channels, codes, trim and noise from block figures |
@@ -112,7 +112,7 @@ temperature that the condition names.
 | Temperature noise, rms | 0.066 | | 0.144 | C | tt, 1.8 V, 27 C, N = 10 and 4 | E |
 | Conversion control, core area |  | 12212 |  | um2 | sky130_fd_sc_hd, 534 cells | flow |
 | Conversion control, worst slack | 0.157 |  |  | ns | hold, fast corner, 5 % derate | flow |
-| Bias core, drawn |  | 146.45 x 85.89 |  | um |  | layout |
+| Analog top, placed |  | 248 x 136 |  | um | four drawn cells | layout |
 
 ## 5. Conversion sequence
 
@@ -212,19 +212,32 @@ because the references' flicker noise dominates over long windows.
 
 ## 9. Layout
 
-The bias core is drawn by `layout/bias_core.py` (klayout.db), 146.45 x 85.89 um: the beta multiplier in a
-common-centroid array, the sense pair and the PMOS mirror pairs and cascodes in ABBA order in one n-well, and
-R_P's 5 and R_V's 33 units interdigitated in one row of 40 strips with a dummy at each end. It is DRC clean in
-the kit's KLayout deck and Magic's full rules, and its Magic extraction matches the schematic in netgen. The
-start-ups' sense copies, cascodes and kicks sit in the NMOS periphery row, and their PMOS pull-ups, 16 um and
-8 um long, in the row of bias sources at the top of the n-well.
+Each analog block is drawn by its own klayout.db script on the rows, met2 channels and met3 columns of
+`layout/rows.py`, and each is DRC clean in the kit's KLayout deck and Magic's full rules and matches its
+schematic in netgen (section 11). The table below gives their sizes and the matching in each.
+
+| Cell | Size (um) | Area (um2) | Matching |
+|---|---|---|---|
+| bias_core | 146.45 x 85.89 | 12578 | beta multiplier in a common-centroid array, sense pair and PMOS mirrors and cascodes in ABBA order, R_P's 5 and R_V's 33 units interdigitated in one row of 40 strips |
+| mirror_bank | 138.68 x 45.40 | 6295 | each channel's input, ramp and comparator units in one row as dummy, R, I, K, I, R, dummy, its cascodes above in the same order, enable and cascode bias in rows of their own |
+| relax_osc | 42.12 x 69.09 | 2910 | input pair and load pair each common centroid with dummies, the ramp capacitor beside the comparator with the reset device at its top plate |
+| out_buffer | 14.28 x 14.05 | 201 | none |
+
+The analog top places them in about 248 x 136 um, with the references above the mirror bank and the two
+oscillators, each with its buffer, to its right (`doc/floorplan.md`). The wires between the blocks are estimated
+from that placement at 0.1 fF/um, and those inside each block come from its extraction.
 
 ![bias core layout](bias_core_layout.png)
 
+![mirror bank layout](mirror_bank_layout.png)
+
+![relaxation oscillator layout](relax_osc_layout.png)
+
+![output buffer layout](out_buffer_layout.png)
+
 The conversion control goes through Yosys and the kit's stock OpenROAD flow on sky130hd by one script
 (`benches/flow_bench.py`, `flow/`), with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty,
-a 5 % derate on cells and nets and a hold margin. It routes with no violation. The mirror bank, oscillators and
-buffers are not drawn.
+a 5 % derate on cells and nets and a hold margin. It routes with no violation.
 
 ## 10. Curves
 
