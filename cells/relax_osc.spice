@@ -26,10 +26,10 @@ XCF   VRL   VSSA      sky130_fd_pr__cap_mim_m3_1 w=10 l=10                      
 * ------------------------------------------------------------------------------
 * ICMP biases the release discharge XND2 in weak inversion, and each trip kicks
 * it by 10 to 20 mV through the gates on it, by more at 1.98 V because the latch
-* nodes start from a higher Y. XCI holds it, because a kick of 15 mV moves the
-* release current by about 40%.
+* nodes start from a higher Y. XCI holds it, because a kick of 15 mV raises the
+* release current by about half.
 XND   ICMP  ICMP VSSA VSSA sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ ICMP diode, 12.5 nA
-XCI   ICMP  VSSA      sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                                $ 0.46 pF, above the bias rows; sized where the kick's share of the supply shift has halved
+XCI   ICMP  VSSA      sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                                $ 0.46 pF over the bias rows, about doubles ICMP's capacitance and so halves the kick
 XNB   NBC   ICMP VSSA VSSA sky130_fd_pr__nfet_01v8     w=2    l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1:2, 6.25 nA
 XNBC  PB    VRL  NBC  VSSA sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ cascode from VRL, V_DS of XNB set apart from VDDA
 XPD   PB    PB   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ local PMOS diode, one unit
@@ -81,7 +81,7 @@ XNXR  X     OUT  VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=
 XPDL  RB    PB   RC   VDDA sky130_fd_pr__pfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58   $ one unit, 6 nA recharge
 XPD1  RC    OUT  VDDA VDDA sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ recharge switch
 XNDC  RB    ICMP NDC  VSSA sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ cascode from ICMP, lvt so that XND2 keeps about 0.1 V of V_DS; w = 2 keeps RB's drain small
-XND2  NDC   ICMP ND   VSSA sky130_fd_pr__nfet_01v8     w=8    l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 0.1 uA discharge
+XND2  NDC   ICMP ND   VSSA sky130_fd_pr__nfet_01v8     w=8    l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58  $ release discharge, 0.1 uA at full V_DS, somewhat less behind XNDC
 XND1  ND    OUT  VSSA VSSA sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12  as=0.12  pd=1.42  ps=1.42   $ discharge switch
 
 * ------------------------------------------------------------------------------

@@ -258,8 +258,8 @@ below lists the findings in the same form.
 
 The state with every row met at three corners and the core drawn was reviewed against the plan of the repairs,
 the fs_low corner and the drawing of the other blocks. The table below lists the findings in the same form.
-D1 and R4 are covered by the drawing of mirror_bank, relax_osc and out_buffer, which is not built yet and is
-listed in ``signoff/pending``.
+D1 and R4 are covered by the drawing of mirror_bank, relax_osc and out_buffer, each with its own configuration
+and locked row, and by the monitor's rows on the four extractions.
 
 .. list-table::
    :header-rows: 1
@@ -297,8 +297,11 @@ listed in ``signoff/pending``.
        them, run on their schematics.
      - high
      - Each block drawn by its own script with a configuration of kind analog and its locked row.
-     - Not built yet. The three locked limits files are copied into ``signoff/`` and each block has a pending
-       row.
+     - ``signoff/mirror_bank.toml``, ``signoff/relax_osc.toml`` and ``signoff/out_buffer.toml`` (DRC, LVS and
+       the copy_supply, osc_supply and buffer_current rows on each extraction), every row of
+       ``signoff/mobilitysense.toml`` on the four extractions, and ``tests/test_floorplan.py``, which holds the
+       top's wire loads to the floorplan of ``doc/floorplan.md``. The ``crossed_input_pair`` fault must fail
+       the oscillator's LVS.
    * - R1
      - CI with a fourth corner would not fit 30 minutes on 8 cores.
      - high
@@ -324,7 +327,9 @@ listed in ``signoff/pending``.
      - The per-block supply shares used the wrong slope, and the buffer's share left out the resets.
      - medium
      - Shares of 0.5 %, 0.15 % and 0.16 % of f_P, and 24 nA for a buffer, in the locked limits files.
-     - The ``osc_supply``, ``copy_supply`` and ``buffer_current`` rows, not built yet (pending).
+     - The ``osc_supply``, ``copy_supply`` and ``buffer_current`` rows. The drawn buffer drew 25.4 nA with its
+       starved pull-up on for the whole pulse, and meets its row with the pull-up switched off by IN
+       (``doc/design_failures.md`` section 7).
    * - R5
      - The start-up margin was set at ss_cold, while the threshold reference's current is lowest with fast
        NMOS at 70 C and -40 mV, and a pull-up set by an NMOS threshold moves with the shift.

@@ -368,6 +368,24 @@ gate on IN (13.1 nA) would have put its 20 um gate on the oscillator's output. T
 by IN through XPI for the whole pulse, with XPE holding S1 at VDDA while EN is low and XP1 shortened to
 l = 5 um, which gives 8.73 nA at tt on the extraction (`signoff run signoff/out_buffer.toml`).
 
+**The first oscillator drawing moved with the supply three times as much as its schematic.** The extracted
+osc_supply row read -0.72 % at tt, 0 C against -0.19 % on the schematic, because long tracks to the columns
+loaded RB (17 fF), OUT (26 fF), Y (19 fF), X (21 fF) and XA (23 fF). The latch and release nodes now cross
+between adjacent rows on short met3 links inside the stack, with quiet nets placed between moving ones.
+
+**The release discharge rose with VDDA.** XND2 runs in weak inversion at l = 1 um, where its drain voltage
+raises its current, so RB fell up to 18 % faster at 1.98 V and the pulse length, and with it the period, moved
+with the supply. The cascode XNDC from ICMP holds XND2's V_DS near 0.1 V, which takes the schematic's change at
+tt, 0 C from -0.19 % to -0.04 %.
+
+**Each trip kicked ICMP.** The gates on ICMP kick it by 10 to 20 mV at every trip, more at 1.98 V, and the release
+current follows its gate, which gave -0.55 % at ss_cold, 0 C on the extraction. XCI (0.46 pF on cap_mim_m3_1,
+drawn over the bias rows) about doubles ICMP's capacitance, and its tracks run between the rails. The drawn
+oscillator then reads -0.35 % at worst (`signoff run signoff/relax_osc.toml`).
+
+**The first supply bench stopped before its cycles were in.** A 290 us stop time gave fewer than 21 periods at
+ss_cold. The three supplies run side by side in one 380 us transient.
+
 **The oscillator bench misread the output edge.** At its 10 ns step limit benches/osc.sp read the oscillator's
 rise time as 1.06 to 5 ns, depending on where the steps fell. With a 0.25 ns limit it is 4.59 ns after a foot
 of about 10 ns, which is what the buffer bench's stimulus copies. Edge figures are read only with a fine step.
