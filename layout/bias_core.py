@@ -8,9 +8,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from rows import (Canvas, DUMMY, TRACK, contacts, column_names, draw_columns, draw_stack,  # noqa: E402
-                  finger_centroids, group_offsets, rows_placed as place_rows, stub)
+                  finger_centroids, group_offsets, rows_placed as place_rows, stub, write_cell)
 
-OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "bias_core.gds")
 
 # ------------------------------------------------------------------------------
 # Devices, as in cells/ptat_ref.spice and cells/vth_ref.spice
@@ -367,7 +366,7 @@ def build():
     external = set(net for row in rows for net in row["tracks"])
     heads = set(n for pair in strip_heads() for n in pair) & external
     names = column_names(rows, PORTS, LOOP_BREAKS, {net: {"resistors"} for net in sorted(heads)})
-    reach, spans = draw_stack(canvas, rows, names)
+    reach, spans, _ = draw_stack(canvas, rows, names)
 
     # resistor row right of the columns. Its channel lies above every track of
     # the stack, because both reach the same columns from opposite sides.
@@ -390,16 +389,5 @@ def build():
     return canvas
 
 
-def main():
-    for group, (dx, dy) in centroid_offsets().items():
-        print("centroid offset  %-16s  x %8.4f um  y %8.4f um" % (group, dx, dy))
-    canvas = build()
-    path = sys.argv[1] if len(sys.argv) > 1 else OUTPUT
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    canvas.layout.write(path)
-    box = canvas.top.dbbox()
-    print("bias_core  %.2f x %.2f um  %s" % (box.width(), box.height(), os.path.normpath(path)))
-
-
 if __name__ == "__main__":
-    main()
+    write_cell("bias_core", build, centroid_offsets)

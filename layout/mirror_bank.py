@@ -8,9 +8,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from rows import (Canvas, DUMMY, column_names, draw_columns, draw_stack, finger_centroids,  # noqa: E402
-                  group_offsets, rows_placed as place_rows)
+                  group_offsets, rows_placed as place_rows, write_cell)
 
-OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "mirror_bank.gds")
 
 # ------------------------------------------------------------------------------
 # Devices, as in cells/mirror_bank.spice
@@ -154,21 +153,10 @@ def build():
     if [row["kind"] for row in rows] != ["n"] + ["p"] * (len(rows) - 1):
         raise ValueError("the n-well needs the PMOS rows together above the NMOS row")
     names = column_names(rows, PORTS)
-    reach, spans = draw_stack(canvas, rows, names, flush="right")
+    reach, spans, _ = draw_stack(canvas, rows, names, flush="right")
     draw_columns(canvas, reach, spans, PORTS)
     return canvas
 
 
-def main():
-    for group, (dx, dy) in centroid_offsets().items():
-        print("centroid offset  %-10s  x %8.4f um  y %8.4f um" % (group, dx, dy))
-    canvas = build()
-    path = sys.argv[1] if len(sys.argv) > 1 else OUTPUT
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    canvas.layout.write(path)
-    box = canvas.top.dbbox()
-    print("mirror_bank  %.2f x %.2f um  %s" % (box.width(), box.height(), os.path.normpath(path)))
-
-
 if __name__ == "__main__":
-    main()
+    write_cell("mirror_bank", build, centroid_offsets)

@@ -8,9 +8,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from rows import (HEAD, ROW_GAP, TAP_HEIGHT, Canvas, column_names, draw_columns,  # noqa: E402
-                  draw_mos_row, draw_stack, rows_placed as place_rows, via_stack)
+                  draw_mos_row, draw_stack, rows_placed as place_rows, via_stack, write_cell)
 
-OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "out_buffer.gds")
 
 # ------------------------------------------------------------------------------
 # Devices, as in cells/out_buffer.spice
@@ -105,20 +104,11 @@ def build():
     places = {net: {top["name"]} for net in top["tracks"]}
     places[top["tie"]].add(top["name"] + " tap")
     names = column_names(stack, PORTS, extra_places=places)
-    reach, spans = draw_stack(canvas, stack, names)
+    reach, spans, _ = draw_stack(canvas, stack, names)
     draw_top_row(canvas, top, reach, spans)
     draw_columns(canvas, reach, spans, PORTS)
     return canvas
 
 
-def main():
-    canvas = build()
-    path = sys.argv[1] if len(sys.argv) > 1 else OUTPUT
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    canvas.layout.write(path)
-    box = canvas.top.dbbox()
-    print("out_buffer  %.2f x %.2f um  %s" % (box.width(), box.height(), os.path.normpath(path)))
-
-
 if __name__ == "__main__":
-    main()
+    write_cell("out_buffer", build)

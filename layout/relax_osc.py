@@ -7,11 +7,10 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import (COLUMN, DUMMY, HEAD, ROW_GAP, TAP_HEIGHT, TRACK, Canvas, column_names,  # noqa: E402
-                  contacts, draw_columns, draw_mos_row, drawn_widths, finger_centroids,
-                  group_offsets, rows_placed as place_rows, via_stack)
+from rows import (DUMMY, ROW_GAP, TRACK, Canvas, column_names, contacts, draw_columns,  # noqa: E402
+                  draw_stack, drawn_widths, finger_centroids, group_offsets, rows_placed as place_rows,
+                  write_cell)
 
-OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "relax_osc.gds")
 
 # ------------------------------------------------------------------------------
 # Devices, as in cells/relax_osc.spice
@@ -244,41 +243,6 @@ def row_reach(row, reach):
     return {net: x for net, x in reach.items() if net not in JUMPED or PORT_ROW.get(net) == row["name"]}
 
 
-def draw_stack(canvas, rows, names):
-    """Rows with an n-well over each run of p rows that share a tie; returns each
-    column's x, the heights that it must reach and every row's stubs by net."""
-    stack_width = max(row["width"] for row in rows)
-    column_x0 = stack_width + 1.5
-    reach = {net: column_x0 + COLUMN * k for k, net in enumerate(names)}
-    spans = {net: [] for net in names}
-    stubs = []
-    for row in rows:
-        local = row_reach(row, reach)
-        row["x"] = 0.0 if row["name"] in LEFT else stack_width - row["width"]
-        stubs.append(draw_mos_row(canvas, row, row["x"], 0.0, local))
-        for net, y in row["tracks"].items():
-            if net in local:
-                canvas.square("via2", local[net], y, 0.1)
-                spans[net].append(y)
-        rail_y = row["tap_y"] + TAP_HEIGHT / 2
-        via_stack(canvas, reach[row["tie"]], rail_y)
-        spans[row["tie"]].append(rail_y)
-
-    wells = []
-    for index, row in enumerate(rows):
-        if row["kind"] != "p":
-            continue
-        if wells and wells[-1][-1] is rows[index - 1] and wells[-1][-1]["tie"] == row["tie"]:
-            wells[-1].append(row)
-        else:
-            wells.append([row])
-    for well in wells:
-        canvas.box("nwell", min(r["x"] for r in well) - 0.6, well[0]["tap_y"] - 0.6,
-                   max(r["x"] + r["width"] for r in well) + 0.6,
-                   well[-1]["diff_y"] + max(f["w"] for f in well[-1]["fingers"]) + HEAD + 0.6)
-    return reach, spans, stubs
-
-
 def jumper_x(lower, upper, taken, y0, y1, limit):
     """A jumper's x: inside both track spans where they overlap, else between
     them, clear of the tracks' own vias and of every jumper beside it."""
@@ -345,7 +309,7 @@ def build():
     canvas = Canvas("relax_osc")
     rows = rows_placed()
     names = column_order(rows)
-    reach, spans, stubs = draw_stack(canvas, rows, names)
+    reach, spans, stubs = draw_stack(canvas, rows, names, flush=set(LEFT), reach_of=row_reach)
     jumpers = draw_jumpers(canvas, rows, stubs, max(row["width"] for row in rows) + 0.3)
     draw_bias_capacitor(canvas, reach, spans, jumpers)
 
@@ -387,16 +351,5 @@ def build():
     return canvas
 
 
-def main():
-    for group, (dx, dy) in centroid_offsets().items():
-        print("centroid offset  %-16s  x %8.4f um  y %8.4f um" % (group, dx, dy))
-    canvas = build()
-    path = sys.argv[1] if len(sys.argv) > 1 else OUTPUT
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    canvas.layout.write(path)
-    box = canvas.top.dbbox()
-    print("relax_osc  %.2f x %.2f um  %s" % (box.width(), box.height(), os.path.normpath(path)))
-
-
 if __name__ == "__main__":
-    main()
+    write_cell("relax_osc", build, centroid_offsets)

@@ -12,6 +12,9 @@ A block script gives its device table through a function device(name) that retur
 gate, source and bulk nets and the width and length of a device, and calls rows_placed() and build_stack().
 """
 
+import os
+import sys
+
 import klayout.db as db
 
 GRID = 0.005
@@ -301,31 +304,47 @@ def column_names(rows, ports, loop_breaks=(), extra_places=None):
             + [second for _, second in loop_breaks])
 
 
-def draw_stack(canvas, rows, names, flush="left"):
-    """Draws the rows and their n-well; returns each column's x and the heights that it must reach.
+def draw_stack(canvas, rows, names, flush="left", reach_of=None):
+    """Draws the rows and their n-wells; returns each column's x, the heights that it must reach, and each row's
+    contact and gate positions by net.
 
-    With flush "right" every row ends against the columns, which keeps the tracks of short rows short.
+    flush "right" ends every row against the columns, which keeps the tracks of short rows short; a set of row
+    names keeps those rows left and the rest right. reach_of(row, reach) gives the columns that a row's tracks
+    run to (all of them by default). Each run of adjacent PMOS rows on one tie shares an n-well.
     """
     stack_width = max(row["width"] for row in rows)
     column_x0 = stack_width + 1.5
     reach = {net: column_x0 + COLUMN * k for k, net in enumerate(names)}
     spans = {net: [] for net in names}
+    stubs = []
     for row in rows:
-        row["x"] = stack_width - row["width"] if flush == "right" else 0.0
-        draw_mos_row(canvas, row, row["x"], 0.0, reach)
+        if flush == "left" or (not isinstance(flush, str) and row["name"] in flush):
+            row["x"] = 0.0
+        else:
+            row["x"] = stack_width - row["width"]
+        local = reach_of(row, reach) if reach_of else reach
+        stubs.append(draw_mos_row(canvas, row, row["x"], 0.0, local))
         for net, y in row["tracks"].items():
-            if net in reach:
-                canvas.square("via2", reach[net], y, 0.1)
+            if net in local:
+                canvas.square("via2", local[net], y, 0.1)
                 spans[net].append(y)
         rail_y = row["tap_y"] + TAP_HEIGHT / 2
         via_stack(canvas, reach[row["tie"]], rail_y)
         spans[row["tie"]].append(rail_y)
-    nwell_rows = [row for row in rows if row["kind"] == "p"]
-    if nwell_rows:
-        canvas.box("nwell", min(r["x"] for r in nwell_rows) - 0.6, nwell_rows[0]["tap_y"] - 0.6,
-                   max(r["x"] + r["width"] for r in nwell_rows) + 0.6,
-                   max(r["diff_y"] + max(f["w"] for f in r["fingers"]) for r in nwell_rows) + HEAD + 0.6)
-    return reach, spans
+
+    wells = []
+    for index, row in enumerate(rows):
+        if row["kind"] != "p":
+            continue
+        if wells and wells[-1][-1] is rows[index - 1] and wells[-1][-1]["tie"] == row["tie"]:
+            wells[-1].append(row)
+        else:
+            wells.append([row])
+    for well in wells:
+        canvas.box("nwell", min(r["x"] for r in well) - 0.6, well[0]["tap_y"] - 0.6,
+                   max(r["x"] + r["width"] for r in well) + 0.6,
+                   max(r["diff_y"] + max(f["w"] for f in r["fingers"]) for r in well) + HEAD + 0.6)
+    return reach, spans, stubs
 
 
 def draw_columns(canvas, reach, spans, ports):
@@ -339,3 +358,18 @@ def draw_columns(canvas, reach, spans, ports):
         if net in ports:
             canvas.box("met3pin", x - 0.2, y1 - 1.0, x + 0.2, y1)
             canvas.text("met3lbl", net, x, y1 - 0.5)
+
+
+def write_cell(name, build, centroid_offsets=None):
+    """Prints each matched group's centroid offset, draws the cell and writes it to the path given on the command
+    line, or to build/gds/NAME.gds."""
+    if centroid_offsets:
+        for group, (dx, dy) in centroid_offsets().items():
+            print("centroid offset  %-16s  x %8.4f um  y %8.4f um" % (group, dx, dy))
+    canvas = build()
+    default = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", name + ".gds")
+    path = sys.argv[1] if len(sys.argv) > 1 else default
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    canvas.layout.write(path)
+    box = canvas.top.dbbox()
+    print("%s  %.2f x %.2f um  %s" % (name, box.width(), box.height(), os.path.normpath(path)))
