@@ -7,9 +7,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import (DUMMY, ROW_GAP, TRACK, Canvas, column_names, contacts, draw_columns,  # noqa: E402
-                  draw_stack, drawn_widths, finger_centroids, group_offsets, rows_placed as place_rows,
-                  write_cell)
+from rows import (DUMMY, Canvas, column_names, contacts, draw_columns, draw_stack,  # noqa: E402
+                  finger_centroids, group_offsets, rows_placed as place_rows, write_cell)
 
 
 # ------------------------------------------------------------------------------
@@ -154,37 +153,8 @@ def fingers(entries):
 
 def rows_placed():
     """Rows in stack coordinates, bottom to top, without drawing."""
-    specs = [(name, kind, fingers(entries)) for name, kind, _, entries in ROWS]
-    drawn = drawn_widths(specs)
-    for name in DEVICES:
-        if abs(drawn.get(name, 0) - DEVICES[name][5]) > 1e-9:
-            raise ValueError("%s drawn %s wide" % (name, drawn.get(name)))
-    unknown = sorted(set(drawn) - set(DEVICES))
-    if unknown:
-        raise ValueError("rows draw devices not in the table: %s" % ", ".join(unknown))
-
-    # each row is placed alone for its own tie, then lifted onto the stack
-    rows, y = [], 0.0
-    for name, kind, tie, entries in ROWS:
-        members = sorted(set(e[0] for e in entries if e[0] is not None))
-        ties = ("VSSA", tie) if kind == "p" else (tie, "VDDA")
-        row = place_rows([(name, kind, fingers(entries))], device, members, ties=ties)[0]
-        if name in CHANNELS:
-            order = CHANNELS[name]
-            if sorted(n for n in order if n) != sorted(row["tracks"]):
-                raise ValueError("channel of %s lists %s, not %s" % (name, order, sorted(row["tracks"])))
-            base = min(row["tracks"].values())
-            row["tracks"] = {net: base + TRACK * k for k, net in enumerate(order) if net}
-            row["top"] = base + TRACK * len(order)
-        row["tap_y"] += y
-        row["diff_y"] += y
-        row["top"] += y
-        row["tracks"] = {net: track + y for net, track in row["tracks"].items()}
-        for finger in row["fingers"]:
-            finger["y"] += y
-        rows.append(row)
-        y = row["top"] + ROW_GAP
-    return rows
+    specs = [(name, kind, fingers(entries), tie) for name, kind, tie, entries in ROWS]
+    return place_rows(specs, device, list(DEVICES), orders=CHANNELS)
 
 
 def centroids(rows=None):

@@ -137,18 +137,20 @@ def place_row(fingers, tie, device):
 def drawn_widths(row_specs):
     """Total drawn width of every device over all rows."""
     drawn = {}
-    for _, _, fingers in row_specs:
-        for entry in fingers:
+    for spec in row_specs:
+        for entry in spec[2]:
             if entry[0] is not None:
                 drawn[entry[0]] = drawn.get(entry[0], 0) + entry[1]
     return drawn
 
 
-def rows_placed(row_specs, device, names, loop_breaks=(), ties=("VSSA", "VDDA")):
+def rows_placed(row_specs, device, names, loop_breaks=(), ties=("VSSA", "VDDA"), orders=None):
     """Rows in stack coordinates, bottom to top, without drawing.
 
     names lists every device of the table, each of which must be drawn at its full width. A row is
-    (name, "n" or "p", fingers); its tie net is ties[0] for "n" and ties[1] for "p".
+    (name, "n" or "p", fingers), with its tie net ties[0] for "n" and ties[1] for "p", or
+    (name, kind, fingers, tie). orders maps a row's name to its channel's tracks bottom to top, None leaving a
+    slot empty, in place of the order met along the row.
     """
     drawn = drawn_widths(row_specs)
     for name in names:
@@ -158,8 +160,9 @@ def rows_placed(row_specs, device, names, loop_breaks=(), ties=("VSSA", "VDDA"))
     if unknown:
         raise ValueError("rows draw devices not in the table: %s" % ", ".join(unknown))
     rows, y = [], 0.0
-    for name, kind, fingers in row_specs:
-        tie = ties[0] if kind == "n" else ties[1]
+    for spec in row_specs:
+        name, kind, fingers = spec[:3]
+        tie = spec[3] if len(spec) > 3 else ties[0] if kind == "n" else ties[1]
         segments, placed, width = place_row(fingers, tie, device)
         tap_y = y
         diff_y = tap_y + TAP_HEIGHT + TAP_GAP
@@ -177,7 +180,11 @@ def rows_placed(row_specs, device, names, loop_breaks=(), ties=("VSSA", "VDDA"))
             if first in nets and second in nets:
                 rest = [n for n in nets if n not in (first, second, tie)]
                 nets = [second] + ([tie] if tie in nets else []) + rest + [first]
-        tracks = {net: top + 0.2 + TRACK * k for k, net in enumerate(nets)}
+        if orders and name in orders:
+            if sorted(net for net in orders[name] if net) != sorted(nets):
+                raise ValueError("channel of %s lists %s, not %s" % (name, orders[name], sorted(nets)))
+            nets = list(orders[name])
+        tracks = {net: top + 0.2 + TRACK * k for k, net in enumerate(nets) if net}
         row_top = top + 0.2 + TRACK * len(nets)
         for finger in placed:
             finger["y"] = diff_y
