@@ -5,7 +5,7 @@
 import klayout.db as db
 import pytest
 
-from layout_tables import port_labels, schematic, script
+from layout_tables import assert_table_mirrors, drawn_widths, port_labels, schematic, script
 
 layout = script("relax_osc")
 
@@ -15,14 +15,8 @@ layout = script("relax_osc")
 # ------------------------------------------------------------------------------
 
 def test_table_mirrors_schematic():
+    assert_table_mirrors(layout.DEVICES, "relax_osc.spice", layout.CAPACITORS)
     instances = schematic("relax_osc.spice")
-    assert set(instances) == set(layout.DEVICES) | set(layout.CAPACITORS)
-    for name, (model, drain, gate, source, bulk, width, length) in layout.DEVICES.items():
-        nodes, card, parameters = instances[name]
-        assert nodes == [drain, gate, source, bulk], name
-        assert card == "sky130_fd_pr__" + model, name
-        assert float(parameters["w"]) == pytest.approx(width), name
-        assert float(parameters["l"]) == pytest.approx(length), name
     for name, (top, bottom, width, length) in layout.CAPACITORS.items():
         nodes, card, parameters = instances[name]
         assert nodes == [top, bottom], name
@@ -31,11 +25,7 @@ def test_table_mirrors_schematic():
 
 
 def test_every_device_drawn_at_its_width():
-    drawn = {}
-    for row in layout.rows_placed():
-        for finger in row["fingers"]:
-            if finger["name"] is not None:
-                drawn[finger["name"]] = drawn.get(finger["name"], 0) + finger["w"]
+    drawn = drawn_widths(layout.rows_placed())
     assert set(drawn) == set(layout.DEVICES)
     for name, values in layout.DEVICES.items():
         assert drawn[name] == pytest.approx(values[5]), name

@@ -329,3 +329,25 @@ def test_shift_run_without_kick_gate_prints_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(trim_bench.command, "simulate", lambda path, folder: (0, text, "", tmp_path / "shift.log"))
     with pytest.raises(trim_bench.BenchError, match="printed no kick_gate_vth_v"):
         trim_bench.run("shift", tmp_path, "h.spice", "c.spice", setup(KICK), 27.0, "typical", 1.8, 0.04, (80e3, 100e3))
+
+
+# ------------------------------------------------------------------------------
+# Shifted operating point solved again
+# ------------------------------------------------------------------------------
+
+def test_shifted_op_solved_again_only_behind_the_rail_test():
+    lines = trim_bench.solve_lines(["n1", "n2"], 1.62)
+    assert lines[0] == "op"
+    conditions = [line.strip() for line in lines if line.strip().startswith("if op_rail_mv")]
+    assert conditions == [f"if op_rail_mv gt {trim_bench.rails.LIMIT_MV:g}"] * 4
+    alters = [line.strip() for line in lines if line.strip().startswith("alter vsup")]
+    assert alters == ["alter vsup dc = 1.620003", "alter vsup dc = 1.619989", "alter vsup dc = 1.620029"]
+    echoes = [line.strip() for line in lines if "op_rejected" in line]
+    assert [echo.endswith('1"') for echo in echoes] == [True, True, True, False]
+    opened = sum(line.strip().startswith("if ") for line in lines)
+    assert opened == sum(line.strip() == "end" for line in lines)
+
+
+def test_retry_in_the_shift_run_alone():
+    assert "op_rejected" in make(0.04)
+    assert "op_rejected" not in make(0.0)
