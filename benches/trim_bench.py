@@ -30,6 +30,13 @@ SHIFTS = (-0.040, 0.040)
 # Guards
 SHIFT_GUARD = 1e-3
 FALSE_OP_A = 2e-6
+
+# The shifted operating point can fall into the kit resistor's false solution,
+# a res_xhigh_po node volts outside the rails, which a supply a few uV away
+# avoids. Only that solution is solved again, with the supply moved by each of
+# these in turn, and every rejected one is printed under REJECTED.
+SUPPLY_NUDGES_V = (3e-6, -11e-6, 29e-6)
+REJECTED = "op_rejected"
 SENSE_RANGE_A = (12e-9, 50e-9)
 
 # Bench top level. The DC reference is a twin of XMO, the output copy of the
@@ -246,7 +253,7 @@ def deck(header, cells, setup, temp_c, res, vdd, shift, data, band, numerics=ROW
     if shift:
         for index, path in enumerate(setup.nmos):
             lines += [f"let d{index} = @{path}[delvto] + {shift}", f"alter @{path}[delvto] = d{index}"]
-        lines += ["op", *check]
+        lines += [*solve_lines(setup.rails, vdd), *check]
         for name, node in setup.kick_gates:
             lines += [f"let kick_{name} = v({node})", f'echo "kick_gate_{name}_v = $&kick_{name}"']
     lines += [
@@ -265,6 +272,25 @@ def deck(header, cells, setup, temp_c, res, vdd, shift, data, band, numerics=ROW
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def solve_lines(nodes, vdd, nudges=SUPPLY_NUDGES_V):
+    """An operating point, solved again with the supply moved by each nudge in turn while a res_xhigh_po node
+    of it lies more than rails.LIMIT_MV outside the rails. Each rejected solution prints
+    "op_rejected = RAIL_MV ISUP_A RETRIED", with RETRIED 1 where it is solved again and 0 after the last nudge.
+    """
+    lines = ["op",
+             *rails.worst_lines(nodes),
+             "let op_rail_mv = 1e3 * rails_worst",
+             "let op_isup = -i(vsup)",
+             f"if op_rail_mv gt {rails.LIMIT_MV:g}"]
+    if nudges:
+        lines += [f'  echo "{REJECTED} = $&op_rail_mv $&op_isup 1"',
+                  f"  alter vsup dc = {vdd + nudges[0]:.9g}",
+                  *(f"  {line}" for line in solve_lines(nodes, vdd, nudges[1:]))]
+    else:
+        lines += [f'  echo "{REJECTED} = $&op_rail_mv $&op_isup 0"']
+    return lines + ["end"]
 
 
 def transient_lines(band, vdd, step=ROWS.step_s):
@@ -341,6 +367,9 @@ def run(label, folder, header, cells, setup, temp_c, res, vdd, shift, frequencie
     data.unlink(missing_ok=True)
     returncode, text, notes, log = command.simulate(path, folder)
     values = _printed(text, kick_names(setup) if shift else ())
+    for line in text.split("\n"):
+        if line.startswith(REJECTED):
+            print(f"note: {label}: {line.strip()} (rail mV, supply A, solved again)")
     if "isup_op_a" in values and values["isup_op_a"] > FALSE_OP_A:
         raise BenchError(f"{label}: false operating point, {values['isup_op_a'] * 1e6:.2f} uA from the supply; see {log}")
     command.check_log(label, returncode, text, notes, log)

@@ -387,6 +387,8 @@ table below lists the findings in the same form.
      - Every rejected solution is printed as ``op_rejected`` with its rail figure and supply current, and
        ``tests/test_mismatch.py`` covers the retry rule on the deck, in ngspice and on log text. The record of
        ``make mismatch-corners`` in ``doc/records/mismatch_corners.csv`` and ``doc/crossings.md``.
+       The trim bench applies the same rule to its shifted operating point, with the supply moved a few uV
+       (``tests/test_trim_bench.py``), after that point fell into the false solution at ff_hot, 70 C.
    * - G4
      - CI took 1772 s on 8 cores and both configurations 14,259 s of CPU, about two hours on a 2-core machine.
      - high

@@ -401,3 +401,12 @@ extracted, oscillators on the schematic, 100 ns step), against 0.3352 uA before 
 | Comparator bias halved (XNB w = 1), on top of the buffer, which halves the tail, the latch hold and the release recharge | 0.2957 | not kept: the trim bench's read at tt, 70 C, 1.8 V failed its period check with an 8.16 us period among 11.38 us ones at 139.2 us, an extra edge that was not traced further |
 
 The row stays printed as missed.
+
+**The trim bench's shifted operating point fell into the resistor's false solution.** In the clean-clone CI of
+a951750, with every block extracted, the +40 mV run at ff_hot, 70 C solved its operating point with a PTAT
+resistor node 1.7 kV outside the rails and 29.4 uA from the supply, so the bench stopped and four trim rows had
+no value there. As in the mismatch bench, such a solution is now solved again with the supply moved by 3, -11
+and 29 uV in turn, and each rejected solution is printed as op_rejected. Any other false solution still fails
+the run. The same point then solved at the first nudge and met every trim row (`signoff sim
+signoff/mobilitysense.toml trim --corner ff_hot --at temp=70`, temperature error 0.009 to 0.172 C, threshold
+error -2.55 to +1.69 mV).
