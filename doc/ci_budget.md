@@ -105,12 +105,16 @@ leaves 43 % of room at tt.
 The table below gives the CPU time and wall time that `.ci/run` printed on clean clones on this machine. The run of
 commit 756166f shared the machine with `make crossings` and `make mismatch-corners` for most of its length, so
 its wall time is long and its CPU time a few percent high. It failed on the powerup row, which the next commit
-repaired (`doc/design_failures.md`).
+repaired (`doc/design_failures.md`). From a951750 on, CI also signs off the three drawn blocks, and every
+monitor bench simulates all four extractions. The run of a951750 failed on a trim run that found the resistor's
+false operating point, which d382fd9 repaired (`doc/design_failures.md`, section 7).
 
 | Commit | CPU time | Wall time | Verdict |
 |---|---|---|---|
 | 756166f | 29534 s | 5918 s | bias_core PASS, mobilitysense FAIL (powerup_running) |
 | be10afb | 31260 s | 3999 s | bias_core PASS, mobilitysense PASS, exit 0 |
+| a951750 | 34447 s | 4576 s | bias_core, mirror_bank, relax_osc, out_buffer PASS, mobilitysense FAIL (trim at ff_hot, 70 C) |
+| d382fd9 | 34108 s | 4428 s | bias_core, mirror_bank, relax_osc, out_buffer, mobilitysense PASS, exit 0 |
 
 The budget of 9000 s is not met. Four cuts were made and measured: runs that end once their periods are in,
 with a 30 us settling time (section 3), a 50 ns step for the trim rows (under 10 % of their CPU), a 1e-3

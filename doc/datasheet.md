@@ -90,22 +90,22 @@ temperature that the condition names.
 
 | Parameter | Min | Typ | Max | Unit | Condition | Source |
 |---|---|---|---|---|---|---|
-| Analog supply current, averaged over a conversion |  | 0.343 | 0.6 (limit) | uA | tt, 1.8 V, 27 C, N = 4 | X |
-| Analog supply current with EN low | 0.135 |  | 0.189 | uA | every corner, 0 and 70 C | X |
-| Temperature error after trim | -0.39 |  | +0.50 | C | every corner and supply, 0, 35, 70 C | X |
+| Analog supply current, averaged over a conversion |  | 0.354 | 0.6 (limit) | uA | tt, 1.8 V, 27 C, N = 4 | X |
+| Analog supply current with EN low | 0.136 |  | 0.189 | uA | every corner, 0 and 70 C | X |
+| Temperature error after trim | -0.42 |  | +0.50 | C | every corner and supply, 0, 35, 70 C | X |
 | Temperature error after trim, 0 to 70 C in 1 C steps | -0.54 | | +0.51 | C | every corner and supply | M |
-| Temperature error after trim, mean and 3 sigma under mismatch | +0.02 |  | +0.16 | C | tt, 30 samples, 0 to 70 C | M |
+| Temperature error after trim, mean and 3 sigma under mismatch | -0.04 |  | +0.21 | C | tt, 30 samples, 0 to 70 C | M |
 | Temperature error after trim, mean and 3 sigma under mismatch | -0.64 | | -0.40 | C | ss_cold, 27 of 30 samples, 0 to 70 C | M |
 | Temperature error after trim, mean and 3 sigma under mismatch | +0.13 | | +0.54 | C | ff_hot, 29 of 30 samples, 0 to 70 C | M |
 | Temperature error after trim, mean and 3 sigma under mismatch | -0.63 | | -0.28 | C | fs_low, 30 samples, 0 to 70 C | M |
-| Reading shift from 1.62 to 1.98 V |  |  | 0.54 | C | every corner, 0, 35, 70 C | X |
-| Threshold-shift error against the DC reference | -1.88 |  | +1.67 | mV | every corner, +-40 mV, 0, 35, 70 C | X |
-| Model against transistors, trimmed temperature | 0.008 |  | 0.087 | C | tt, 0, 35, 70 C | M against X |
-| Larger code at N = 10 | 1216 |  | 2255 | count | every corner, supply and shift | X |
-| Code against the periods of the same run |  |  | 0.67 | count | every corner, N = 4 | X |
+| Reading shift from 1.62 to 1.98 V |  |  | 0.67 | C | every corner, 0, 35, 70 C | X |
+| Threshold-shift error against the DC reference | -4.69 |  | +2.80 | mV | every corner, +-40 mV, 0, 35, 70 C | X |
+| Model against transistors, trimmed temperature | 0.021 |  | 0.037 | C | tt, 0, 35, 70 C | M against X |
+| Larger code at N = 10 | 1056 |  | 1928 | count | every corner, supply and shift | X |
+| Code against the periods of the same run |  |  | 0.87 | count | every corner, N = 4 | X |
 | First done after a 100 us supply ramp |  | 1.175 | 1.5 (limit) | ms | N = 4, start held high | X |
-| First codes against their final value |  |  | 2.31 | % | every corner, 0 and 70 C, N = 4 | X |
-| Reference start-up to 5 % |  |  | 167.2 | us | every corner, 0 and 70 C | X |
+| First codes against their final value |  |  | 1.69 | % | every corner, 0 and 70 C, N = 4 | X |
+| Reference start-up to 5 % |  |  | 166.5 | us | every corner, 0 and 70 C | X |
 | PTAT loop return ratio at DC |  |  | 0.337 |  | every corner | X |
 | Threshold loop phase margin | 70.3 |  |  | deg | every corner | X |
 | Temperature resolution per count | 0.128 | | 4.06 | C | tt, 1.8 V, 27 C, N = 10 and 4 | M |
@@ -268,10 +268,10 @@ The figures above come from the runs in the table below.
 
 | Source | Run |
 |---|---|
-| X, the model's agreement (tt), the mismatch spread at tt, the start-up table, the logic and the flow | `.ci/run` on a clean clone of commit be10afb, 2026-12-23 (README, section 4) |
+| X, the model's agreement (tt), the mismatch spread at tt, the start-up table, the logic and the flow | `.ci/run` on a clean clone of commit d382fd9, 2026-12-23 (README, section 4) |
 | M, the errors in 1 C steps, the resolution, and E, the noise | `make model-records` on the tree of commit 64ba676, whose oscillators, bank and start-ups are those before the changes below |
 | M, the mismatch spread at every corner | `make mismatch-corners` on commit 58b31ad, whose mismatch bench is that of be10afb (`doc/records/mismatch_corners.csv`) |
-| Curves | `doc/plots.py` on the sign-off run of commit be10afb for the transistor points and the model records above for the lines |
+| Curves | `doc/plots.py` on the sign-off run of commit d382fd9 for the transistor points and the model records above for the lines |
 
 Since the model records were made, both references gained a start-up that senses their running current, the
 comparator's load and second stage became identical lvt units, and the mirror bank's output cascode gates are
@@ -279,6 +279,8 @@ passed by PMOS switches. The model records were not rerun on these cells. The cr
 and the mismatch spread at every corner were, and at ss_cold three samples and at ff_hot one failed in the
 bench, each listed there with its cause. What is not yet measured or not met is listed in `signoff/pending`.
 The analog supply current meets its limit but misses the 0.3 uA stretch goal, and the sign-off's CPU time misses
-its 9000 s budget (`doc/ci_budget.md`). The mirror bank, oscillators and buffers are simulated from their
-schematics, and no parasitic extraction of the routed logic reaches the analog benches. The routed logic has had
+its 9000 s budget (`doc/ci_budget.md`). Every analog block is simulated from its extraction
+(capacitance only), but the mismatch spread at ss_cold, ff_hot and fs_low and the model records come from runs
+on the schematic blocks, before they were drawn. No parasitic extraction of the routed logic reaches the analog
+benches. The routed logic has had
 the router's own check and the flow's antenna check, but no DRC or LVS of its own and no gate-level simulation.

@@ -381,7 +381,8 @@ tt, 0 C from -0.19 % to -0.04 %.
 **Each trip kicked ICMP.** The gates on ICMP kick it by 10 to 20 mV at every trip, more at 1.98 V, and the release
 current follows its gate, which gave -0.55 % at ss_cold, 0 C on the extraction. XCI (0.46 pF on cap_mim_m3_1,
 drawn over the bias rows) about doubles ICMP's capacitance, and its tracks run between the rails. The drawn
-oscillator then reads -0.35 % at worst (`signoff run signoff/relax_osc.toml`).
+oscillator then reads -0.33 % at worst, at ss_cold, 0 C (`signoff run signoff/relax_osc.toml` in the
+clean-clone CI of d382fd9).
 
 **The first supply bench stopped before its cycles were in.** A 290 us stop time gave fewer than 21 periods at
 ss_cold. The three supplies run side by side in one 380 us transient.
