@@ -123,3 +123,18 @@ largest remaining shares are the nine conversion runs (1.95 ms each, about 900 s
 points (about 800 s each), the 30 mismatch samples (about 170 s each) and the model bench with its fault (six
 points of about 600 s). The next cuts would have to shorten the conversion run or share the trim pair between the
 temperatures of a corner, which the sign-off's benches do not allow today.
+
+## 6. Cost of the PMOS reference's resistor
+
+The PMOS threshold reference needs R_VP of about 36 MOhm, 68 units of the core's unit resistor, and every unit
+is simulated in every whole-monitor run, enabled or not. The conversion deck of the clean-clone CI of d382fd9 at
+tt was run for its first 300 us under the sign-off's .spiceinit, once as it is and once with 68 units in
+series from VDDA to a node held by an off NMOS, as a disabled R_VP would sit. The table below gives both.
+
+| Deck | Time points | Iterations | CPU |
+|---|---|---|---|
+| conversion deck, tt, 300 us | 5409 | 17896 | 51.3 s |
+| the same with 68 more units | 5425 | 18323 | 90.1 s |
+
+The time points stay the same, and each costs 75 % more, so with R_VP drawn as 68 units every transient of the
+monitor would take about 1.75 times as long. Fewer and longer strips would cost in proportion to their number.
