@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass, field
 
 NMOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
+PFET_MODELS = ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt")
 GROUND = ("0", "gnd")
 MAX_DEPTH = 20
 

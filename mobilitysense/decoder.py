@@ -5,7 +5,8 @@
 
 The PTAT oscillator runs at f_P = a (T + b) / r(T), with T in kelvin and r(T) the card's curvature of the
 res_xhigh_po body. The two-point trim finds a and b. The threshold channel is read from the ratio of the two
-codes, in which R, C, VREF and r(T) cancel.
+codes, in which R, C, VREF and r(T) cancel. In PMOS mode the threshold oscillator runs from I_VP = V_SG,P / R_VP,
+and that mode has a trim of its own.
 """
 
 import math
@@ -25,6 +26,7 @@ BOLTZMANN_OVER_Q = 8.617333262e-5
 K_RATIO = 8.0
 R_V_UNITS = 33
 R_P_UNITS = 5
+R_VP_UNITS = 68
 
 # V(R_P) / U_T of the beta multiplier. The kit's model leaves part of the slope
 # factor in it, so it is 1.19 ln K rather than ln K (refs_dc at tt, 27 C).
@@ -32,6 +34,14 @@ PTAT_VR_OVER_UT = 2.470
 
 # Slope factor of the sense device at its current (refs_dc at tt, 27 C)
 SLOPE_N = 1.59
+
+# Slope factor of the PMOS sense device, pfet_01v8 W/L 4/3, read from 12.5 to
+# 50 nA about 25 nA (refs_p_dc at tt, 27 C)
+SLOPE_N_P = 2.23
+
+# Threshold channel modes, as mode_out reports them
+MODE_NMOS = 0
+MODE_PMOS = 1
 
 # Trim points
 TRIM_LOW_C = 10.0
@@ -77,23 +87,31 @@ def sense_vgs(f_p, f_v, temp_c):
     return f_v / f_p * R_V_UNITS / R_P_UNITS * thermal_voltage(temp_c) * PTAT_VR_OVER_UT
 
 
+def sense_vsg(f_p, f_vp, temp_c):
+    """V_SG,P of the PMOS sense device from the frequency ratio: (f_VP / f_P) (R_VP / R_P) V(R_P)."""
+    _check_frequency(f_p)
+    _check_frequency(f_vp)
+    return f_vp / f_p * R_VP_UNITS / R_P_UNITS * thermal_voltage(temp_c) * PTAT_VR_OVER_UT
+
+
 @dataclass(frozen=True)
 class Trim:
+    """Trim of one mode. vgs_low and vgs_high are the sense voltages at the trim points: V_GS in NMOS mode,
+    V_SG,P in PMOS mode."""
     gain: float
     offset_k: float
     vgs_low: float
     vgs_high: float
     res: str = "typical"
+    mode: int = MODE_NMOS
 
     def vgs_line(self, temp_c):
         slope = (self.vgs_high - self.vgs_low) / (TRIM_HIGH_C - TRIM_LOW_C)
         return self.vgs_low + slope * (temp_c - TRIM_LOW_C)
 
 
-def trim(low, high, res="typical"):
-    """Two-point trim from (f_p, f_v) pairs in Hz taken at 10 and 60 C, 1.8 V."""
-    f_p_low, f_v_low = low
-    f_p_high, f_v_high = high
+def _ptat_fit(f_p_low, f_p_high, res):
+    """gain and offset_k of the PTAT channel from its two trim readings."""
     _check_frequency(f_p_low)
     _check_frequency(f_p_high)
     if f_p_low == f_p_high:
@@ -104,7 +122,14 @@ def trim(low, high, res="typical"):
     gain = (x_high - x_low) / (TRIM_HIGH_C - TRIM_LOW_C)
     if gain <= 0.0:
         raise DecodeError("PTAT reading falls with temperature at the trim points")
-    offset_k = x_low / gain - (TRIM_LOW_C + KELVIN)
+    return gain, x_low / gain - (TRIM_LOW_C + KELVIN)
+
+
+def trim(low, high, res="typical"):
+    """Two-point trim from (f_p, f_v) pairs in Hz taken at 10 and 60 C, 1.8 V."""
+    f_p_low, f_v_low = low
+    f_p_high, f_v_high = high
+    gain, offset_k = _ptat_fit(f_p_low, f_p_high, res)
     return Trim(gain, offset_k,
                 sense_vgs(f_p_low, f_v_low, TRIM_LOW_C),
                 sense_vgs(f_p_high, f_v_high, TRIM_HIGH_C),
@@ -114,6 +139,22 @@ def trim(low, high, res="typical"):
 def trim_codes(low, high, n, res="typical"):
     """Two-point trim from (code_p, code_v) pairs read at N."""
     return trim(tuple(code_to_frequency(c, n) for c in low), tuple(code_to_frequency(c, n) for c in high), res)
+
+
+def trim_p(low, high, res="typical"):
+    """PMOS-mode two-point trim from (f_p, f_vp) pairs in Hz taken at 10 and 60 C, 1.8 V."""
+    f_p_low, f_vp_low = low
+    f_p_high, f_vp_high = high
+    gain, offset_k = _ptat_fit(f_p_low, f_p_high, res)
+    return Trim(gain, offset_k,
+                sense_vsg(f_p_low, f_vp_low, TRIM_LOW_C),
+                sense_vsg(f_p_high, f_vp_high, TRIM_HIGH_C),
+                res, MODE_PMOS)
+
+
+def trim_codes_p(low, high, n, res="typical"):
+    """PMOS-mode two-point trim from (code_p, code_vp) pairs read at N."""
+    return trim_p(tuple(code_to_frequency(c, n) for c in low), tuple(code_to_frequency(c, n) for c in high), res)
 
 
 def temperature(trim_values, f_p):
@@ -139,6 +180,7 @@ def resolution_c(trim_values, f_p, n):
 
 def threshold_shift(trim_values, f_p, f_v):
     """Threshold shift in volts, with the rise of I_V with V_GS taken out."""
+    _check_mode(trim_values, MODE_NMOS)
     temp_c = temperature(trim_values, f_p)
     vgs = sense_vgs(f_p, f_v, temp_c)
     line = trim_values.vgs_line(temp_c)
@@ -153,6 +195,32 @@ def decode(trim_values, f_p, f_v):
 def decode_codes(trim_values, code_p, code_v, n):
     """Temperature in C and threshold shift in mV from the two codes read at N."""
     return decode(trim_values, code_to_frequency(code_p, n), code_to_frequency(code_v, n))
+
+
+def threshold_shift_p(trim_values, f_p, f_vp):
+    """PMOS threshold shift in volts, positive for a rise of |V_TH,P|, with the rise of I_VP with V_SG,P taken out."""
+    _check_mode(trim_values, MODE_PMOS)
+    temp_c = temperature(trim_values, f_p)
+    vsg = sense_vsg(f_p, f_vp, temp_c)
+    line = trim_values.vgs_line(temp_c)
+    return (vsg - line) - SLOPE_N_P * thermal_voltage(temp_c) * math.log(vsg / line)
+
+
+def decode_p(trim_values, f_p, f_vp):
+    """Temperature in C and PMOS threshold shift in mV from the two frequencies of PMOS mode."""
+    return temperature(trim_values, f_p), 1e3 * threshold_shift_p(trim_values, f_p, f_vp)
+
+
+def decode_codes_p(trim_values, code_p, code_vp, n):
+    """Temperature in C and PMOS threshold shift in mV from the two codes of PMOS mode read at N."""
+    return decode_p(trim_values, code_to_frequency(code_p, n), code_to_frequency(code_vp, n))
+
+
+def _check_mode(trim_values, mode):
+    if trim_values.mode != mode:
+        names = {MODE_NMOS: "NMOS", MODE_PMOS: "PMOS"}
+        raise DecodeError(f"a trim of {names.get(trim_values.mode, trim_values.mode)} mode can't decode"
+                          f" {names[mode]} mode")
 
 
 def _check_frequency(value):

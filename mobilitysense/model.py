@@ -3,9 +3,10 @@
 # ==============================================================================
 """The references give
 
-    I_P = (V_R / U_T) U_T / R_P(T)        I_V = V_GS(T) / R_V(T)
+    I_P = (V_R / U_T) U_T / R_P(T)        I_V = V_GS(T) / R_V(T)        I_VP = V_SG,P(T) / R_VP(T)
 
-with R_P and R_V the card's res_xhigh_po units, coefficient included. Each channel runs at
+with R_P, R_V and R_VP the card's res_xhigh_po units, coefficient included. The threshold oscillator runs from
+I_V in NMOS mode and from I_VP in PMOS mode. Each channel runs at
 
     f(T) = a I(T) / (C_ramp (VREF + V_os)) / (1 + delta)
 
@@ -95,13 +96,23 @@ def frequencies(points):
     return found
 
 
-def trim(points):
-    """The product's two-point trim, taken from the points at 10 and 60 C."""
+def _trim_of(mode):
+    trims = {decoder.MODE_NMOS: decoder.trim, decoder.MODE_PMOS: decoder.trim_p}
+    if mode not in trims:
+        raise ModelError(f"unknown mode {mode!r}")
+    return trims[mode]
+
+
+def trim(points, mode=decoder.MODE_NMOS):
+    """The product's two-point trim of a mode, taken from the points at 10 and 60 C.
+
+    In PMOS mode the points' v channel is the threshold oscillator running from I_VP.
+    """
     pairs = frequencies(points)
     missing = [temp for temp in (decoder.TRIM_LOW_C, decoder.TRIM_HIGH_C) if temp not in pairs]
     if missing:
         raise ModelError(f"no point at the trim temperature {', '.join(f'{temp:g} C' for temp in missing)}")
-    return decoder.trim(pairs[decoder.TRIM_LOW_C], pairs[decoder.TRIM_HIGH_C])
+    return _trim_of(mode)(pairs[decoder.TRIM_LOW_C], pairs[decoder.TRIM_HIGH_C])
 
 
 def temperature_errors(points, trim_points=None):
@@ -147,13 +158,23 @@ def vth_current(sense_vgs_v, r_v_ohm):
     return sense_vgs_v / r_v_ohm
 
 
+def vthp_current(sense_vsg_v, r_vp_ohm):
+    """I_VP = V_SG,P / R_VP."""
+    return sense_vsg_v / r_vp_ohm
+
+
 # ------------------------------------------------------------------------------
 # Block figures and the monitor over temperature
 # ------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Blocks:
-    """Block figures at one temperature and supply, as the block simulations give them."""
+    """Block figures at one temperature and supply, as the block simulations give them.
+
+    i_vp_a is vthp_ref's output current, where PMOS mode was simulated. In PMOS mode the threshold oscillator
+    keeps ratio_v, offset_v_v and delay_v, because the same bank copies and comparator run from IBVP at nearly
+    the current of IBV.
+    """
     temp_c: float
     i_p_a: float
     i_v_a: float
@@ -164,6 +185,7 @@ class Blocks:
     offset_v_v: float
     delay_p: float
     delay_v: float
+    i_vp_a: float = None
 
     def __post_init__(self):
         _check_number("temperature", self.temp_c)
@@ -171,6 +193,8 @@ class Blocks:
             _check_positive(name, getattr(self, name))
         for name in ("offset_p_v", "offset_v_v", "delay_p", "delay_v"):
             _check_number(name, getattr(self, name))
+        if self.i_vp_a is not None:
+            _check_positive("i_vp_a", self.i_vp_a)
 
     @classmethod
     def from_point(cls, point):
@@ -181,16 +205,18 @@ class Blocks:
 
 
 # Figures that the monitor interpolates over temperature. The reference currents
-# themselves are not among them: they are rebuilt from V_R / U_T and V_GS.
+# themselves are not among them: they are rebuilt from V_R / U_T, V_GS and V_SG,P.
 SMOOTH = ("ptat_factor", "sense_vgs_v", "ratio_p", "ratio_v", "c_ramp_f", "offset_p_v", "offset_v_v",
           "delay_p", "delay_v")
+SMOOTH_P = ("sense_vsg_p_v",)
 
 
 class Monitor:
     """The monitor at one corner and supply, from block figures at two or more temperatures.
 
-    Between and beyond the simulated temperatures, V_R / U_T, V_GS, the mirror ratios, C_ramp, the offsets and
-    the delay shares are taken on straight lines through the nearest two; the resistors follow the card.
+    Between and beyond the simulated temperatures, V_R / U_T, V_GS, V_SG,P, the mirror ratios, C_ramp, the
+    offsets and the delay shares are taken on straight lines through the nearest two; the resistors follow the
+    card. PMOS mode needs i_vp_a in every block figure.
     """
 
     def __init__(self, blocks, res="typical"):
@@ -200,21 +226,31 @@ class Monitor:
         temps = [one.temp_c for one in blocks]
         if len(set(temps)) != len(temps):
             raise ModelError("two block figures at one temperature")
+        given_p = [one.i_vp_a is not None for one in blocks]
+        if any(given_p) and not all(given_p):
+            raise ModelError("PMOS reference current given at some temperatures only")
         self.res = resistor.res_key(res)
         self.temps = temps
+        self.smooth = SMOOTH + (SMOOTH_P if all(given_p) else ())
         self.figures = []
         for one in blocks:
-            self.figures.append({
+            figures = {
                 "ptat_factor": one.i_p_a * self.r_p(one.temp_c) / decoder.thermal_voltage(one.temp_c),
                 "sense_vgs_v": one.i_v_a * self.r_v(one.temp_c),
                 **{name: getattr(one, name) for name in SMOOTH[2:]},
-            })
+            }
+            if one.i_vp_a is not None:
+                figures["sense_vsg_p_v"] = one.i_vp_a * self.r_vp(one.temp_c)
+            self.figures.append(figures)
 
     def r_p(self, temp_c):
         return resistance(decoder.R_P_UNITS, temp_c, self.res)
 
     def r_v(self, temp_c):
         return resistance(decoder.R_V_UNITS, temp_c, self.res)
+
+    def r_vp(self, temp_c):
+        return resistance(decoder.R_VP_UNITS, temp_c, self.res)
 
     def parameters(self, temp_c):
         _check_number("temperature", temp_c)
@@ -223,27 +259,43 @@ class Monitor:
         low, high = self.temps[upper - 1], self.temps[upper]
         share = (temp_c - low) / (high - low)
         return {name: self.figures[upper - 1][name] + share * (self.figures[upper][name] - self.figures[upper - 1][name])
-                for name in SMOOTH}
+                for name in self.smooth}
 
-    def point(self, temp_c):
+    def point(self, temp_c, mode=decoder.MODE_NMOS):
+        """Both channels at temp_c; in PMOS mode the threshold oscillator runs from I_VP."""
         values = self.parameters(temp_c)
         i_p = ptat_current(values["ptat_factor"], temp_c, self.r_p(temp_c))
-        i_v = vth_current(values["sense_vgs_v"], self.r_v(temp_c))
+        if mode == decoder.MODE_PMOS:
+            if "sense_vsg_p_v" not in values:
+                raise ModelError("no PMOS reference current in the block figures")
+            i_v = vthp_current(values["sense_vsg_p_v"], self.r_vp(temp_c))
+        elif mode == decoder.MODE_NMOS:
+            i_v = vth_current(values["sense_vgs_v"], self.r_v(temp_c))
+        else:
+            raise ModelError(f"unknown mode {mode!r}")
         return Point(temp_c,
                      Channel(values["ratio_p"], i_p, values["c_ramp_f"], values["offset_p_v"], values["delay_p"]),
                      Channel(values["ratio_v"], i_v, values["c_ramp_f"], values["offset_v_v"], values["delay_v"]))
 
-    def frequencies(self, temp_c):
-        point = self.point(temp_c)
+    def frequencies(self, temp_c, mode=decoder.MODE_NMOS):
+        point = self.point(temp_c, mode)
         return point.p.frequency(), point.v.frequency()
 
-    def codes(self, temp_c, n):
+    def codes(self, temp_c, n, mode=decoder.MODE_NMOS):
         """(temp_code, vth_code) as the logic forms them at N, floored and saturated."""
-        return tuple(decoder.frequency_to_code(frequency, n) for frequency in self.frequencies(temp_c))
+        return tuple(decoder.frequency_to_code(frequency, n) for frequency in self.frequencies(temp_c, mode))
 
-    def trim(self):
-        """The product's two-point trim, taken on this monitor at 10 and 60 C."""
-        return decoder.trim(self.frequencies(decoder.TRIM_LOW_C), self.frequencies(decoder.TRIM_HIGH_C))
+    def trim(self, mode=decoder.MODE_NMOS):
+        """The product's two-point trim of a mode, taken on this monitor at 10 and 60 C."""
+        return _trim_of(mode)(self.frequencies(decoder.TRIM_LOW_C, mode), self.frequencies(decoder.TRIM_HIGH_C, mode))
+
+    def pmos_reading(self, temp_c, trim_values=None, n=None):
+        """Temperature in C and PMOS threshold shift in mV at temp_c, through a trim (default: this monitor's own);
+        from codes at N if given. A shifted monitor is read through the trim of an unshifted one."""
+        trim_values = trim_values or self.trim(decoder.MODE_PMOS)
+        if n is None:
+            return decoder.decode_p(trim_values, *self.frequencies(temp_c, decoder.MODE_PMOS))
+        return decoder.decode_codes_p(trim_values, *self.codes(temp_c, n, decoder.MODE_PMOS), n)
 
     def reading(self, temp_c, trim_values=None, n=None):
         """Temperature read at temp_c through a trim (default: this monitor's own); from codes at N if given."""
@@ -384,6 +436,7 @@ def logic_rates(path=RECORD):
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
+
 
 def _check_number(name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):

@@ -209,6 +209,77 @@ def test_blocks_reject_garbled_figures():
 
 
 # ------------------------------------------------------------------------------
+# PMOS mode
+# ------------------------------------------------------------------------------
+
+VSG_0C = 0.97
+VSG_SLOPE_P = -2.0e-3
+PMOS_TEMPS = (0.0, 10.0, 35.0, 60.0, 70.0)
+
+
+def vsg_p(temp_c, shift=0.0):
+    """V_SG,P of a sense device on a straight line, moved by shift, at its own current V_SG,P / R_VP."""
+    line = VSG_0C + VSG_SLOPE_P * temp_c
+    vsg = line + shift
+    for _ in range(100):
+        vsg = line + shift + decoder.SLOPE_N_P * decoder.thermal_voltage(temp_c) * math.log(vsg / line)
+    return vsg
+
+
+def blocks_p(temp_c, shift=0.0, **changes):
+    values = dict(i_vp_a=vsg_p(temp_c, shift) / model.resistance(68, temp_c))
+    values.update(changes)
+    return blocks(temp_c, **values)
+
+
+def test_pmos_reference_equation_known_answer():
+    assert model.vthp_current(0.9, 36e6) == pytest.approx(25e-9, rel=1e-12)
+
+
+def test_monitor_pmos_mode_runs_the_threshold_oscillator_from_i_vp():
+    monitor = model.Monitor([blocks_p(10.0), blocks_p(60.0, offset_v_v=-0.01)])
+    point = monitor.point(60.0, decoder.MODE_PMOS)
+    assert point.v.current_a == pytest.approx(blocks_p(60.0).i_vp_a, rel=1e-12)
+    assert point.v.offset_v == pytest.approx(-0.01, rel=1e-12)
+    assert monitor.point(35.0, decoder.MODE_PMOS).p == monitor.point(35.0).p
+    # the NMOS channel does not see the PMOS figures
+    plain = model.Monitor([blocks(10.0), blocks(60.0, offset_v_v=-0.01)])
+    assert monitor.frequencies(35.0) == plain.frequencies(35.0)
+    assert monitor.codes(35.0, 10) == plain.codes(35.0, 10)
+
+
+@pytest.mark.parametrize("temp_c", [0.0, 70.0])
+@pytest.mark.parametrize("shift_mv", [40.0, -40.0])
+def test_monitor_pmos_reading_of_a_shifted_monitor(temp_c, shift_mv):
+    trim_values = model.Monitor([blocks_p(temp) for temp in PMOS_TEMPS]).trim(decoder.MODE_PMOS)
+    shifted = model.Monitor([blocks_p(temp, shift_mv * 1e-3) for temp in PMOS_TEMPS])
+    reading_c, reading_mv = shifted.pmos_reading(temp_c, trim_values)
+    assert reading_c == pytest.approx(temp_c, abs=0.05)
+    assert reading_mv == pytest.approx(shift_mv, abs=0.05)
+    coded_c, coded_mv = shifted.pmos_reading(temp_c, trim_values, n=10)
+    assert coded_c == pytest.approx(temp_c, abs=0.5)
+    assert coded_mv == pytest.approx(shift_mv, abs=3.0)
+
+
+def test_monitor_pmos_trim_from_points():
+    monitor = model.Monitor([blocks_p(temp) for temp in PMOS_TEMPS])
+    points = [monitor.point(temp, decoder.MODE_PMOS) for temp in PMOS_TEMPS]
+    assert model.trim(points, decoder.MODE_PMOS) == monitor.trim(decoder.MODE_PMOS)
+    assert monitor.trim(decoder.MODE_PMOS).vgs_line(35.0) == pytest.approx(vsg_p(35.0), abs=1e-4)
+
+
+def test_monitor_pmos_mode_needs_its_current():
+    with pytest.raises(model.ModelError, match="no PMOS"):
+        model.Monitor([blocks(10.0), blocks(60.0)]).point(35.0, decoder.MODE_PMOS)
+    with pytest.raises(model.ModelError, match="some temperatures"):
+        model.Monitor([blocks_p(10.0), blocks(60.0)])
+    with pytest.raises(model.ModelError, match="unknown mode"):
+        model.Monitor([blocks_p(10.0), blocks_p(60.0)]).point(35.0, 2)
+    with pytest.raises(model.ModelError):
+        blocks_p(10.0, i_vp_a=-1e-9)
+
+
+# ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
 

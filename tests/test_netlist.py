@@ -136,3 +136,11 @@ def test_leaf_nodes_resolved_to_ngspice_names():
     leaves = {leaf.path: leaf for leaf in netlist.Hierarchy(whole(HIERARCHICAL)).leaves()}
     assert leaves["xdut.xcore.xptat.xmno"].nodes == ("xdut.ibp", "xdut.vgn", None, None)
     assert leaves["xdut.xcore.xvth.xm2"].nodes == ("vdda", "xdut.d1", "xdut.xcore.xvth.g1", None)
+
+
+def test_pfet_paths_through_hierarchy():
+    assert netlist.device_paths(DECK, netlist.PFET_MODELS) == [
+        "m.xdut.xleft.xm2.msky130_fd_pr__pfet_01v8_lvt",
+        "m.xdut.xright.xm2.msky130_fd_pr__pfet_01v8_lvt",
+    ]
+    assert netlist.device_count(DECK, netlist.PFET_MODELS) == 2
