@@ -150,6 +150,42 @@ PTAT readings. A reading is decoded as follows:
 
 A code of 0 (stopped oscillator) or 4095 (saturated) is rejected by the decoder.
 
+In PMOS mode the threshold oscillator runs from I_VP = V_SG,P / R_VP, where V_SG,P is the source-gate voltage of
+vthp_ref's sense device (a standard-Vt pfet_01v8, W/L = 4/3 um, one finger) and R_VP is 68 units. The temperature
+is still read from f_P. PMOS mode has a trim of its own, with both codes read in PMOS mode at 10 and 60 C, 1.8 V.
+A PMOS-mode reading is decoded by steps 1 and 2 above, followed by these:
+
+3. V_SG,P = (f_VP / f_P) (R_VP / R_P) 2.470 U_T, with R_VP / R_P = 68 / 5.
+4. The PMOS threshold shift is (V_SG,P - L_P(T)) - 2.23 U_T ln(V_SG,P / L_P(T)), where L_P(T) is the straight
+   line through the V_SG,P values found at the two PMOS trim points and 2.23 is the PMOS slope factor n_p.
+
+A trim of one mode is refused by the other mode's decoder. A positive PMOS shift is a rise of |V_TH,P|. The kit's
+BSIM4 cards add delvto to the signed vth0, which is negative for a PMOS, so the PFET mode of `benches/shift.py`
+(`--pfet`) lowers the delvto of every pfet_01v8, pfet_01v8_lvt and pfet_01v8_hvt below the deck's top level by
+the shift. The NMOS mode raises the delvto of every NMOS.
+
+The reference for the PMOS channel is `benches/refs_p_dc.sp`, one pfet_01v8 of the sense device's size, diode
+connected with its source and bulk at 1.8 V and fed 12.5, 25 and 50 nA. Its figures at 25 nA are given in the
+table below. They come from schematic DC runs of commit fcc0d40 (`signoff sim benches/blocks.toml refs_p_dc
+--corner C --schematic` for each corner C). The shift columns give the change of V_SG,P over 0, 35 and 70 C when
+the PFET mode moves the device by +40 and -40 mV, and its delvto by -40 and +40 mV.
+
+| Corner | V_SG,P at 0, 35, 70 C (mV) | dV_SG,P / dT, 0 to 70 C (mV/K) | Shift of V_SG,P at +40 mV (mV) | Shift of V_SG,P at -40 mV (mV) | n_p at the corner's temperature |
+|---|---|---|---|---|---|
+| tt | 972.6, 900.8, 830.6 | -2.03 | +40.32 to +40.50 | -40.28 to -40.47 | 2.235 (27 C) |
+| ss_cold | 983.8, 912.0, 841.9 | -2.03 | +40.34 to +40.52 | -40.30 to -40.48 | 2.281 (0 C) |
+| ff_hot | 961.5, 889.5, 819.2 | -2.03 | +40.31 to +40.49 | -40.27 to -40.46 | 2.108 (70 C) |
+| fs_low | 933.1, 861.1, 790.8 | -2.03 | +40.28 to +40.47 | -40.25 to -40.44 | 2.109 (70 C) |
+
+n_p is read as dV_SG,P / (U_T d ln I) from 12.5 to 50 nA, and the decoder takes the tt value at 27 C. The
+small-signal form I / ((g_m + g_ds) U_T) at 25 nA reads 2.238 there. n_p falls from 2.28 at 0 C to 2.11 at 70 C
+at every corner, so the constant 2.23 leaves at most 0.18 mV in the current-feedback term at +-40 mV.
+
+A temperature error dT moves the PMOS reading by about dT (V_SG,P / T + |dV_SG,P / dT|). With the slope above
+this is 5.8 mV/K at ss_cold, 0 C and +40 mV (V_SG,P = 1.024 V), so 1.0 C of temperature error costs 5.8 mV of
+a PMOS reading. The decoder's own response to a temperature error is checked against this expression in
+`tests/test_decoder.py`.
+
 ## 7. Model
 
 The model reads like its equations. The references give I_P = (V_R / U_T) U_T / R_P(T) and I_V = V_GS(T) /
@@ -169,6 +205,14 @@ temperature, the transistor trim pair and one transistor read, side by side, and
 temperatures. Its transistor runs take a 25 ns step and a relative tolerance of 1e-4, finer than the trim rows'
 50 ns and 1e-3, because the agreement allows only 0.5 C (`doc/ci_budget.md`). The model's own records (`make model-records`) run the blocks from 0 to 70 C in 10 C steps at
 each corner and supply, and read the model in 1 C steps. The model has no start-up figure.
+
+In PMOS mode the reference gives I_VP = V_SG,P(T) / R_VP(T), with R_VP the card's 68 units, coefficient
+included, and the threshold oscillator runs from I_VP. V_SG,P is rebuilt from vthp_ref's output current at each
+simulated temperature and taken on straight lines between them, as V_GS is. The threshold oscillator keeps the
+mirror ratio, trip offset and delay share of its NMOS-mode block runs, because the same bank copies and
+comparator run from IBVP at about the current of IBV. The PMOS-mode codes go through the PMOS trim at 10 and
+60 C, and a monitor built from shifted block figures is read through the trim of an unshifted one. The model
+bench and the model records do not run vthp_ref yet, so the model gives no PMOS-mode figure.
 
 The model's supply shift reads 0.1 to 0.2 C above the transistors' at tt, and the excess lies in the
 comparator's figures. At tt, 0 C the model's f_P rises by 0.460 % from 1.62 to 1.98 V and the trim bench's by
