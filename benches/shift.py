@@ -60,7 +60,8 @@ def write_script(deck, cells, folder, shift, kind=NMOS):
     paths = netlist.device_paths(text, kind.models)
     count = netlist.device_count(text, kind.models)
     if len(paths) != count:
-        raise netlist.NetlistError(f"{len(paths)} {kind.label} found by the hierarchy walk, but the netlist holds {count}")
+        raise netlist.NetlistError(f"{len(paths)} {kind.label} found by the hierarchy walk,"
+                                   f" but the netlist holds {count}")
     path.write_text("\n".join(["*ng_script", *alter_lines(paths, shift, kind)]) + "\n")
     return paths
 

@@ -35,8 +35,8 @@ PTAT_VR_OVER_UT = 2.470
 # Slope factor of the sense device at its current (refs_dc at tt, 27 C)
 SLOPE_N = 1.59
 
-# Slope factor of the PMOS sense device, pfet_01v8 W/L 4/3, read from 12.5 to
-# 50 nA about 25 nA (refs_p_dc at tt, 27 C)
+# Slope factor of the PMOS sense device at 25 nA, read between 12.5 and 50 nA
+# (refs_p_dc at tt, 27 C)
 SLOPE_N_P = 2.23
 
 # Threshold channel modes, as mode_out reports them
@@ -198,7 +198,7 @@ def decode_codes(trim_values, code_p, code_v, n):
 
 
 def threshold_shift_p(trim_values, f_p, f_vp):
-    """PMOS threshold shift in volts, positive for a rise of |V_TH,P|, with the rise of I_VP with V_SG,P taken out."""
+    """PMOS threshold shift in volts, positive for a rise of |V_TH,P|, with the rise of I_VP taken out."""
     _check_mode(trim_values, MODE_PMOS)
     temp_c = temperature(trim_values, f_p)
     vsg = sense_vsg(f_p, f_vp, temp_c)

@@ -102,7 +102,8 @@ def test_pfet_script_for_a_deck(tmp_path, capsys):
                  "--folder", str(tmp_path)]
     assert shift.main(arguments) == 0
     script = (tmp_path / shift.SCRIPT).read_text().split("\n")
-    for name in ("xp1.msky130_fd_pr__pfet_01v8", "xp2.msky130_fd_pr__pfet_01v8_lvt", "xp3.msky130_fd_pr__pfet_01v8_hvt"):
+    for name in ("xp1.msky130_fd_pr__pfet_01v8", "xp2.msky130_fd_pr__pfet_01v8_lvt",
+                 "xp3.msky130_fd_pr__pfet_01v8_hvt"):
         assert f"let shifted = @m.xdut.{name}[delvto] + -0.04" in script
     assert not any("nfet" in line for line in script)
     assert script[-2] == "let pfet_shifted = 3"
