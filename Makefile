@@ -48,7 +48,7 @@ signoff: rtl layout
 	exit $$status
 
 # block benches at the three corners, outside CI (refs_dc on the schematic)
-BLOCK_BENCHES := refs_dc osc_bank osc_relax osc_shift osc_kick
+BLOCK_BENCHES := refs_dc refs_p_dc osc_bank osc_relax osc_shift osc_kick
 
 blocks:
 	@for corner in tt ss_cold ff_hot fs_low; do \
