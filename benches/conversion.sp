@@ -36,7 +36,7 @@ rn0       n0       0      1k
 xdut      vdda 0 vref en osc_p osc_v mobilitysense
 cl_p      osc_p    0      5f
 cl_v      osc_v    0      5f
-xctrl     clk rst_n start n3 n2 n1 n0 osc_p osc_v en done temp_code vth_code
+xctrl     clk rst_n start n3 n2 n1 n0 0 0 osc_p osc_v en mode_p done temp_code vth_code mode_out
 +         mobilitysense_ctrl_cosim vdd={vdd}
 
 .control

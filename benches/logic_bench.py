@@ -4,15 +4,16 @@
 """Command bench: the conversion control's self-checking and reset testbenches in Icarus.
 
 The oscillator rates are the model's at each of its temperatures and corners, and every expected code is the
-decoder's. The figures are the failed checks of both testbenches, the values of N converted and checked, and
-the outputs found unknown after reset.
+decoder's. The MODE input steps through its four values, changing both while idle and during conversions with
+start held high. The figures are the failed checks of both testbenches, the values of N converted and checked,
+and the outputs found unknown after reset.
 """
 
 import math
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from mobilitysense import decoder, model
@@ -37,11 +38,20 @@ OVER_RANGE = 1.25
 PHASE_LIMIT_NS = 10000.0
 PHASE_START = 0.137
 PHASE_STEPS = (0.618034, 0.414214)
-COLUMNS = "label n run_p run_v period_p_ns period_v_ns phase_p_ns phase_v_ns code_p code_v drop"
+COLUMNS = "label n run_p run_v period_p_ns period_v_ns phase_p_ns phase_v_ns code_p code_v drop mode mode_out"
 LINE_CHARS = 255
 
+# MODE input and the channel it selects. Any six steps in a row, wrapping round, hold every code and every
+# pair of channels in turn (NMOS then NMOS, NMOS then PMOS and so on), because the shortest sequence of the
+# plan has six conversions.
+MODE_NMOS = 0
+MODE_PMOS = 1
+MODE_RETENTION = 2
+MODE_SPARE = 3
+MODE_STEPS = (MODE_PMOS, MODE_PMOS, MODE_NMOS, MODE_RETENTION, MODE_SPARE)
+
 # Summaries
-LOGIC_NAMES = ("rows", "conversions", "checks", "failures", "n_values_checked")
+LOGIC_NAMES = ("rows", "conversions", "checks", "failures", "n_values_checked", "mode_changes")
 RESET_NAMES = ("checks", "failures", "samples", "unknown_outputs")
 
 
@@ -51,13 +61,14 @@ RESET_NAMES = ("checks", "failures", "samples", "unknown_outputs")
 
 @dataclass(frozen=True)
 class Conversion:
-    """One conversion: the n input, each channel's rate (0 Hz for a stopped oscillator), and whether start
-    falls in the middle of its window."""
+    """One conversion: the n input, each channel's rate (0 Hz for a stopped oscillator), whether start
+    falls in the middle of its window, and the MODE input in force when it starts."""
     label: str
     n: int
     f_p_hz: float
     f_v_hz: float
     drop: bool = False
+    mode: int = MODE_NMOS
 
     @property
     def exponent(self):
@@ -70,6 +81,15 @@ class Conversion:
     @property
     def code_v(self):
         return decoder.frequency_to_code(self.f_v_hz, self.exponent)
+
+    @property
+    def mode_out(self):
+        return channel(self.mode)
+
+
+def channel(mode):
+    """The channel that MODE selects. The retention and spare codes run the NMOS channel."""
+    return MODE_PMOS if mode == MODE_PMOS else MODE_NMOS
 
 
 def model_rates():
@@ -103,13 +123,29 @@ def over_range_hz(exponent):
     return OVER_RANGE * full
 
 
+def with_modes(sequences):
+    """The sequences joined, with MODE taken in turn from MODE_STEPS. A step is skipped where a sequence would
+    start in the channel that the one before ended in, so that every start from idle changes the channel."""
+    conversions = []
+    step = 0
+    for sequence in sequences:
+        while conversions and channel(MODE_STEPS[step % len(MODE_STEPS)]) == conversions[-1].mode_out:
+            step += 1
+        for conversion in sequence:
+            conversions.append(replace(conversion, mode=MODE_STEPS[step % len(MODE_STEPS)]))
+            step += 1
+    return conversions
+
+
 def plan(rates):
     """Conversions in order. Each value of N gets one sequence with start held high, ended by start falling
     mid-window: every rate, n outside 4 to 10 at the ends, channels swapped, another N, one oscillator
-    stopped, saturation, and the closing conversion."""
+    stopped, saturation, and the closing conversion. MODE steps through MODE_STEPS."""
     rates = checked_rates(rates)
-    conversions = []
+    sequences = []
     for index, exponent in enumerate(N_VALUES):
+        conversions = []
+
         def pick(offset):
             return rates[(index + offset) % len(rates)]
 
@@ -146,15 +182,16 @@ def plan(rates):
         # Start falls mid-window
         rate = pick(4)
         conversions.append(Conversion(rate.label, exponent, rate.f_p_hz, rate.f_v_hz, drop=True))
-    return conversions
+        sequences.append(conversions)
+    return with_modes(sequences)
 
 
 def reset_plan(rates):
     """The reset testbench's two conversions: the first after power-up, then the one that follows a reset
-    in the middle of a conversion."""
+    in the middle of a conversion. Both run in PMOS mode, so that reset meets mode_p and mode_out high."""
     rates = checked_rates(rates)
-    return [Conversion(rates[0].label, decoder.N_MIN, rates[0].f_p_hz, rates[0].f_v_hz),
-            Conversion(rates[-1].label, decoder.N_MAX, rates[-1].f_p_hz, rates[-1].f_v_hz)]
+    return [Conversion(rates[0].label, decoder.N_MIN, rates[0].f_p_hz, rates[0].f_v_hz, mode=MODE_PMOS),
+            Conversion(rates[-1].label, decoder.N_MAX, rates[-1].f_p_hz, rates[-1].f_v_hz, mode=MODE_PMOS)]
 
 
 # ------------------------------------------------------------------------------
@@ -179,7 +216,8 @@ def stimulus_line(conversion, index):
         periods.append(f"{period:.4f}")
         phases.append(f"{phase_ns(period, (PHASE_START + step * (index + 1)) % 1.0):.3f}")
         codes.append(str(code if rate > 0.0 else 0))
-    return " ".join(fields + periods + phases + codes + ["1" if conversion.drop else "0"])
+    modes = [str(conversion.mode), str(conversion.mode_out)]
+    return " ".join(fields + periods + phases + codes + ["1" if conversion.drop else "0"] + modes)
 
 
 def write_stimulus(conversions, path):
@@ -252,6 +290,8 @@ def measure(rates, folder):
         raise BenchError(f"tb_logic read {logic['rows']} of {len(conversions)} rows")
     if logic["checks"] == 0:
         raise BenchError("tb_logic made no checks")
+    if logic["mode_changes"] == 0:
+        raise BenchError("tb_logic ran no conversion after a change of mode")
 
     reset, reset_failed = run_testbench("tb_reset", reset_stimulus, folder, RESET_NAMES)
     if reset["samples"] == 0:

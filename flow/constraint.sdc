@@ -33,7 +33,7 @@ set_timing_derate -late  1.05 -cell_delay -net_delay
 # Ports
 # ------------------------------------------------------------------------------
 
-set data_inputs [get_ports {rst_n start n[*]}]
+set data_inputs [get_ports {rst_n start n[*] mode[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load $output_load [all_outputs]

@@ -9,11 +9,14 @@ module mobilitysense_ctrl (
     input  logic        rst_n,
     input  logic        start,
     input  logic [3:0]  n,
+    input  logic [1:0]  mode,
     input  logic        osc_p,
     input  logic        osc_v,
     output logic        en,
+    output logic        mode_p,
     output logic [11:0] temp_code,
     output logic [11:0] vth_code,
+    output logic [1:0]  mode_out,
     output logic        done
 );
 
@@ -21,8 +24,10 @@ module mobilitysense_ctrl (
     // Clock domain
     // ==========================================================================
 
-    localparam int WARMUP_CYCLES  = 12;
-    localparam int CAPTURE_CYCLES = 3;
+    localparam int         WARMUP_CYCLES  = 12;
+    localparam int         CAPTURE_CYCLES = 3;
+    localparam logic [1:0] MODE_NMOS      = 2'd0;
+    localparam logic [1:0] MODE_PMOS      = 2'd1;
 
     typedef enum logic [2:0] {
         IDLE,
@@ -55,6 +60,15 @@ module mobilitysense_ctrl (
 
     assign window_last = 10'((11'd1 << exponent) - 11'd1);
 
+    // Channel select. The retention code 2 and the spare code 3 run the NMOS
+    // channel until the retention sequence exists. mode_p is held until done,
+    // not only through the window, because each counter still counts for two
+    // oscillator periods after the gate falls.
+    logic [1:0] mode_next;
+    logic [1:0] mode_run;
+
+    assign mode_next = mode == MODE_PMOS ? MODE_PMOS : MODE_NMOS;
+
     // Sequencer
     state_t      state;
     logic [9:0]  timer;
@@ -71,6 +85,9 @@ module mobilitysense_ctrl (
             state     <= IDLE;
             timer     <= '0;
             en        <= 1'b0;
+            mode_run  <= MODE_NMOS;
+            mode_p    <= 1'b0;
+            mode_out  <= MODE_NMOS;
             gate      <= 1'b0;
             clear     <= 1'b1;
             half_rate <= 1'b0;
@@ -83,9 +100,11 @@ module mobilitysense_ctrl (
             case (state)
                 IDLE: begin
                     if (start) begin
-                        en    <= 1'b1;
-                        timer <= 10'(WARMUP_CYCLES - 1);
-                        state <= WARMUP;
+                        en       <= 1'b1;
+                        mode_run <= mode_next;
+                        mode_p   <= mode_next == MODE_PMOS;
+                        timer    <= 10'(WARMUP_CYCLES - 1);
+                        state    <= WARMUP;
                     end
                 end
 
@@ -118,31 +137,38 @@ module mobilitysense_ctrl (
                     if (timer == '0) begin
                         temp_code <= hold_p;
                         vth_code  <= hold_v;
+                        mode_out  <= mode_run;
                         state     <= FINISH;
                     end else begin
                         timer <= timer - 10'd1;
                     end
                 end
 
-                // With start still high, WARMUP opens the next window after a
-                // single cycle, which is the one cycle of clear it needs.
+                // With start still high and the mode unchanged, WARMUP opens
+                // the next window after a single cycle, which is the one cycle
+                // of clear it needs. A new mode switches the threshold
+                // reference, so that conversion waits the full warm-up.
                 FINISH: begin
                     done  <= 1'b1;
                     clear <= 1'b1;
                     if (start) begin
-                        timer <= '0;
-                        state <= WARMUP;
+                        mode_run <= mode_next;
+                        mode_p   <= mode_next == MODE_PMOS;
+                        timer    <= mode_next == mode_run ? 10'd0 : 10'(WARMUP_CYCLES - 1);
+                        state    <= WARMUP;
                     end else begin
-                        en    <= 1'b0;
-                        state <= IDLE;
+                        en     <= 1'b0;
+                        mode_p <= 1'b0;
+                        state  <= IDLE;
                     end
                 end
 
                 default: begin
-                    en    <= 1'b0;
-                    gate  <= 1'b0;
-                    clear <= 1'b1;
-                    state <= IDLE;
+                    en     <= 1'b0;
+                    mode_p <= 1'b0;
+                    gate   <= 1'b0;
+                    clear  <= 1'b1;
+                    state  <= IDLE;
                 end
             endcase
         end

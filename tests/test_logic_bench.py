@@ -40,6 +40,7 @@ def test_known_answer_row():
     assert float(row["period_v_ns"]) == pytest.approx(13950.8929, abs=1e-4)
     assert (row["code_p"], row["code_v"]) == ("1400", "1120")
     assert row["drop"] == "0"
+    assert (row["mode"], row["mode_out"]) == ("0", "0")
 
 
 def test_n_ten_counts_every_second_period():
@@ -61,6 +62,13 @@ def test_channels_keep_their_columns():
     assert int(row["code_p"]) == decoder.frequency_to_code(70000.0, 8)
     assert int(row["code_v"]) == decoder.frequency_to_code(140000.0, 8)
     assert int(row["code_v"]) in (2 * int(row["code_p"]), 2 * int(row["code_p"]) + 1)
+
+
+@pytest.mark.parametrize("mode, mode_out", [(0, 0), (1, 1), (2, 0), (3, 0)])
+def test_mode_columns(mode, mode_out):
+    row = fields(logic_bench.stimulus_line(Conversion("x", 6, 89600.0, 71680.0, mode=mode), 2))
+    assert (row["mode"], row["mode_out"]) == (str(mode), str(mode_out))
+    assert len(row) == len(logic_bench.COLUMNS.split())
 
 
 def test_stopped_and_over_range():
@@ -98,6 +106,36 @@ def test_plan_covers_every_n():
     assert {one.n for one in conversions} >= {*logic_bench.N_BELOW, *logic_bench.N_ABOVE}
 
 
+def sequences_of(conversions):
+    sequences, current = [], []
+    for conversion in conversions:
+        current.append(conversion)
+        if conversion.drop:
+            sequences.append(current)
+            current = []
+    return sequences
+
+
+@pytest.mark.parametrize("count", [1, 2, 3])
+def test_plan_changes_mode_while_idle(count):
+    sequences = sequences_of(logic_bench.plan(RATES[:count]))
+    assert sequences[0][0].mode_out == logic_bench.MODE_PMOS
+    assert all(before[-1].mode_out != after[0].mode_out for before, after in zip(sequences, sequences[1:]))
+
+
+@pytest.mark.parametrize("count", [1, 2, 3])
+def test_every_sequence_changes_mode_with_start_held(count):
+    pmos = logic_bench.MODE_PMOS
+    for sequence in sequences_of(logic_bench.plan(RATES[:count])):
+        steps = {(before.mode_out, after.mode_out) for before, after in zip(sequence, sequence[1:])}
+        assert {(pmos, pmos), (pmos, 0), (0, pmos), (0, 0)} <= steps
+        assert {0, 1, 2, 3} <= {one.mode for one in sequence}
+
+
+def test_reset_plan_runs_in_pmos_mode():
+    assert {one.mode_out for one in logic_bench.reset_plan(RATES)} == {logic_bench.MODE_PMOS}
+
+
 def test_stopped_channel_ran_in_the_conversion_before():
     conversions = logic_bench.plan(RATES)
     for before, stopped in zip(conversions, conversions[1:]):
@@ -126,13 +164,15 @@ def test_long_label_refused(tmp_path):
 # Summaries
 # ------------------------------------------------------------------------------
 
-LOGIC_LINE = "tb_logic: rows = 60, conversions = 60, checks = 247, failures = 2, n_values_checked = 7"
+LOGIC_LINE = ("tb_logic: rows = 60, conversions = 60, checks = 247, failures = 2, n_values_checked = 7, "
+              "mode_changes = 31")
 
 
 def test_summary_known_answer():
     text = "FAIL tb_logic at 1.000 us: temp_code reads 41, 43 expected at N 4\n" + LOGIC_LINE + "\n"
     figures = logic_bench.summary(text, "tb_logic", logic_bench.LOGIC_NAMES)
-    assert figures == {"rows": 60, "conversions": 60, "checks": 247, "failures": 2, "n_values_checked": 7}
+    assert figures == {"rows": 60, "conversions": 60, "checks": 247, "failures": 2, "n_values_checked": 7,
+                       "mode_changes": 31}
     assert logic_bench.failed_lines(text) == ["FAIL tb_logic at 1.000 us: temp_code reads 41, 43 expected at N 4"]
 
 
@@ -141,6 +181,7 @@ def test_summary_known_answer():
     "tb_logic.sv:12: $finish called\n",
     LOGIC_LINE.replace("failures = 2", "failures = x") + "\n",
     LOGIC_LINE.replace(", n_values_checked = 7", "") + "\n",
+    LOGIC_LINE.replace(", mode_changes = 31", "") + "\n",
     LOGIC_LINE + "\n" + LOGIC_LINE + "\n",
     LOGIC_LINE.replace("failures = 2", "failures = -2") + "\n",
 ])
@@ -165,6 +206,12 @@ def with_codes(line, code_p, code_v):
     return " ".join(words)
 
 
+def with_mode_out(line, mode_out):
+    words = line.split()
+    words[-1] = str(mode_out)
+    return " ".join(words)
+
+
 def test_testbench_catches_wrong_codes(tmp_path):
     first = Conversion("tt", 6, 89600.0, 71680.0)
     second = Conversion("ff", 10, 145100.0, 118700.0, drop=True)
@@ -179,6 +226,28 @@ def test_testbench_catches_wrong_codes(tmp_path):
     swapped = [lines[0], with_codes(lines[1], second.code_v, second.code_p)]
     figures, failed = run_rows(swapped, tmp_path)
     assert figures["failures"] == 2
+
+
+def test_testbench_checks_modes(tmp_path):
+    conversions = [Conversion("tt", 4, 89600.0, 71680.0, mode=2), Conversion("tt", 4, 89600.0, 71680.0, mode=1),
+                   Conversion("tt", 5, 89600.0, 71680.0, mode=1),
+                   Conversion("ff", 4, 145100.0, 118700.0, drop=True, mode=3),
+                   Conversion("ff", 6, 145100.0, 118700.0, drop=True, mode=1)]
+    lines = [logic_bench.stimulus_line(conversion, index) for index, conversion in enumerate(conversions)]
+    figures, failed = run_rows(lines, tmp_path)
+    assert figures["failures"] == 0 and figures["conversions"] == 5, failed
+    assert figures["mode_changes"] == 3
+
+    # A wrong expectation of mode_out fails at its done and again while it is held
+    wrong = lines[:2] + [with_mode_out(lines[2], 0)] + lines[3:]
+    figures, failed = run_rows(wrong, tmp_path)
+    assert figures["failures"] > 0 and any("mode_out reads" in line for line in failed)
+
+    # With the PMOS rows read as NMOS, the timing and mode_p checks fail too
+    wrong = [lines[0]] + [with_mode_out(line, 0) for line in lines[1:3]] + lines[3:]
+    figures, failed = run_rows(wrong, tmp_path)
+    assert any("mode_p differs" in line for line in failed)
+    assert any("cycles after the last one" in line for line in failed)
 
 
 def test_unreadable_stimulus_raises(tmp_path):

@@ -11,6 +11,8 @@ BUILD = ROOT / "build" / "rtl"
 SMOKE_DECK = ROOT / "tests" / "cases" / "cosim_smoke.sp"
 
 WINDOW_CYCLES = 16
+WARMUP_CYCLES = 12
+CAPTURE_CYCLES = 4
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -66,3 +68,10 @@ def test_cosim_smoke():
             assert abs(read - expected) <= 1.0, f"{code}_{conversion} = {read:.0f}, {expected:.2f} expected"
 
     assert values["done_time_1"] < values["done_time_2"]
+
+    # MODE rises to PMOS inside the first window, so mode_p rises with the first done and the second
+    # conversion waits the full warm-up
+    assert (values["mode_out_1"], values["mode_out_2"]) == (0.0, 1.0)
+    assert abs(values["mode_p_time"] - values["done_time_1"]) < 0.01 * values["clk_period"]
+    cycles = (values["done_time_2"] - values["done_time_1"]) / values["clk_period"]
+    assert abs(cycles - (WARMUP_CYCLES + WINDOW_CYCLES + CAPTURE_CYCLES)) < 0.1, f"{cycles:.2f} cycles between dones"

@@ -20,11 +20,14 @@ module tb_ctrl;
     logic        rst_n;
     logic        start;
     logic [3:0]  n;
+    logic [1:0]  mode  = 2'd0;
     logic        osc_p = 1'b0;
     logic        osc_v = 1'b0;
     logic        en;
+    logic        mode_p;
     logic [11:0] temp_code;
     logic [11:0] vth_code;
+    logic [1:0]  mode_out;
     logic        done;
 
     realtime period_p = FAST_PERIOD;
@@ -76,10 +79,12 @@ module tb_ctrl;
     int done_run = 0;
     int done_wide = 0;
     int en_cycle = -1;
+    int pmos_cycles = 0;
 
     always @(negedge clk) begin
         cycle++;
         if (en === 1'b1 && en_cycle < 0) en_cycle = cycle;
+        if (mode_p !== 1'b0) pmos_cycles++;
         if (done === 1'b1) begin
             done_run++;
             if (done_run > 1) done_wide++;
@@ -144,12 +149,12 @@ module tb_ctrl;
         start = 1'b0;
         n     = 4'd4;
         repeat (3) @(negedge clk);
-        check(!$isunknown({en, temp_code, vth_code, done}), "outputs known in reset");
+        check(!$isunknown({en, mode_p, temp_code, vth_code, mode_out, done}), "outputs known in reset");
         check(en === 1'b0 && done === 1'b0, "en and done low in reset");
 
         #(CLOCK_PERIOD * 0.3) rst_n = 1'b1;
         repeat (6) @(negedge clk);
-        check(!$isunknown({en, temp_code, vth_code, done}), "outputs known after reset");
+        check(!$isunknown({en, mode_p, temp_code, vth_code, mode_out, done}), "outputs known after reset");
         check(en === 1'b0 && temp_code === 12'd0 && vth_code === 12'd0, "idle after reset");
 
         // Back-to-back conversions
@@ -172,6 +177,7 @@ module tb_ctrl;
 
             check_code("temp_code", temp_code, plan_exponent[i], plan_run_p[i], plan_period_p[i], plan_saturate[i]);
             check_code("vth_code",  vth_code,  plan_exponent[i], plan_run_v[i], plan_period_v[i], 1'b0);
+            check(mode_out === 2'd0, $sformatf("mode_out %b in NMOS mode", mode_out));
 
             if (i < 6) begin
                 check(en === 1'b1, "en held between conversions");
@@ -192,6 +198,7 @@ module tb_ctrl;
         end
         check(quiet == 0, "no conversion while start is low");
         check(done_wide == 0, "done one cycle wide");
+        check(pmos_cycles == 0, $sformatf("mode_p high for %0d cycles in NMOS mode", pmos_cycles));
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "conversion control checks failed");

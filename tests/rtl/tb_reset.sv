@@ -16,36 +16,43 @@ module tb_reset;
     localparam int      N_MAX        = 10;
     localparam int      DEVICES      = 3;
     localparam int      DONE_TIMEOUT = 1200;
-    localparam int      FIELDS       = 11;
+    localparam int      FIELDS       = 13;
     localparam int      LINE_CHARS   = 256;
     localparam int      LISTED       = 20;
+    localparam int      MODE_PMOS    = 1;
 
     logic clk   = 1'b0;
     logic rst_n = 1'b1;
     logic start = 1'b0;
     logic [3:0] n = 4'd4;
+    logic [1:0] mode = 2'd0;
     logic osc_p = 1'b0;
     logic osc_v = 1'b0;
 
     logic [DEVICES-1:0]       en;
+    logic [DEVICES-1:0]       mode_p;
     logic [DEVICES-1:0][11:0] temp_code;
     logic [DEVICES-1:0][11:0] vth_code;
+    logic [DEVICES-1:0][1:0]  mode_out;
     logic [DEVICES-1:0]       done;
 
     // Devices: both oscillators, osc_v held low, osc_p held high
     mobilitysense_ctrl both (
-        .clk, .rst_n, .start, .n, .osc_p, .osc_v,
-        .en (en[0]), .temp_code (temp_code[0]), .vth_code (vth_code[0]), .done (done[0])
+        .clk, .rst_n, .start, .n, .mode, .osc_p, .osc_v,
+        .en (en[0]), .mode_p (mode_p[0]), .temp_code (temp_code[0]), .vth_code (vth_code[0]),
+        .mode_out (mode_out[0]), .done (done[0])
     );
 
     mobilitysense_ctrl stopped_v (
-        .clk, .rst_n, .start, .n, .osc_p, .osc_v (1'b0),
-        .en (en[1]), .temp_code (temp_code[1]), .vth_code (vth_code[1]), .done (done[1])
+        .clk, .rst_n, .start, .n, .mode, .osc_p, .osc_v (1'b0),
+        .en (en[1]), .mode_p (mode_p[1]), .temp_code (temp_code[1]), .vth_code (vth_code[1]),
+        .mode_out (mode_out[1]), .done (done[1])
     );
 
     mobilitysense_ctrl stopped_p (
-        .clk, .rst_n, .start, .n, .osc_p (1'b1), .osc_v,
-        .en (en[2]), .temp_code (temp_code[2]), .vth_code (vth_code[2]), .done (done[2])
+        .clk, .rst_n, .start, .n, .mode, .osc_p (1'b1), .osc_v,
+        .en (en[2]), .mode_p (mode_p[2]), .temp_code (temp_code[2]), .vth_code (vth_code[2]),
+        .mode_out (mode_out[2]), .done (done[2])
     );
 
     function automatic string device_name(input int device);
@@ -85,6 +92,8 @@ module tb_reset;
     int    code_p;
     int    code_v;
     int    row_drop;
+    int    row_mode;
+    int    row_mode_out;
     int    exponent;
 
     task automatic next_row();
@@ -94,8 +103,9 @@ module tb_reset;
         found = 1'b0;
         while (!found && $fgets(line, stimulus) > 0) begin
             line_number++;
-            fields = $sscanf(line, "%s %d %d %d %f %f %f %f %d %d %d", label, row_n, row_run_p, row_run_v,
-                             row_period_p, row_period_v, row_phase_p, row_phase_v, code_p, code_v, row_drop);
+            fields = $sscanf(line, "%s %d %d %d %f %f %f %f %d %d %d %d %d", label, row_n, row_run_p, row_run_v,
+                             row_period_p, row_period_v, row_phase_p, row_phase_v, code_p, code_v, row_drop,
+                             row_mode, row_mode_out);
             if (fields > 0 && label[0] != "#") begin
                 if (fields != FIELDS)
                     $fatal(1, "stimulus line %0d has %0d of %0d fields: %s", line_number, fields, FIELDS, line);
@@ -106,9 +116,10 @@ module tb_reset;
         if (row_run_p == 0 || row_run_v == 0) $fatal(1, "stimulus line %0d stops an oscillator", line_number);
     endtask
 
-    // Rates change only with the devices idle, well ahead of the next window
+    // Rates and MODE change only with the devices idle, well ahead of the next window
     task automatic apply_row();
         n        = 4'(row_n);
+        mode     = 2'(row_mode);
         exponent = row_n < N_MIN ? N_MIN : row_n > N_MAX ? N_MAX : row_n;
         period_p = row_period_p;
         period_v = row_period_v;
@@ -144,8 +155,10 @@ module tb_reset;
         samples++;
         for (int device = 0; device < DEVICES; device++) begin
             if ($isunknown(en[device]))        note_unknown(device, "en");
+            if ($isunknown(mode_p[device]))    note_unknown(device, "mode_p");
             if ($isunknown(temp_code[device])) note_unknown(device, "temp_code");
             if ($isunknown(vth_code[device]))  note_unknown(device, "vth_code");
+            if ($isunknown(mode_out[device]))  note_unknown(device, "mode_out");
             if ($isunknown(done[device]))      note_unknown(device, "done");
         end
     endtask
@@ -158,12 +171,20 @@ module tb_reset;
         end
     end
 
-    always @(en or temp_code or vth_code or done) begin
+    always @(en or mode_p or temp_code or vth_code or mode_out or done) begin
         if (armed) observe();
     end
 
     task automatic check_idle(input string when);
-        check(en === '0 && done === '0, $sformatf("en %b and done %b %s", en, done, when));
+        check(en === '0 && mode_p === '0 && done === '0,
+              $sformatf("en %b, mode_p %b and done %b %s", en, mode_p, done, when));
+    endtask
+
+    task automatic check_running(input string when);
+        logic [DEVICES-1:0] expected;
+        expected = row_mode_out == MODE_PMOS ? '1 : '0;
+        check(en === '1 && mode_p === expected,
+              $sformatf("en %b and mode_p %b %s, MODE %0d", en, mode_p, when, row_mode));
     endtask
 
     task automatic wait_done(output bit arrived);
@@ -191,6 +212,9 @@ module tb_reset;
         check(vth_code[1] === 12'd0, $sformatf("vth_code of stopped_v reads %0d from a stopped oscillator", vth_code[1]));
         check(temp_code[2] === 12'd0, $sformatf("temp_code of stopped_p reads %0d from a stopped oscillator", temp_code[2]));
         check_code("vth_code of stopped_p",  vth_code[2],  code_v);
+        for (int device = 0; device < DEVICES; device++)
+            check(mode_out[device] === 2'(row_mode_out), $sformatf("mode_out of %s reads %b, %0d expected",
+                                                                   device_name(device), mode_out[device], row_mode_out));
     endtask
 
     // ==========================================================================
@@ -225,7 +249,7 @@ module tb_reset;
         // First conversion
         start = 1'b1;
         repeat (2) @(negedge clk);
-        check(en === '1, $sformatf("en %b a cycle after start", en));
+        check_running("a cycle after start");
         start = 1'b0;
         wait_done(arrived);
         if (arrived) check_codes();
@@ -238,17 +262,17 @@ module tb_reset;
         repeat (4) @(negedge clk);
         start = 1'b1;
         repeat (1 << (exponent - 1)) @(negedge clk);
-        check(en === '1, $sformatf("en %b, a conversion expected in progress", en));
+        check_running("with a conversion expected in progress");
         #(0.29 * CLOCK_PERIOD);
         rst_n = 1'b0;
         #(SETTLE);
         check_idle("in reset during a conversion");
-        check(temp_code === '0 && vth_code === '0, "codes not cleared by reset");
+        check(temp_code === '0 && vth_code === '0 && mode_out === '0, "codes and mode_out not cleared by reset");
 
         #(2.63 * CLOCK_PERIOD);
         rst_n = 1'b1;
         repeat (4) @(negedge clk);
-        check(en === '1, $sformatf("en %b, a conversion expected after reset with start high", en));
+        check_running("with a conversion expected after reset with start high");
         start = 1'b0;
         wait_done(arrived);
         if (arrived) check_codes();

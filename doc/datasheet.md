@@ -65,9 +65,12 @@ digital supply.
 | rst_n | input | 1 | reset, asserted asynchronously, released through two flip-flops |
 | start | input | 1 | converts while high, sampled in idle and after each done |
 | n | input | 4 | window of 2^N clock cycles, 4 to 10; 0 to 3 act as 4, 11 to 15 as 10 |
+| mode | input | 2 | threshold channel sampled with start, 0 for NMOS and 1 for PMOS, with 2 (reserved for retention) and 3 acting as 0 |
 | osc_p, osc_v | input | 1 | oscillator outputs from the analog top |
 | en | output | 1 | to EN of the analog top |
+| mode_p | output | 1 | to MODE_P of the analog top, high while a PMOS-mode conversion runs |
 | temp_code, vth_code | output | 12 | periods of osc_p and osc_v counted over the window, every second period at N = 10, saturating at 4095 |
+| mode_out | output | 2 | channel in which vth_code was measured (0 or 1), loaded with the codes |
 | done | output | 1 | one clock cycle high when both codes are valid |
 
 ## 3. Operating conditions
@@ -124,12 +127,22 @@ falls, each count is loaded into an oscillator-domain hold register. Three cycle
 codes are copied from the hold registers, and done is high for one cycle. The counters and hold registers are
 then cleared and held clear until the next window, so a stopped oscillator reads 0 and done still comes.
 
+The mode input selects the channel that osc_v measures. It is sampled on the clock edge that raises en and,
+with start held high, on the edge that raises each done, so a change during a conversion takes effect at the
+next one. In a PMOS-mode conversion mode_p rises on the edge that samples the mode and falls on the edge of
+its own done, and it stays high without a break through consecutive PMOS-mode conversions. It is held past
+the window because each counter still counts for up to two oscillator periods after the gate falls. When a
+conversion's channel differs from that of the one before, the full warm-up is run again, so that the newly
+selected reference settles before the window opens. mode_out gives the channel of the current vth_code
+and is loaded with the codes. Until the retention channel is built, mode 2 runs the NMOS channel, as 3 does.
+
 The timing of a conversion is given in the table below, in cycles of the 32.768 kHz clock.
 
 | Interval | Cycles | At N = 4 | At N = 10 |
 |---|---|---|---|
 | en to first done | 2^N + 16 | 0.98 ms | 31.7 ms |
-| done to next done, start held high | 2^N + 5 | 0.64 ms | 31.4 ms |
+| done to next done, start held high, same channel | 2^N + 5 | 0.64 ms | 31.4 ms |
+| done to next done, start held high, channel changed | 2^N + 16 | 0.98 ms | 31.7 ms |
 | window | 2^N | 0.49 ms | 31.25 ms |
 
 A code is the frequency times 2^N / 32768, divided by 2 at N = 10, to within one count. If start falls during
