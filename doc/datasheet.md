@@ -23,6 +23,7 @@ The monitor is made of the blocks in the table below.
 | Mirror bank (drawn) | `cells/mirror_bank.spice`, `layout/mirror_bank.py` | cascoded lvt PMOS copies for both ramps and both comparators, enable on the cascode gates |
 | Relaxation oscillator (drawn) | `cells/relax_osc.spice`, `layout/relax_osc.py` | MIM ramp, comparator biased from its own channel, latch and reset, local VREF filter |
 | Output buffer (drawn) | `cells/out_buffer.spice`, `layout/out_buffer.py` | first stage tripping at an NMOS V_GS, its pull-up off through the pulse, inverters into the logic |
+| PMOS threshold reference (schematic) | `cells/vthp_ref.spice` | I_VP = V_SG,P / R_VP (R_VP = 72 units) on a pfet_01v8 of W/L 4/3, enabled by EN_P, with its own start-up. Not yet in bias_core |
 | Analog top | `cells/mobilitysense.spice` | the blocks above with the wire loads between them (`doc/floorplan.md`) |
 | Conversion control | `rtl/mobilitysense_ctrl.sv` | warm-up, window, oscillator-domain counters and hold registers, done |
 | Decoder and trim | `mobilitysense/decoder.py` | temperature and threshold shift from the two codes |
@@ -42,6 +43,42 @@ with the references running is at most 3.4 pA, below 0.02 % of either reference.
 Because the PTAT pull-up copies the threshold reference's current, a collapse of both references restarts the
 threshold reference first and the PTAT reference from it. The pull-up current is the start-up's whole supply
 current once the reference runs, because the sense copy then sits in triode and carries just that current.
+
+### 1.1 PMOS threshold reference
+
+vthp_ref sets I_VP = V_SG,P / R_VP with a standard-Vt pfet_01v8 (XMP, W = 4 um, L = 3 um) as the sense device
+and R_VP from VDDA to its gate g. The sense current runs into an lvt NMOS diode, and one eighth of it is copied
+down from node H, which one eighth of the sink's current, mirrored by lvt PMOS, feeds from above. H drives the
+sink XMS that carries the resistor's current from g to VSSA, so a rise of V_SG,P pulls H down and lets g rise.
+The twin of the sink has its cascode gate on g, so that it starves once g falls near VSSA, which removes a second
+state with microamperes in XMP. A 0.2 pF MIM capacitor from H to g compensates the loop. IBVP is a
+self-cascoded lvt NMOS copy of the sense diode. With EN_P low, H and the kick gate are held at VSSA and the
+pull-up is switched off. The start-up's pull-up draws its current from g through R_VP and is gated by the sink's
+gate line, so it lifts kg while g sits near VDDA, and the kick feeds H from g. The cell is met on the schematic
+only, and is still to be drawn into bias_core.
+
+The table below gives its schematic figures over the corners (`signoff sim benches/blocks.toml BENCH --corner C
+--schematic --at temp=T`, with BENCH vthp_startup, vthp_loop, vthp_recovery and vthp_dc). The ngspice resistor
+has no temperature coefficient, so the spread over temperature is that of V_SG,P alone.
+
+| Figure | Min | Max | Where |
+|---|---|---|---|
+| IBVP, every corner, 0 to 70 C | 18.5 nA | 30.0 nA | ss_cold, 70 C and ff_hot, 0 C |
+| IBVP, tt, 27 C | 23.8 nA | | vthp_dc |
+| V_SG,P, every corner, 0 to 70 C | 778 mV | 975 mV | fs_low, 70 C and ss_cold, 0 C |
+| Cell current enabled, IBVP included | 59.9 nA | 96.1 nA | ss_cold, 70 C and ff_hot, 0 C |
+| Supply current with EN_P low | 41 pA | 300 pA | tt, 0 C and fs_low, 70 C |
+| Time to 5 % of IBVP after EN_P rises | 29.8 us | 181 us | ff_hot, 70 C and ss_cold, 0 C |
+| Time to 5 % from the start of a 100 us supply ramp, EN_P high | 109 us | 120 us | |
+| Return ratio at 1 Hz | 73.3 dB | 76.0 dB | |
+| Phase margin | 74.5 deg | 84.3 deg | ff_hot, 0 C and ss_cold, 70 C |
+| IBVP 380 to 400 us after a 100 us collapse, against before | 0.016 % | 0.086 % | vthp_recovery |
+| Pull-up current, running | 1.1 pA | 7.3 pA | ff_hot, 70 C at most |
+| IBVP moved by every NFET at +-40 mV | -0.78 % | +0.75 % | V_SG,P moved by 0.8 mV at most |
+| V_SG,P moved by every PFET at delvto = -40 mV | +42.6 mV | +44.0 mV | raises the sense device's \|V_TH\| by 40 mV |
+
+A delvto of -40 mV raises |V_TH,P|, because the pfet's threshold voltage is negative. At ss_cold, 1.62 V,
+0 C with every PFET at that shift, the DC operating point carries 22.4 nA with V_SG,P = 1.018 V.
 
 ## 2. Pins
 

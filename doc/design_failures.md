@@ -411,3 +411,34 @@ and 29 uV in turn, and each rejected solution is printed as op_rejected. Any oth
 the run. The same point then solved at the first nudge and met every trim row (`signoff sim
 signoff/mobilitysense.toml trim --corner ff_hot --at temp=70`, temperature error 0.009 to 0.172 C, threshold
 error -2.55 to +1.69 mV).
+
+## 8. PMOS threshold reference
+
+These notes come from the schematic of vthp_ref, run with `signoff sim benches/blocks.toml BENCH --corner C
+--schematic --at temp=T`.
+
+**A pull-up gated by the sink's gate line from VDDA released the kick at under 1 nA.** The first start-up used a
+PMOS diode under a PMOS gated by HG, both from VDDA. HG moves with the logarithm of the current, so at tt, 27 C
+the sense copy won against the pull-up at about 0.1 nA. After the first kick overshot, the loop fell to that
+state and crawled for 200 us before it ran (vthp_startup, settle_us = 222). The pull-up now draws its current
+from g through R_VP, so it follows g, which falls linearly with the current, and its four long high-Vt devices
+keep it at 1 to 7 pA once running.
+
+**A kick of L = 1 um made the loop relax in bursts.** With the kick from g to H at w = 0.42, l = 1 um, each kick
+discharged the Miller capacitor, the sense current overshot to 3 uA, the sense copy pulled H to VSSA and the
+loop collapsed, so that the pull-up kicked again. IBVP read 987 nA at the end of the ff_hot, 0 C run and 346 nA
+at fs_low, 70 C. An L = 8 um kick starts the loop without the burst. A kick that pulled the PMOS diode node q
+instead relaxed in the same way.
+
+**A wide device ratioed by W set the current 13 % above V_SG,P / R_VP.** The sink (w = 8) and its twin (w = 1),
+and the sense diode (w = 4) and its copy into H (w = 0.5), missed 1/8 by their narrow-width thresholds, so IBVP
+read 28.5 nA at tt, 27 C against 25.2 nA from the resistor. Every ratioed device is now made of whole units, and
+the sense current is within 2.7 % of the sink's at every corner (vthp_loop, sense_sink_pct).
+
+**A Miller capacitor of 0.1 pF left 49 degrees of phase margin at tt.** The twin's copy into H is positive
+feedback, so H has a negative conductance of 1/8 of the sink's g_m. A capacitor from H to g of 0.2 pF splits the
+poles and leaves 74.5 to 84.3 degrees at every corner, 0 and 70 C.
+
+**68 units of R_VP put the cell over 100 nA at ff_hot, 0 C.** The resistor is 15 % low there and V_SG,P is 0.97
+V, so IBVP was 31.9 nA and the cell drew 102 nA in all. R_VP is 72 units, which sets 23.8 nA at tt, 27 C and
+96.1 nA at ff_hot, 0 C.
