@@ -227,7 +227,7 @@ def vsg_p(temp_c, shift=0.0):
 
 
 def blocks_p(temp_c, shift=0.0, **changes):
-    values = dict(i_vp_a=vsg_p(temp_c, shift) / model.resistance(68, temp_c))
+    values = dict(i_vp_a=vsg_p(temp_c, shift) / model.resistance(decoder.R_VP_UNITS, temp_c))
     values.update(changes)
     return blocks(temp_c, **values)
 
