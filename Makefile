@@ -47,14 +47,18 @@ signoff: rtl layout
 	cat signoff/pending; \
 	exit $$status
 
-# block benches at the three corners, outside CI (refs_dc on the schematic)
+# block benches at the four corners, outside CI (all but osc on the schematic)
 BLOCK_BENCHES := refs_dc refs_p_dc osc_bank osc_relax osc_shift osc_kick
+VTHP_BENCHES  := vthp_startup vthp_loop vthp_recovery vthp_dc
 
 blocks:
 	@for corner in tt ss_cold ff_hot fs_low; do \
 	  $(SIGNOFF) sim benches/blocks.toml osc --corner $$corner --at vdd=1.62,1.8,1.98 || exit 1; \
 	  for bench in $(BLOCK_BENCHES); do \
 	    $(SIGNOFF) sim benches/blocks.toml $$bench --corner $$corner --schematic || exit 1; \
+	  done; \
+	  for bench in $(VTHP_BENCHES); do \
+	    $(SIGNOFF) sim benches/blocks.toml $$bench --corner $$corner --schematic --at temp=0,70 || exit 1; \
 	  done; \
 	done
 
