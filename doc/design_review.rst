@@ -403,3 +403,58 @@ table below lists the findings in the same form.
      - low
      - The F1 row follows the last run.
      - This table.
+
+6. Findings on the modes plan
+-----------------------------
+
+The plan of a MODE input, a PMOS threshold reference and a leakage-replica retention channel was reviewed
+against the built reference and logic before any of it was designed. The table below lists the findings in the
+same form. Covers that belong to parts not built yet are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - H1
+     - A follower whose drain sits at the sense device's gate is regenerative, latches with its drain at VDDA
+       and sets I_VP by the supply, 33 to 43 nA, so the reading does not see a PFET shift.
+     - high
+     - vthp_ref's sense current and a copy of the resistor's current meet at a node H that drives the NMOS
+       sink under R_VP, which is negative feedback (``cells/vthp_ref.spice``).
+     - ``benches/vthp_loop.sp`` (return ratio and phase margin), ``benches/vthp_startup.sp`` and
+       ``benches/vthp_recovery.sp`` in transient at every corner, 0 and 70 C, on the schematic (``make
+       blocks``, datasheet section 1.1). They are not yet rows of the sign-off, because vthp_ref is not drawn.
+   * - H2
+     - Disabling vth_ref in PMOS mode removes the PTAT start-up's pull-up, and vth_ref's restart takes longer
+       than the warm-up.
+     - high
+     - vth_ref runs in every mode, and only the mirror bank's selection changes with MODE_P.
+     - Not built. The core recovery bench in PMOS mode and an NMOS-mode conversion after a PMOS-mode one need
+       vthp_ref in bias_core and MODE_P in the analog top (``signoff/pending``).
+   * - H3
+     - One retention discharge does not fit the 2^N window, and waiting for the trip leaves done hanging.
+     - high
+     - The retention mode gets its own sequence when it is built. Until then MODE = 2 runs the NMOS channel.
+     - The logic bench checks that MODE = 2 and 3 act as 0 (``tests/rtl/tb_logic.sv``). The retention sequence
+       is covered when that channel is built (``signoff/pending``).
+   * - H4
+     - A temperature error moves the PMOS reading by dT (V_SG,P / T + abs(dV_SG,P / dT)), about 1.8 times the
+       NMOS reading's sensitivity.
+     - medium
+     - The decoded temperature in the PMOS-mode shift runs is held within +-1.0 C. The DC reference bench
+       reads dV_SG,P / dT = -2.03 mV/K at every corner, steeper than the plan's 1.5 mV/K, so the sensitivity
+       is 5.8 mV/K rather than 5.3 mV/K and 1.0 C costs 5.8 mV of the 10 mV limit.
+     - ``tests/test_decoder.py`` checks the decoder's response to a temperature error against the expression,
+       and ``benches/refs_p_dc.sp`` gives the slope (datasheet section 6). The row itself is not built.
+   * - H5
+     - The CPU budget does not hold the mode rows.
+     - medium
+     - The mode rows are cheap benches, and the budget is shown in a CI log first.
+     - ``.ci/run`` prints the CPU time, which misses 9000 s before the modes land (``ci_cpu_time`` in
+       ``signoff/pending``). Drawn into bias_core, vthp_ref's 72 resistor units would make each time point of
+       the monitor about 1.8 times as costly (``doc/ci_budget.md`` section 6).
