@@ -125,36 +125,40 @@ def _ptat_fit(f_p_low, f_p_high, res):
     return gain, x_low / gain - (TRIM_LOW_C + KELVIN)
 
 
-def trim(low, high, res="typical"):
-    """Two-point trim from (f_p, f_v) pairs in Hz taken at 10 and 60 C, 1.8 V."""
-    f_p_low, f_v_low = low
-    f_p_high, f_v_high = high
+def _trim(low, high, res, mode):
+    """Two-point trim of one mode from (f_p, f_sense) pairs in Hz taken at 10 and 60 C, 1.8 V."""
+    sense = sense_vsg if mode == MODE_PMOS else sense_vgs
+    f_p_low, f_sense_low = low
+    f_p_high, f_sense_high = high
     gain, offset_k = _ptat_fit(f_p_low, f_p_high, res)
     return Trim(gain, offset_k,
-                sense_vgs(f_p_low, f_v_low, TRIM_LOW_C),
-                sense_vgs(f_p_high, f_v_high, TRIM_HIGH_C),
-                res)
+                sense(f_p_low, f_sense_low, TRIM_LOW_C),
+                sense(f_p_high, f_sense_high, TRIM_HIGH_C),
+                res, mode)
+
+
+def _frequencies(codes, n):
+    return tuple(code_to_frequency(code, n) for code in codes)
+
+
+def trim(low, high, res="typical"):
+    """Two-point trim from (f_p, f_v) pairs in Hz taken at 10 and 60 C, 1.8 V."""
+    return _trim(low, high, res, MODE_NMOS)
 
 
 def trim_codes(low, high, n, res="typical"):
     """Two-point trim from (code_p, code_v) pairs read at N."""
-    return trim(tuple(code_to_frequency(c, n) for c in low), tuple(code_to_frequency(c, n) for c in high), res)
+    return trim(_frequencies(low, n), _frequencies(high, n), res)
 
 
 def trim_p(low, high, res="typical"):
     """PMOS-mode two-point trim from (f_p, f_vp) pairs in Hz taken at 10 and 60 C, 1.8 V."""
-    f_p_low, f_vp_low = low
-    f_p_high, f_vp_high = high
-    gain, offset_k = _ptat_fit(f_p_low, f_p_high, res)
-    return Trim(gain, offset_k,
-                sense_vsg(f_p_low, f_vp_low, TRIM_LOW_C),
-                sense_vsg(f_p_high, f_vp_high, TRIM_HIGH_C),
-                res, MODE_PMOS)
+    return _trim(low, high, res, MODE_PMOS)
 
 
 def trim_codes_p(low, high, n, res="typical"):
     """PMOS-mode two-point trim from (code_p, code_vp) pairs read at N."""
-    return trim_p(tuple(code_to_frequency(c, n) for c in low), tuple(code_to_frequency(c, n) for c in high), res)
+    return trim_p(_frequencies(low, n), _frequencies(high, n), res)
 
 
 def temperature(trim_values, f_p):
@@ -178,13 +182,24 @@ def resolution_c(trim_values, f_p, n):
     return temperature(trim_values, f_p + code_to_frequency(1, n)) - temperature(trim_values, f_p)
 
 
+def _sense_shift(trim_values, f_p, f_sense, mode):
+    """(V - L(T)) - n U_T ln(V / L(T)) for the sense device of a mode, in volts."""
+    _check_mode(trim_values, mode)
+    sense, slope = (sense_vsg, SLOPE_N_P) if mode == MODE_PMOS else (sense_vgs, SLOPE_N)
+    temp_c = temperature(trim_values, f_p)
+    voltage = sense(f_p, f_sense, temp_c)
+    line = trim_values.vgs_line(temp_c)
+    return (voltage - line) - slope * thermal_voltage(temp_c) * math.log(voltage / line)
+
+
 def threshold_shift(trim_values, f_p, f_v):
     """Threshold shift in volts, with the rise of I_V with V_GS taken out."""
-    _check_mode(trim_values, MODE_NMOS)
-    temp_c = temperature(trim_values, f_p)
-    vgs = sense_vgs(f_p, f_v, temp_c)
-    line = trim_values.vgs_line(temp_c)
-    return (vgs - line) - SLOPE_N * thermal_voltage(temp_c) * math.log(vgs / line)
+    return _sense_shift(trim_values, f_p, f_v, MODE_NMOS)
+
+
+def threshold_shift_p(trim_values, f_p, f_vp):
+    """PMOS threshold shift in volts, positive for a rise of |V_TH,P|, with the rise of I_VP taken out."""
+    return _sense_shift(trim_values, f_p, f_vp, MODE_PMOS)
 
 
 def decode(trim_values, f_p, f_v):
@@ -192,23 +207,14 @@ def decode(trim_values, f_p, f_v):
     return temperature(trim_values, f_p), 1e3 * threshold_shift(trim_values, f_p, f_v)
 
 
-def decode_codes(trim_values, code_p, code_v, n):
-    """Temperature in C and threshold shift in mV from the two codes read at N."""
-    return decode(trim_values, code_to_frequency(code_p, n), code_to_frequency(code_v, n))
-
-
-def threshold_shift_p(trim_values, f_p, f_vp):
-    """PMOS threshold shift in volts, positive for a rise of |V_TH,P|, with the rise of I_VP taken out."""
-    _check_mode(trim_values, MODE_PMOS)
-    temp_c = temperature(trim_values, f_p)
-    vsg = sense_vsg(f_p, f_vp, temp_c)
-    line = trim_values.vgs_line(temp_c)
-    return (vsg - line) - SLOPE_N_P * thermal_voltage(temp_c) * math.log(vsg / line)
-
-
 def decode_p(trim_values, f_p, f_vp):
     """Temperature in C and PMOS threshold shift in mV from the two frequencies of PMOS mode."""
     return temperature(trim_values, f_p), 1e3 * threshold_shift_p(trim_values, f_p, f_vp)
+
+
+def decode_codes(trim_values, code_p, code_v, n):
+    """Temperature in C and threshold shift in mV from the two codes read at N."""
+    return decode(trim_values, code_to_frequency(code_p, n), code_to_frequency(code_v, n))
 
 
 def decode_codes_p(trim_values, code_p, code_vp, n):
