@@ -34,7 +34,7 @@ set pl = msky130_fd_pr__pfet_01v8_lvt
 set ph = msky130_fd_pr__pfet_01v8_hvt
 
 * every PFET and NFET of the cell
-set pfets = ( xmp.$p xpq.$pl xph.$pl xip.$p xue.$p xu1.$ph xu2.$ph xu3.$ph xu4.$ph )
+set pfets = ( xmp.$p xpq.$p xph.$p xip.$p xue.$p xu1.$ph xu2.$ph xu3.$ph xu4.$ph )
 set nfets = ( xnd1.$nl xnd2.$nl xnd3.$nl xnd4.$nl xnd5.$nl xnd6.$nl xnd7.$nl xnd8.$nl xndc1.$nl xndc2.$nl xndc3.$nl xndc4.$nl xndc5.$nl xndc6.$nl xndc7.$nl xndc8.$nl xnh.$nl xnhc.$nl xms1.$n xms2.$n xms3.$n xms4.$n xms5.$n xms6.$n xms7.$n xms8.$n xmt.$n xmtc.$nl xno1.$nl xno2.$nl xno3.$nl xno4.$nl xno5.$nl xno6.$nl xno7.$nl xno8.$nl xnoc1.$nl xnoc2.$nl xnoc3.$nl xnoc4.$nl xnoc5.$nl xnoc6.$nl xnoc7.$nl xnoc8.$nl xin.$n xhd.$n xns1.$nl xns2.$nl xns3.$nl xns4.$nl xnsc1.$nl xnsc2.$nl xnsc3.$nl xnsc4.$nl xkd.$n xk.$n )
 
 * ------------------------------------------------------------------------------

@@ -10,6 +10,11 @@ vthp_ref return ratio of the V_SG/R loop
 
 .include $ROOT/cells/vthp_ref.spice
 
+* PFET threshold shift, added to every PFET of the cell on top of its own delvto.
+* A negative dvtp raises |V_TH,P|.
+.param dvtp = 0
+.csparam dvtp = {dvtp}
+
 * supply and enable
 vsup   vsup   0      {vdd}
 rsup   vsup   vdda   10
@@ -41,6 +46,22 @@ xri4   ibvr   0      nri    vdda  sky130_fd_pr__pfet_01v8_lvt w=1 l=4  ad=0.29 a
 
 .control
 shell PYTHONPATH=$ROOT python3 -m benches.rails $ROOT/benches/vthp_loop.sp
+
+* PFET shift, opened and closed copies alike
+set p  = msky130_fd_pr__pfet_01v8
+set ph = msky130_fd_pr__pfet_01v8_hvt
+set pfets = ( xmp.$p xpq.$p xph.$p xip.$p xue.$p xu1.$ph xu2.$ph xu3.$ph xu4.$ph )
+let sense_base = @m.xopen.xmp.{$p}[delvto]
+foreach dev $pfets
+  let dvt = @m.xopen.{$dev}[delvto] + dvtp
+  alter @m.xopen.{$dev}[delvto] = dvt
+end
+foreach dev $pfets
+  let dvt = @m.xref.xcore.{$dev}[delvto] + dvtp
+  alter @m.xref.xcore.{$dev}[delvto] = dvt
+end
+let pfet_shift_mv = (@m.xopen.xmp.{$p}[delvto] - sense_base) * 1e3
+echo "pfet_shift_mv = $&pfet_shift_mv"
 
 * operating point of the opened loop against the closed one
 op

@@ -5,6 +5,11 @@ vthp_ref collapsed for 100 us with G, H and D held at a rail, then released
 
 .include $ROOT/cells/vthp_ref.spice
 
+* PFET threshold shift, added to every PFET of the cell on top of its own delvto.
+* A negative dvtp raises |V_TH,P|.
+.param dvtp = 0
+.csparam dvtp = {dvtp}
+
 * supply ramp with MODE_P following it
 vsup   vsup   0      pwl(0 0 100u {vdd})
 rsup   vsup   vdda   10
@@ -39,6 +44,19 @@ xhd    hd     hold   0      0     sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.2
 
 .control
 shell PYTHONPATH=$ROOT python3 -m benches.rails $ROOT/benches/vthp_recovery.sp
+
+* PFET shift
+set p  = msky130_fd_pr__pfet_01v8
+set ph = msky130_fd_pr__pfet_01v8_hvt
+set pfets = ( xmp.$p xpq.$p xph.$p xip.$p xue.$p xu1.$ph xu2.$ph xu3.$ph xu4.$ph )
+let sense_base = @m.xdut.xmp.{$p}[delvto]
+foreach dev $pfets
+  let dvt = @m.xdut.{$dev}[delvto] + dvtp
+  alter @m.xdut.{$dev}[delvto] = dvt
+end
+let pfet_shift_mv = (@m.xdut.xmp.{$p}[delvto] - sense_base) * 1e3
+echo "pfet_shift_mv = $&pfet_shift_mv"
+
 save i(vamo) v(vdda) v(xdut.g) v(h) v(xdut.d) v(xdut.kg)
 source rails_save.ngs
 * Every node starts at VSSA with the supply, so no operating point is solved.

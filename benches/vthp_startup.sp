@@ -9,6 +9,11 @@ vthp_ref start-up after MODE_P rises, and with MODE_P high through the supply ra
 .param ten   = 150u
 .param tedge = 10n
 
+* PFET threshold shift, added to every PFET of the cell on top of its own delvto.
+* A negative dvtp raises |V_TH,P|.
+.param dvtp = 0
+.csparam dvtp = {dvtp}
+
 * supply, with an ammeter in the cell's own VDDA pin
 vsup   vsup   0      pwl(0 0 {tramp} {vdd})
 rsup   vsup   vdda   10
@@ -30,6 +35,18 @@ xvi4   ibvp   0      nvi    vdda  sky130_fd_pr__pfet_01v8_lvt w=1 l=4  ad=0.29 a
 
 .control
 shell PYTHONPATH=$ROOT python3 -m benches.rails $ROOT/benches/vthp_startup.sp
+
+* PFET shift
+set p  = msky130_fd_pr__pfet_01v8
+set ph = msky130_fd_pr__pfet_01v8_hvt
+set pfets = ( xmp.$p xpq.$p xph.$p xip.$p xue.$p xu1.$ph xu2.$ph xu3.$ph xu4.$ph )
+let sense_base = @m.xdut.xcore.xmp.{$p}[delvto]
+foreach dev $pfets
+  let dvt = @m.xdut.xcore.{$dev}[delvto] + dvtp
+  alter @m.xdut.xcore.{$dev}[delvto] = dvt
+end
+let pfet_shift_mv = (@m.xdut.xcore.xmp.{$p}[delvto] - sense_base) * 1e3
+echo "pfet_shift_mv = $&pfet_shift_mv"
 
 * ------------------------------------------------------------------------------
 * Supply up, MODE_P rising at 150 us
@@ -64,6 +81,14 @@ alterparam tramp = 100u
 alterparam ten   = 1n
 alterparam tedge = 100u
 reset
+* reset undoes every alter, so the shift is applied again
+let sense_base = @m.xdut.xcore.xmp.{$p}[delvto]
+foreach dev $pfets
+  let dvt = @m.xdut.xcore.{$dev}[delvto] + dvtp
+  alter @m.xdut.xcore.{$dev}[delvto] = dvt
+end
+let ramp_pfet_shift_mv = (@m.xdut.xcore.xmp.{$p}[delvto] - sense_base) * 1e3
+echo "ramp_pfet_shift_mv = $&ramp_pfet_shift_mv"
 tran 0.2u 500u 0 1u uic
 source rails.ngs
 let io = i(vamo)

@@ -125,8 +125,11 @@ XMT    t     HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 
 XMTC   q     g     t     VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ lvt, leaves the twin over 0.1 V at ss_cold
 
 * PMOS copy of the resistor's share into H
-XPQ    q     q     VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ diode, long for matching
-XPH    H     q     VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ twin of XPQ
+* The diode is standard Vt, so its V_SD stays above 0.6 V. An lvt diode sat at
+* 125 mV at fs_low, 70 C, and at 87 mV with |V_TH,P| 40 mV lower, where its
+* current follows its own V_SD and cancelled most of the PFET shift.
+XPQ    q     q     VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ diode, standard Vt for V_SD, long for matching
+XPH    H     q     VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ twin of XPQ
 
 * compensation
 * H drives the sink, so a Miller capacitor from H to g splits the poles. The

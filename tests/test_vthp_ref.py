@@ -16,15 +16,21 @@ RESISTOR = "sky130_fd_pr__res_xhigh_po"
 PFETS = ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt")
 
 FIGURES = {
-    "vthp_startup": {"settle_us", "ibvp_na", "idd_on_na", "total_na", "idd_off_pa", "ramp_settle_us",
-                     "ramp_ibvp_na"},
-    "vthp_loop": {"ibvp_na", "ibvp_ref_na", "op_shift_pct", "op_shift_mv", "vsg_mv", "sense_sink_pct",
-                  "dc_gain_db", "phase_margin_deg"},
-    "vthp_recovery": {"ibvp_before_na", "ibvp_held_na", "ibvp_after_na", "g_held_mv", "h_held_mv",
-                      "kick_gate_held_mv", "recovery_pct"},
+    "vthp_startup": {"pfet_shift_mv", "settle_us", "ibvp_na", "idd_on_na", "total_na", "idd_off_pa",
+                     "ramp_pfet_shift_mv", "ramp_settle_us", "ramp_ibvp_na"},
+    "vthp_loop": {"pfet_shift_mv", "ibvp_na", "ibvp_ref_na", "op_shift_pct", "op_shift_mv", "vsg_mv",
+                  "sense_sink_pct", "dc_gain_db", "phase_margin_deg"},
+    "vthp_recovery": {"pfet_shift_mv", "ibvp_before_na", "ibvp_held_na", "ibvp_after_na", "g_held_mv",
+                      "h_held_mv", "kick_gate_held_mv", "recovery_pct"},
     "vthp_dc": {"ibvp_nom_na", "vsg_nom_mv", "pullup_pa", "kick_pa", "idd_na", "ibvp_pfet_plus_pct",
                 "ibvp_pfet_minus_pct", "ibvp_nfet_plus_pct", "ibvp_nfet_minus_pct", "sense_vth_pfet_minus_mv"},
 }
+
+
+SHIFTED = ("vthp_startup", "vthp_loop", "vthp_recovery")
+MODELS = {"$p": "sky130_fd_pr__pfet_01v8", "$pl": "sky130_fd_pr__pfet_01v8_lvt",
+          "$ph": "sky130_fd_pr__pfet_01v8_hvt", "$n": "sky130_fd_pr__nfet_01v8",
+          "$nl": "sky130_fd_pr__nfet_01v8_lvt"}
 
 
 def core():
@@ -70,6 +76,12 @@ def test_every_device_has_a_reason():
             assert re.search(r"\$ \S", line), line
 
 
+def test_mirror_diode_standard_vt():
+    # An lvt diode at 2.5 nA sat under 4 U_T of V_SD at fs_low, 70 C and lost the PFET shift.
+    found = {one.name: one for one in core().instances}
+    assert found["xpq"].model == found["xph"].model == "sky130_fd_pr__pfet_01v8"
+
+
 def test_no_multiplier():
     assert not re.search(r"\bm\s*=", CELL.read_text())
 
@@ -112,12 +124,27 @@ def test_deck_reaches_resistor(name):
     assert len(nodes) >= 72
 
 
+def listed(text, family):
+    line = re.search(rf"^set {family} = \( (.*) \)$", text, re.M)[1]
+    return {name: MODELS[model] for name, model in (word.split(".") for word in line.split())}
+
+
+def mos():
+    return [one for one in core().instances if one.model.startswith("sky130_fd_pr__") and "fet" in one.model]
+
+
 def test_dc_shifts_every_device():
     text = (ROOT / "benches" / "vthp_dc.sp").read_text()
-    listed = {}
-    for family in ("pfets", "nfets"):
-        line = re.search(rf"^set {family} = \( (.*) \)$", text, re.M)[1]
-        listed[family] = {word.split(".")[0] for word in line.split()}
-    mos = [one for one in core().instances if one.model.startswith("sky130_fd_pr__") and "fet" in one.model]
-    assert listed["pfets"] == {one.name for one in mos if one.model in PFETS}
-    assert listed["nfets"] == {one.name for one in mos if one.model not in PFETS}
+    assert listed(text, "pfets") == {one.name: one.model for one in mos() if one.model in PFETS}
+    assert listed(text, "nfets") == {one.name: one.model for one in mos() if one.model not in PFETS}
+
+
+@pytest.mark.parametrize("name", SHIFTED)
+def test_deck_shifts_every_pfet(name):
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    assert listed(text, "pfets") == {one.name: one.model for one in mos() if one.model in PFETS}
+    # default of no shift, so the unshifted figures stand
+    assert re.search(r"^\.param dvtp = 0$", text, re.M)
+    assert re.search(r"^\.csparam dvtp = \{dvtp\}$", text, re.M)
+    # reset undoes alter, so the shift follows every reset
+    assert text.count("+ dvtp") >= 1 + len(re.findall(r"^reset$", text, re.M))
