@@ -83,6 +83,12 @@ echo "g_held_mv = $&g_held_mv"
 echo "h_held_mv = $&h_held_mv"
 echo "kick_gate_held_mv = $&kick_gate_held_mv"
 
+* time to 5 % after the release at 400 us, with the error before it held at 1
+let err = abs(io / before - 1) * (time gt 400u) + (time le 400u)
+meas tran t_back when err=0.05 cross=last
+let recover_us = (t_back - 400u) * 1e6
+echo "recover_us = $&recover_us"
+
 * A reference outside 10 to 50 nA before or after the upset reads 100 %.
 let recovery_pct = 100
 if (ibvp_before_na >= 10) & (ibvp_before_na <= 50) & (ibvp_after_na >= 10) & (ibvp_after_na <= 50)

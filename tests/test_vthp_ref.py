@@ -21,7 +21,7 @@ FIGURES = {
     "vthp_loop": {"pfet_shift_mv", "ibvp_na", "ibvp_ref_na", "op_shift_pct", "op_shift_mv", "vsg_mv",
                   "sense_sink_pct", "dc_gain_db", "phase_margin_deg"},
     "vthp_recovery": {"pfet_shift_mv", "ibvp_before_na", "ibvp_held_na", "ibvp_after_na", "g_held_mv",
-                      "h_held_mv", "kick_gate_held_mv", "recovery_pct"},
+                      "h_held_mv", "kick_gate_held_mv", "recovery_pct", "recover_us"},
     "vthp_dc": {"ibvp_nom_na", "vsg_nom_mv", "pullup_pa", "kick_pa", "idd_na", "ibvp_pfet_plus_pct",
                 "ibvp_pfet_minus_pct", "ibvp_nfet_plus_pct", "ibvp_nfet_minus_pct", "sense_vth_pfet_minus_mv"},
 }
