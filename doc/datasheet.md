@@ -48,37 +48,63 @@ current once the reference runs, because the sense copy then sits in triode and 
 
 vthp_ref sets I_VP = V_SG,P / R_VP with a standard-Vt pfet_01v8 (XMP, W = 4 um, L = 3 um) as the sense device
 and R_VP from VDDA to its gate g. The sense current runs into an lvt NMOS diode, and one eighth of it is copied
-down from node H, which one eighth of the sink's current, mirrored by lvt PMOS, feeds from above. H drives the
-sink XMS that carries the resistor's current from g to VSSA, so a rise of V_SG,P pulls H down and lets g rise.
-The twin of the sink has its cascode gate on g, so that it starves once g falls near VSSA, which removes a second
-state with microamperes in XMP. A 0.2 pF MIM capacitor from H to g compensates the loop. IBVP is a
-self-cascoded lvt NMOS copy of the sense diode. With EN_P low, H and the kick gate are held at VSSA and the
+down from node H, which one eighth of the sink's current, mirrored by a standard-Vt PMOS pair, feeds from above.
+H drives the sink XMS that carries the resistor's current from g to VSSA, so a rise of V_SG,P pulls H down and
+lets g rise. The twin of the sink has its cascode gate on g, so that it starves once g falls near VSSA, which
+removes a second state with microamperes in XMP. A 0.2 pF MIM capacitor from H to g compensates the loop. IBVP
+is a self-cascoded lvt NMOS copy of the sense diode. With EN_P low, H and the kick gate are held at VSSA and the
 pull-up is switched off. The start-up's pull-up draws its current from g through R_VP and is gated by the sink's
 gate line, so it lifts kg while g sits near VDDA, and the kick feeds H from g. The cell is met on the schematic
 only, and is still to be drawn into bias_core.
 
-The table below gives its schematic figures over the corners (`signoff sim benches/blocks.toml BENCH --corner C
---schematic --at temp=T`, with BENCH vthp_startup, vthp_loop, vthp_recovery and vthp_dc). The ngspice resistor
-has no temperature coefficient, so the spread over temperature is that of V_SG,P alone.
+Every figure below comes from the schematic, made by `signoff sim benches/blocks.toml BENCH --corner C
+--schematic --at temp=T` with the bench named in the table, at tt, ss_cold, ff_hot and fs_low, 0 and 70 C (and
+tt, 27 C). vthp_dc, vthp_loop and vthp_startup were run at commit cc5729d and vthp_recovery at commit 3f6509b,
+whose cell is the same. The ngspice resistor has no temperature coefficient, so the spread over temperature is
+that of V_SG,P alone.
 
-| Figure | Min | Max | Where |
-|---|---|---|---|
-| IBVP, every corner, 0 to 70 C | 18.5 nA | 30.0 nA | ss_cold, 70 C and ff_hot, 0 C |
-| IBVP, tt, 27 C | 23.8 nA | | vthp_dc |
-| V_SG,P, every corner, 0 to 70 C | 778 mV | 975 mV | fs_low, 70 C and ss_cold, 0 C |
-| Cell current enabled, IBVP included | 59.9 nA | 96.1 nA | ss_cold, 70 C and ff_hot, 0 C |
-| Supply current with EN_P low | 41 pA | 300 pA | tt, 0 C and fs_low, 70 C |
-| Time to 5 % of IBVP after EN_P rises | 29.8 us | 181 us | ff_hot, 70 C and ss_cold, 0 C |
-| Time to 5 % from the start of a 100 us supply ramp, EN_P high | 109 us | 120 us | |
-| Return ratio at 1 Hz | 73.3 dB | 76.0 dB | |
-| Phase margin | 74.5 deg | 84.3 deg | ff_hot, 0 C and ss_cold, 70 C |
-| IBVP 380 to 400 us after a 100 us collapse, against before | 0.016 % | 0.086 % | vthp_recovery |
-| Pull-up current, running | 1.1 pA | 7.3 pA | ff_hot, 70 C at most |
-| IBVP moved by every NFET at +-40 mV | -0.78 % | +0.75 % | V_SG,P moved by 0.8 mV at most |
-| V_SG,P moved by every PFET at delvto = -40 mV | +42.6 mV | +44.0 mV | raises the sense device's \|V_TH\| by 40 mV |
+| Figure | Min | Max | Where | Bench |
+|---|---|---|---|---|
+| IBVP, every corner, 0 to 70 C | 18.1 nA | 28.9 nA | ss_cold, 70 C and ff_hot, 0 C | vthp_dc |
+| IBVP, tt, 27 C | 23.0 nA | | | vthp_dc |
+| V_SG,P, every corner, 0 to 70 C | 775 mV | 974 mV | fs_low, 70 C and ss_cold, 0 C | vthp_dc |
+| Cell current enabled, IBVP included | 58.9 nA | 93.7 nA | ss_cold, 70 C and ff_hot, 0 C | vthp_startup |
+| Supply current with EN_P low | 36 pA | 68 pA | fs_low, 0 C and ss_cold, 70 C | vthp_startup |
+| Time to 5 % of IBVP after EN_P rises | 42 us | 215 us | ff_hot, 70 C and ss_cold, 0 C | vthp_startup |
+| Time to 5 % from the start of a 100 us supply ramp, EN_P high | 110 us | 121 us | | vthp_startup |
+| Time to 5 % after release from a 100 us collapse | 30 us | 183 us | ff_hot, 70 C and ss_cold, 0 C | vthp_recovery |
+| IBVP 380 to 400 us after release, against before | 0.015 % | 0.088 % | | vthp_recovery |
+| Return ratio at 1 Hz | 76.7 dB | 79.2 dB | fs_low, 70 C and ss_cold, 0 C | vthp_loop |
+| Phase margin | 80.1 deg | 88.0 deg | ff_hot, 0 C and ss_cold, 0 C | vthp_loop |
+| Sense current against the sink's | -4.8 % | -2.1 % | fs_low, 0 C and ff_hot, 70 C | vthp_loop |
+| Pull-up current, running | 1.1 pA | 7.9 pA | ss_cold, 0 C and ff_hot, 70 C | vthp_dc |
+| IBVP moved by every NFET at +-40 mV | -0.71 % | +0.68 % | V_SG,P moved by 0.3 mV at most | vthp_dc |
+| IBVP moved by every PFET at delvto = +40 mV | -5.6 % | -4.3 % | fs_low, 70 C and ss_cold, 0 C | vthp_dc |
+| V_SG,P moved by every PFET at delvto = -40 mV | +42.6 mV | +43.9 mV | ss_cold, 0 C and fs_low, 70 C | vthp_dc |
 
-A delvto of -40 mV raises |V_TH,P|, because the pfet's threshold voltage is negative. At ss_cold, 1.62 V,
-0 C with every PFET at that shift, the DC operating point carries 22.4 nA with V_SG,P = 1.018 V.
+A delvto of -40 mV raises |V_TH,P|, because the pfet's threshold voltage is negative. The sense current sits
+below the sink's because the twin XMT works at the V_DS left under its cascode (0.2 to 0.5 V) and the sink at
+that of g, where DIBL gives the sink more current. The offset changes by 0.15 % at most under a 40 mV PFET
+shift, so it sets the gain of the reading and not its response to the shift.
+
+The corners that set the headroom and the highest current were run in transient with every PFET of the cell
+shifted, through the benches' parameter dvtp (`--at dvtp=D`, added to each device's own delvto). The table below
+gives them, from the same commits and commands.
+
+| Case | IBVP | V_SG,P | Cell current | EN_P low | Start-up | Recovery | Phase margin |
+|---|---|---|---|---|---|---|---|
+| ss_cold, 0 C, delvto -40 mV | 21.9 nA | 1016 mV | 71.9 nA | 64 pA | 44 us | 171 us | 87.9 deg |
+| fs_low, 70 C, delvto -40 mV | 20.8 nA | 819 mV | 67.5 nA | 41 pA | 55 us | 53 us | 85.2 deg |
+| ff_hot, 0 C, delvto -40 mV | 30.1 nA | 1010 mV | 97.8 nA | 40 pA | 75 us | 57 us | 79.7 deg |
+| ff_hot, 70 C, delvto -40 mV | 26.0 nA | 861 mV | 84.1 nA | 51 pA | 44 us | 38 us | 81.6 deg |
+| ff_hot, 0 C, delvto +40 mV | 27.6 nA | 925 mV | 89.6 nA | 40 pA | 57 us | 64 us | 80.5 deg |
+| ff_hot, 70 C, delvto +40 mV | 23.3 nA | 773 mV | 75.4 nA | 52 pA | 37 us | 28 us | 87.3 deg |
+
+Start-up is the time to 5 % of IBVP after EN_P rises (vthp_startup, settle_us), recovery the time to 5 % after
+release from the collapse (vthp_recovery, recover_us), and V_SG,P is read by vthp_loop. In every case IBVP after
+the collapse is within 0.08 % of its value before it. The highest current is reached with |V_TH,P| raised at
+ff_hot, 0 C, where the cell draws 97.8 nA against its 100 nA. The opposite shift (delvto +40 mV) lowers the
+current at ff_hot.
 
 ## 2. Pins
 

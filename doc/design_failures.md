@@ -433,7 +433,8 @@ instead relaxed in the same way.
 **A wide device ratioed by W set the current 13 % above V_SG,P / R_VP.** The sink (w = 8) and its twin (w = 1),
 and the sense diode (w = 4) and its copy into H (w = 0.5), missed 1/8 by their narrow-width thresholds, so IBVP
 read 28.5 nA at tt, 27 C against 25.2 nA from the resistor. Every ratioed device is now made of whole units, and
-the sense current is within 2.7 % of the sink's at every corner (vthp_loop, sense_sink_pct).
+the sense current was then within 2.7 % of the sink's at every corner (vthp_loop, sense_sink_pct), a figure that
+the PMOS mirror's repair below moved.
 
 **A Miller capacitor of 0.1 pF left 49 degrees of phase margin at tt.** The twin's copy into H is positive
 feedback, so H has a negative conductance of 1/8 of the sink's g_m. A capacitor from H to g of 0.2 pF splits the
@@ -442,3 +443,21 @@ poles and leaves 74.5 to 84.3 degrees at every corner, 0 and 70 C.
 **68 units of R_VP put the cell over 100 nA at ff_hot, 0 C.** The resistor is 15 % low there and V_SG,P is 0.97
 V, so IBVP was 31.9 nA and the cell drew 102 nA in all. R_VP is 72 units, which sets 23.8 nA at tt, 27 C and
 96.1 nA at ff_hot, 0 C.
+
+**An lvt PMOS mirror diode cancelled most of a PFET shift at fs_low, 70 C.** With every PFET at delvto +40 mV,
+IBVP moved by -1.75 % there while V_SG,P moved by -41.5 mV (vthp_dc at commit cf96919), against -4.3 to -5.2 %
+elsewhere. The operating points, printed from the deck that `signoff sim` wrote for that run, showed the diode
+XPQ (pfet_01v8_lvt, W/L 1/8) carrying 2.4 nA at V_SG = V_SD = 125 mV, and at 87 mV after the shift, under 4 U_T,
+so its current depended on its own V_SD while its twin XPH sat at 1.19 V. The ratio XPH/XPQ grew from 1.058 to
+1.098 with the shift and fed H the difference. XPQ and XPH are now pfet_01v8 of the same size, whose diode sits
+at 0.68 V at fs_low, 70 C with delvto +40 mV and at 0.98 V at ss_cold, 0 C with delvto -40 mV. The same shift now
+moves IBVP by -5.6 % for -44.1 mV of V_SG,P at fs_low, 70 C (vthp_dc at commit cc5729d). The lvt diode's error had partly covered the twin's DIBL deficit, so the sense current now reads 2.1 to
+4.8 % below the sink's (vthp_loop, sense_sink_pct).
+
+**A shift loop that wrote $p[delvto] crashed ngspice.** ngspice takes `$p[...]` as an index into the control
+variable p and exited with a segmentation fault before the first analysis. The decks write the model name as
+`{$p}`, as vthp_dc does.
+
+**A recovery time measured through a `let` with `>` was voided.** ngspice's control language takes `>` as output
+redirection, so the error vector was never made and the measure failed. The comparison is written with `gt` and
+`le`.
