@@ -122,6 +122,7 @@ class Run:
     clamps_v: dict
     c_ramp_eff_f: dict
     c_card_f: float
+    rail_excess_mv: float = 0.0
 
 
 # ------------------------------------------------------------------------------
@@ -364,8 +365,11 @@ def search_lines(setup, vdd, brackets, steps):
     return lines
 
 
-def head_lines(title, header, cells, setup, temp_c, res, vdd, top, brackets, steps):
-    """A block run's deck up to the trip search: includes, top level, card, nodesets and the search."""
+def head_lines(title, header, cells, setup, temp_c, res, vdd, top, brackets, steps, alters=()):
+    """A block run's deck up to the trip search: includes, top level, card, nodesets and the search.
+
+    alters are control lines run ahead of the search, such as threshold shifts.
+    """
     return [
         title,
         f'.include "{header}"',
@@ -381,6 +385,7 @@ def head_lines(title, header, cells, setup, temp_c, res, vdd, top, brackets, ste
         "",
         ".control",
         f"option reltol={RELTOL}",
+        *alters,
         *search_lines(setup, vdd, brackets, steps),
     ]
 
@@ -393,10 +398,10 @@ def mean_lines(setup, vdd):
     return lines + [*clamp_lines("mean"), *solve_lines(vdd, "op", nudged("mean"), setup.rails), *check_lines(setup)]
 
 
-def deck(header, cells, setup, temp_c, res, vdd, brackets, steps, data):
+def deck(header, cells, setup, temp_c, res, vdd, brackets, steps, data, alters=()):
     lines = [
         *head_lines(f"* mismatch run at {temp_c:g} C, {vdd:g} V", header, cells, setup, temp_c, res, vdd,
-                    bench_lines(vdd, setup.loads), brackets, steps),
+                    bench_lines(vdd, setup.loads), brackets, steps, alters),
         "",
         "* ramp copies at the ramp's mean voltage",
         *mean_lines(setup, vdd),
@@ -605,10 +610,10 @@ def single_trip(label, channel, edges, time, ramp, trip_v):
 # Run
 # ------------------------------------------------------------------------------
 
-def run(label, folder, header, cells, setup, temp_c, res, vdd, brackets, steps):
+def run(label, folder, header, cells, setup, temp_c, res, vdd, brackets, steps, alters=()):
     path = folder / f"{label}.sp"
     data = folder / f"{label}.txt"
-    path.write_text(deck(header, cells, setup, temp_c, res, vdd, brackets, steps, data))
+    path.write_text(deck(header, cells, setup, temp_c, res, vdd, brackets, steps, data, alters))
     data.unlink(missing_ok=True)
     returncode, text, notes, log = command.simulate(path, folder)
     values, checks, search, clamps = printed(text)
@@ -653,7 +658,8 @@ def run(label, folder, header, cells, setup, temp_c, res, vdd, brackets, steps):
     data.unlink()
     print(f"{label}: unit resistor {values['r_unit_ohm'] / 1e3:.2f} kOhm, card {card / 1e3:.2f} kOhm;"
           f" worst res_xhigh_po node {excess:.3g} mV outside the rails")
-    return Run(temp_c, vdd, model.Point(temp_c, channels["p"], channels["v"]), trips, clamps, c_eff, values["c_card_f"])
+    return Run(temp_c, vdd, model.Point(temp_c, channels["p"], channels["v"]), trips, clamps, c_eff, values["c_card_f"],
+               excess)
 
 
 def expected_clamps(runs, temp_c):
