@@ -1,14 +1,9 @@
 # ==============================================================================
 # pmos_rows.py  PMOS-mode rows through the model's channel figures
 # ==============================================================================
-"""Command bench of the PMOS threshold mode at one corner and temperature.
-
-Block runs at the trim points (10 and 60 C, 1.8 V) and at the bench's temperature give the model's channel
-figures, and a DC run of vthp_ref into the mirror bank's threshold input gives I_VP at each of them. Both modes
-are trimmed on the model at 10 and 60 C. At the bench's temperature the block runs and the vthp_ref run are
-repeated with every PFET, then every NFET, moved by +40 and -40 mV, and each case is read through both trims.
-The DC reference of the PMOS reading is one pfet_01v8 of the sense device's size, held at the unshifted I_VP
-in the vthp_ref run of the bench's temperature and shifted with the other PFET.
+"""Each shift case is read through the trims of the unshifted pair, on a monitor that holds exactly the case's
+own block figures at the bench's temperature. vthp_ref is not yet in bias_core, so I_VP comes from a DC run of
+the cell into the mirror bank's threshold input and takes the place of I_V in the threshold channel.
 """
 
 import dataclasses
@@ -286,7 +281,11 @@ def readings(trim_blocks, blocks, temp_c, trim_values, res):
 
 
 def case_figures(temp_c, kind, base, shifted, reference_mv=None):
-    """Rows of one shift case as (name, value) pairs; base and shifted are {mode: (temperature, reading mV)}."""
+    """Rows of one shift case as (name, value) pairs; base and shifted are {mode: (temperature, reading mV)}.
+
+    The temperature channel does not change with the mode, so a PFET case gives pmos_temp_error_c and
+    pfet_temp_error_c from the same f_P, and the two agree.
+    """
     nmos_c, nmos_mv = shifted[decoder.MODE_NMOS]
     pmos_c, pmos_mv = shifted[decoder.MODE_PMOS]
     if kind is shift.PFET:
