@@ -37,6 +37,14 @@ def inputs(bench, number):
     return header, cells, folder, res, value
 
 
+def number(bench, name):
+    """The number that the sign-off tool sets as SIGNOFF_NAME (TEMP or VDD)."""
+    try:
+        return float(os.environ[f"SIGNOFF_{name}"])
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"{bench} needs SIGNOFF_{name}: {error}")
+
+
 # ------------------------------------------------------------------------------
 # One ngspice run
 # ------------------------------------------------------------------------------

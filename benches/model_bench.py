@@ -273,10 +273,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     record = "--record" in argv
     header, cells, folder, res, temp_c = command.inputs("model bench", "TEMP")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        raise SystemExit(f"model bench needs SIGNOFF_VDD: {error}")
+    vdd = command.number("model bench", "VDD")
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
 
     try:

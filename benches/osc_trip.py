@@ -10,7 +10,6 @@ read from the fine sweep here. The run is repeated with every NMOS of the netlis
 """
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -317,10 +316,7 @@ def run(folder, header, cells, setup, temp_c, vdd):
 
 def main():
     header, cells, folder, _, vdd = command.inputs("osc_trip bench", "VDD")
-    try:
-        temp_c = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        raise SystemExit(f"osc_trip bench needs SIGNOFF_TEMP: {error}")
+    temp_c = command.number("osc_trip bench", "TEMP")
 
     try:
         setup = prepare(Path(cells).read_text(), vdd)

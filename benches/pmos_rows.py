@@ -336,10 +336,7 @@ def block_run(label, folder, header, cells, setup, temp_c, res, vdd, clamps=None
 
 def main():
     header, cells, folder, res, temp_c = command.inputs("pmos rows bench", "TEMP")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        raise SystemExit(f"pmos rows bench needs SIGNOFF_VDD: {error}")
+    vdd = command.number("pmos rows bench", "VDD")
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
 
     try:
