@@ -404,3 +404,9 @@ its 9000 s budget (`doc/ci_budget.md`). Every analog block is simulated from its
 on the schematic blocks, before they were drawn. No parasitic extraction of the routed logic reaches the analog
 benches. The routed logic has had
 the router's own check and the flow's antenna check, but no DRC or LVS of its own and no gate-level simulation.
+
+The PMOS threshold mode is not yet usable on silicon. The conversion control, the decoder and the model handle
+it, and vthp_ref is designed on the schematic (section 1.1), but vthp_ref is not drawn into bias_core, the mirror
+bank has no selection of IBV or IBVP, and the analog top has no MODE_P pin, so every conversion runs in NMOS mode
+whatever MODE says. The PMOS-mode rows are read outside CI by `benches/pmos_rows.py`, through the model from
+schematic block runs, and are listed with their figures in `signoff/pending`.
