@@ -408,5 +408,6 @@ the router's own check and the flow's antenna check, but no DRC or LVS of its ow
 The PMOS threshold mode is not yet usable on silicon. The conversion control, the decoder and the model handle
 it, and vthp_ref is designed on the schematic (section 1.1), but vthp_ref is not drawn into bias_core, the mirror
 bank has no selection of IBV or IBVP, and the analog top has no MODE_P pin, so every conversion runs in NMOS mode
-whatever MODE says. The PMOS-mode rows are read outside CI by `benches/pmos_rows.py`, through the model from
+whatever MODE says. mode_out still reports the mode sampled, so MODE must be held at 0 until the mode is
+complete. The PMOS-mode rows are read outside CI by `benches/pmos_rows.py`, through the model from
 schematic block runs, and are listed with their figures in `signoff/pending`.
