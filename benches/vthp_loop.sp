@@ -50,7 +50,7 @@ shell PYTHONPATH=$ROOT python3 -m benches.rails $ROOT/benches/vthp_loop.sp
 * PFET shift, opened and closed copies alike
 set p  = msky130_fd_pr__pfet_01v8
 set ph = msky130_fd_pr__pfet_01v8_hvt
-set pfets = ( xmp.$p xpq.$p xph.$p xip.$p xue.$p xu1.$ph xu2.$ph xu3.$ph xu4.$ph )
+set pfets = ( xmp.$p xpq.$p xph.$p xpqc.$p xphc.$p xip.$p xue.$p xu1.$ph xu2.$ph xu3.$ph xu4.$ph )
 let sense_base = @m.xopen.xmp.{$p}[delvto]
 foreach dev $pfets
   let dvt = @m.xopen.{$dev}[delvto] + dvtp

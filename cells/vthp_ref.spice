@@ -12,8 +12,8 @@
 * sense device
 XMP    d     g     VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=4    l=3   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ V_SG,P = 0.92 V at 24 nA on 72 units
 
-* R_VP, 72 units from VDDA to g. 68 units set 25 nA at tt, 27 C, but put the
-* cell over its 100 nA at ff_hot, 0 C, where the resistor is low and V_SG,P high.
+* R_VP, 75 units from VDDA to g. The count sets the cell's total at ff_hot, 0 C,
+* where the resistor is low and V_SG,P high, under its 100 nA.
 XR01   VDDA  rp01  VSSA  sky130_fd_pr__res_xhigh_po  w=0.35 l=73                                            $ unit resistor
 XR02   rp01  rp02  VSSA  sky130_fd_pr__res_xhigh_po  w=0.35 l=73                                            $ unit resistor
 XR03   rp02  rp03  VSSA  sky130_fd_pr__res_xhigh_po  w=0.35 l=73                                            $ unit resistor
@@ -85,11 +85,18 @@ XR68   rp67  rp68  VSSA  sky130_fd_pr__res_xhigh_po  w=0.35 l=73                
 XR69   rp68  rp69  VSSA  sky130_fd_pr__res_xhigh_po  w=0.35 l=73                                            $ unit resistor
 XR70   rp69  rp70  VSSA  sky130_fd_pr__res_xhigh_po  w=0.35 l=73                                            $ unit resistor
 XR71   rp70  rp71  VSSA  sky130_fd_pr__res_xhigh_po  w=0.35 l=73                                            $ unit resistor
-XR72   rp71  g     VSSA  sky130_fd_pr__res_xhigh_po  w=0.35 l=73                                            $ unit resistor
+XR72   rp71  rp72  VSSA  sky130_fd_pr__res_xhigh_po  w=0.35 l=73                                            $ unit resistor
+XR73   rp72  rp73  VSSA  sky130_fd_pr__res_xhigh_po  w=0.35 l=73                                            $ unit resistor
+XR74   rp73  rp74  VSSA  sky130_fd_pr__res_xhigh_po  w=0.35 l=73                                            $ unit resistor
+XR75   rp74  g     VSSA  sky130_fd_pr__res_xhigh_po  w=0.35 l=73                                            $ unit resistor
 
 * sense diode and its copies, self-cascoded so that every lower device sits at
 * the same V_DS whatever its drain does. The copies are whole units, because
 * one wide device ratioed by W misses 1/8 by its narrow-width threshold.
+* The cascodes are W/L 160 times the lower unit, which sets that V_DS near
+* 5 U_T. At 24 times it sat at 3 U_T, where IBVP followed its own drain by
+* 0.5 % from 1.62 to 1.98 V. They are short to keep the gate area on d small,
+* because W/L 6 at L = 1 um slowed start-up at ss_cold, 0 C to 320 us.
 XND1   n1    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 as=0.14 pd=1.58  ps=1.58  $ unit, long for matching
 XND2   n1    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 as=0.14 pd=1.58  ps=1.58  $ unit
 XND3   n1    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 as=0.14 pd=1.58  ps=1.58  $ unit
@@ -98,38 +105,51 @@ XND5   n1    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 
 XND6   n1    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 as=0.14 pd=1.58  ps=1.58  $ unit
 XND7   n1    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 as=0.14 pd=1.58  ps=1.58  $ unit
 XND8   n1    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 as=0.14 pd=1.58  ps=1.58  $ unit
-XNDC1  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ cascode unit, W/L 24 times XND
-XNDC2  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ cascode unit
-XNDC3  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ cascode unit
-XNDC4  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ cascode unit
-XNDC5  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ cascode unit
-XNDC6  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ cascode unit
-XNDC7  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ cascode unit
-XNDC8  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ cascode unit
+XNDC1  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit, W/L 160 times XND
+XNDC2  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+XNDC3  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+XNDC4  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+XNDC5  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+XNDC6  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+XNDC7  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+XNDC8  d     d     n1    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
 XNH    nh    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 as=0.14 pd=1.58  ps=1.58  $ one unit, 1/8 of the sense current into H
-XNHC   H     d     nh    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ cascode unit
+XNHC   H     d     nh    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
 
 * sink under R_VP and its 1/8 twin
 * The twin's cascode has its gate on g, so the twin starves with the sink once g
 * falls near VSSA. A saturated twin there would feed H more than the sense copy
 * drains, which holds a second state with g at VSSA and microamperes in XMP.
-XMS1   g     HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit, long for low DIBL
-XMS2   g     HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit
-XMS3   g     HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit
-XMS4   g     HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit
-XMS5   g     HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit
-XMS6   g     HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit
-XMS7   g     HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit
-XMS8   g     HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit
+* The sink has the same cascode, so both sit one lvt V_GS under g and an NFET
+* shift moves their drains together.
+XMS1   ms    HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit, long for low DIBL
+XMS2   ms    HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit
+XMS3   ms    HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit
+XMS4   ms    HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit
+XMS5   ms    HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit
+XMS6   ms    HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit
+XMS7   ms    HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit
+XMS8   ms    HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ unit
+XMSC1  g     g     ms    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ eight twins of XMTC, one per sink unit
+XMSC2  g     g     ms    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ twin of XMTC
+XMSC3  g     g     ms    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ twin of XMTC
+XMSC4  g     g     ms    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ twin of XMTC
+XMSC5  g     g     ms    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ twin of XMTC
+XMSC6  g     g     ms    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ twin of XMTC
+XMSC7  g     g     ms    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ twin of XMTC
+XMSC8  g     g     ms    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ twin of XMTC
 XMT    t     HG    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ one unit, 1/8 of the sink
 XMTC   q     g     t     VSSA  sky130_fd_pr__nfet_01v8_lvt w=1    l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ lvt, leaves the twin over 0.1 V at ss_cold
 
 * PMOS copy of the resistor's share into H
-* The diode is standard Vt, so its V_SD stays above 0.6 V. An lvt diode sat at
-* 125 mV at fs_low, 70 C, and at 87 mV with |V_TH,P| 40 mV lower, where its
-* current follows its own V_SD and cancelled most of the PFET shift.
-XPQ    q     q     VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ diode, standard Vt for V_SD, long for matching
-XPH    H     q     VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ twin of XPQ
+* Both halves are self-cascoded, so XPH sits at the V_SD of XPQ while H stays
+* near the sink's V_GS and q follows VDDA. Without it the copy grew by 0.7 %
+* from 1.62 to 1.98 V. Every device is standard Vt and long, because an lvt
+* diode at 87 mV cancelled most of a PFET shift at fs_low, 70 C.
+XPQ    pq    q     VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ diode, long for matching
+XPH    ph    q     VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=1    l=8   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ twin of XPQ
+XPQC   q     q     pq    VDDA  sky130_fd_pr__pfet_01v8     w=6    l=1   ad=1.74 as=1.74 pd=13.58 ps=13.58 $ self-cascode, W/L 48 times XPQ
+XPHC   H     q     ph    VDDA  sky130_fd_pr__pfet_01v8     w=6    l=1   ad=1.74 as=1.74 pd=13.58 ps=13.58 $ twin of XPQC
 
 * compensation
 * H drives the sink, so a Miller capacitor from H to g splits the poles. The
@@ -146,14 +166,14 @@ XNO5   no    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 
 XNO6   no    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 as=0.14 pd=1.58  ps=1.58  $ twin of XND
 XNO7   no    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 as=0.14 pd=1.58  ps=1.58  $ twin of XND
 XNO8   no    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 as=0.14 pd=1.58  ps=1.58  $ twin of XND
-XNOC1  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ twin of XNDC
-XNOC2  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ twin of XNDC
-XNOC3  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ twin of XNDC
-XNOC4  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ twin of XNDC
-XNOC5  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ twin of XNDC
-XNOC6  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ twin of XNDC
-XNOC7  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ twin of XNDC
-XNOC8  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ twin of XNDC
+XNOC1  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twin of XNDC
+XNOC2  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twin of XNDC
+XNOC3  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twin of XNDC
+XNOC4  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twin of XNDC
+XNOC5  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twin of XNDC
+XNOC6  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twin of XNDC
+XNOC7  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twin of XNDC
+XNOC8  IBVP  d     no    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twin of XNDC
 
 * enable
 XIP    enb   EN_P  VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ inverter, minimum size
@@ -176,10 +196,10 @@ XNS1   ns    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 
 XNS2   ns    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 as=0.14 pd=1.58  ps=1.58  $ unit
 XNS3   ns    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 as=0.14 pd=1.58  ps=1.58  $ unit
 XNS4   ns    d     VSSA  VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=8   ad=0.14 as=0.14 pd=1.58  ps=1.58  $ unit
-XNSC1  kg    d     ns    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ half of XNDC
-XNSC2  kg    d     ns    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ cascode unit
-XNSC3  kg    d     ns    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ cascode unit
-XNSC4  kg    d     ns    VSSA  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=1   ad=0.43 as=0.43 pd=3.58  ps=3.58  $ cascode unit
+XNSC1  kg    d     ns    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half of XNDC
+XNSC2  kg    d     ns    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+XNSC3  kg    d     ns    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
+XNSC4  kg    d     ns    VSSA  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode unit
 XKD    kg    enb   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ holds kg low with EN_P low
 XK     g     kg    H     VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=8   ad=0.12 as=0.12 pd=1.42  ps=1.42  $ kick, long so it starts the loop without a burst
 

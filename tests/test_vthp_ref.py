@@ -23,7 +23,8 @@ FIGURES = {
     "vthp_recovery": {"pfet_shift_mv", "ibvp_before_na", "ibvp_held_na", "ibvp_after_na", "g_held_mv",
                       "h_held_mv", "kick_gate_held_mv", "recovery_pct", "recover_us"},
     "vthp_dc": {"ibvp_nom_na", "vsg_nom_mv", "pullup_pa", "kick_pa", "idd_na", "ibvp_pfet_plus_pct",
-                "ibvp_pfet_minus_pct", "ibvp_nfet_plus_pct", "ibvp_nfet_minus_pct", "sense_vth_pfet_minus_mv"},
+                "ibvp_pfet_minus_pct", "ibvp_nfet_plus_pct", "ibvp_nfet_minus_pct", "sense_vth_pfet_minus_mv",
+                "ibvp_vdd_low_pct", "ibvp_vdd_high_pct", "ibvp_supply_pct", "vsg_supply_mv"},
 }
 
 
@@ -59,7 +60,7 @@ def test_cell_banner():
 
 def test_resistor_units():
     units = [one for one in core().instances if one.model == RESISTOR]
-    assert len(units) == 72
+    assert len(units) == 75
     # a single string from VDDA to the sense gate
     assert units[0].nodes[0] == "vdda" and units[-1].nodes[1] == "g"
 
@@ -80,6 +81,25 @@ def test_mirror_diode_standard_vt():
     # An lvt diode at 2.5 nA sat under 4 U_T of V_SD at fs_low, 70 C and lost the PFET shift.
     found = {one.name: one for one in core().instances}
     assert found["xpq"].model == found["xph"].model == "sky130_fd_pr__pfet_01v8"
+
+
+def test_mirror_self_cascoded():
+    found = {one.name: one for one in core().instances}
+    assert found["xpqc"].nodes[:3] == ("q", "q", found["xpq"].nodes[0])
+    assert found["xphc"].nodes[:3] == ("h", "q", found["xph"].nodes[0])
+    assert found["xpqc"].model == found["xphc"].model
+
+
+def test_sink_cascode_matches_twin():
+    # The sink and its twin sit at the same V_DS, so an NFET shift moves both drains together.
+    found = {one.name: one for one in core().instances}
+    sinks = [one for name, one in found.items() if re.fullmatch(r"xms\d", name)]
+    cascodes = [one for name, one in found.items() if re.fullmatch(r"xmsc\d", name)]
+    assert len(sinks) == len(cascodes) == 8
+    assert {one.nodes[0] for one in sinks} == {one.nodes[2] for one in cascodes}
+    assert all(one.nodes[:2] == ("g", "g") for one in cascodes)
+    assert {one.model for one in cascodes} == {found["xmtc"].model}
+    assert found["xmtc"].nodes[1] == "g"
 
 
 def test_no_multiplier():
