@@ -50,60 +50,75 @@ vthp_ref sets I_VP = V_SG,P / R_VP with a standard-Vt pfet_01v8 (XMP, W = 4 um, 
 and R_VP from VDDA to its gate g. The sense current runs into an lvt NMOS diode, and one eighth of it is copied
 down from node H, which one eighth of the sink's current, mirrored by a standard-Vt PMOS pair, feeds from above.
 H drives the sink XMS that carries the resistor's current from g to VSSA, so a rise of V_SG,P pulls H down and
-lets g rise. The twin of the sink has its cascode gate on g, so that it starves once g falls near VSSA, which
-removes a second state with microamperes in XMP. A 0.2 pF MIM capacitor from H to g compensates the loop. IBVP
-is a self-cascoded lvt NMOS copy of the sense diode. With EN_P low, H and the kick gate are held at VSSA and the
+lets g rise. The sink and its twin both sit under lvt cascodes whose gates are on g, so that their drains stay
+matched under an NFET shift and both starve once g falls near VSSA, which removes a second state with
+microamperes in XMP. The PMOS copy (XPQ, XPH) is self-cascoded, so XPH works at the V_SD of XPQ whatever the
+supply does. R_VP is 75 units. A 0.2 pF MIM capacitor from H to g compensates the loop. IBVP is a self-cascoded
+lvt NMOS copy of the sense diode, whose cascodes (W/L 160 times the lower unit) hold the lower devices near
+5 U_T, so IBVP does not follow its own drain voltage. With EN_P low, H and the kick gate are held at VSSA and the
 pull-up is switched off. The start-up's pull-up draws its current from g through R_VP and is gated by the sink's
 gate line, so it lifts kg while g sits near VDDA, and the kick feeds H from g. The cell is met on the schematic
 only, and is still to be drawn into bias_core.
 
 Every figure below comes from the schematic, made by `signoff sim benches/blocks.toml BENCH --corner C
---schematic --at temp=T` with the bench named in the table, at tt, ss_cold, ff_hot and fs_low, 0 and 70 C (and
-tt, 27 C). vthp_dc, vthp_loop and vthp_startup were run at commit cc5729d and vthp_recovery at commit 3f6509b,
-whose cell is the same. The ngspice resistor has no temperature coefficient, so the spread over temperature is
-that of V_SG,P alone.
+--schematic --at temp=T` with the bench named in the table, at tt, ss_cold, ff_hot and fs_low, 0 and 70 C, at
+commit c42f68f. The ngspice resistor has no temperature coefficient, so the spread over temperature is that of
+V_SG,P alone. The supply figures are read by vthp_dc in one DC sweep from 1.62 to 1.98 V at the corner's
+temperature, and are the change of IBVP from the 1.62 V to the 1.98 V point, relative to 1.8 V.
 
 | Figure | Min | Max | Where | Bench |
 |---|---|---|---|---|
-| IBVP, every corner, 0 to 70 C | 18.1 nA | 28.9 nA | ss_cold, 70 C and ff_hot, 0 C | vthp_dc |
-| IBVP, tt, 27 C | 23.0 nA | | | vthp_dc |
-| V_SG,P, every corner, 0 to 70 C | 775 mV | 974 mV | fs_low, 70 C and ss_cold, 0 C | vthp_dc |
-| Cell current enabled, IBVP included | 58.9 nA | 93.7 nA | ss_cold, 70 C and ff_hot, 0 C | vthp_startup |
-| Supply current with EN_P low | 36 pA | 68 pA | fs_low, 0 C and ss_cold, 70 C | vthp_startup |
-| Time to 5 % of IBVP after EN_P rises | 42 us | 215 us | ff_hot, 70 C and ss_cold, 0 C | vthp_startup |
-| Time to 5 % from the start of a 100 us supply ramp, EN_P high | 110 us | 121 us | | vthp_startup |
-| Time to 5 % after release from a 100 us collapse | 30 us | 183 us | ff_hot, 70 C and ss_cold, 0 C | vthp_recovery |
-| IBVP 380 to 400 us after release, against before | 0.015 % | 0.088 % | | vthp_recovery |
-| Return ratio at 1 Hz | 76.7 dB | 79.2 dB | fs_low, 70 C and ss_cold, 0 C | vthp_loop |
-| Phase margin | 80.1 deg | 88.0 deg | ff_hot, 0 C and ss_cold, 0 C | vthp_loop |
-| Sense current against the sink's | -4.8 % | -2.1 % | fs_low, 0 C and ff_hot, 70 C | vthp_loop |
-| Pull-up current, running | 1.1 pA | 7.9 pA | ss_cold, 0 C and ff_hot, 70 C | vthp_dc |
-| IBVP moved by every NFET at +-40 mV | -0.71 % | +0.68 % | V_SG,P moved by 0.3 mV at most | vthp_dc |
-| IBVP moved by every PFET at delvto = +40 mV | -5.6 % | -4.3 % | fs_low, 70 C and ss_cold, 0 C | vthp_dc |
-| V_SG,P moved by every PFET at delvto = -40 mV | +42.6 mV | +43.9 mV | ss_cold, 0 C and fs_low, 70 C | vthp_dc |
+| IBVP, every corner, 0 to 70 C | 17.7 nA | 28.4 nA | ss_cold, 70 C and ff_hot, 0 C | vthp_dc |
+| V_SG,P, every corner, 0 to 70 C | 774 mV | 974 mV | fs_low, 70 C and ss_cold, 0 C | vthp_dc |
+| IBVP over 1.62 to 1.98 V | 0.071 % | 0.252 % | fs_low, 70 C and ss_cold, 70 C | vthp_dc |
+| V_SG,P over 1.62 to 1.98 V | -0.27 mV | +0.57 mV | fs_low, 70 C and ss_cold, 70 C | vthp_dc |
+| IBVP moved by every NFET at +-40 mV | -0.097 % | +0.040 % | ff_hot, 70 C and ff_hot, 0 C, both at -40 mV | vthp_dc |
+| IBVP moved by every PFET at delvto = +40 mV | -5.7 % | -4.4 % | fs_low, 70 C and ss_cold, 0 C | vthp_dc |
+| V_SG,P moved by every PFET at delvto = -40 mV | +42.7 mV | +43.9 mV | ss_cold, 0 C and fs_low, 70 C | vthp_dc |
+| Pull-up current, running | 1.1 pA | 8.1 pA | ss_cold, 0 C and ff_hot, 70 C | vthp_dc |
+| Cell current enabled, IBVP included | 57.5 nA | 91.9 nA | ss_cold, 70 C and ff_hot, 0 C | vthp_startup |
+| Supply current with EN_P low | 63 pA | 117 pA | fs_low, 0 C and ss_cold, 70 C | vthp_startup |
+| Time to 5 % of IBVP after EN_P rises | 59 us | 88 us | ff_hot, 70 C and ss_cold, 70 C | vthp_startup |
+| Time to 5 % from the start of a 100 us supply ramp, EN_P high | 115 us | 126 us | ff_hot, 70 C and ss_cold, 0 C | vthp_startup |
+| Time to 5 % after release from a 100 us collapse | 41 us | 207 us | ff_hot, 0 C and ss_cold, 0 C | vthp_recovery |
+| IBVP 380 to 400 us after release, against before | 0.014 % | 0.091 % | ff_hot, 70 C and ss_cold, 70 C | vthp_recovery |
+| Return ratio at 1 Hz | 89.0 dB | 92.3 dB | ff_hot, 70 C and ss_cold, 0 C | vthp_loop |
+| Phase margin | 77.8 deg | 86.4 deg | ff_hot, 0 C and ss_cold, 70 C | vthp_loop |
+| Sense current against the sink's | -0.032 % | +0.051 % | fs_low, 0 C and fs_low, 70 C | vthp_loop |
 
-A delvto of -40 mV raises |V_TH,P|, because the pfet's threshold voltage is negative. The sense current sits
-below the sink's because the twin XMT works at the V_DS left under its cascode (0.2 to 0.5 V) and the sink at
-that of g, where DIBL gives the sink more current. The offset changes by 0.15 % at most under a 40 mV PFET
-shift, so it sets the gain of the reading and not its response to the shift.
+IBVP over the supply at ss_cold, 70 C is 0.252 %, just over the cell's aim of 0.25 %. There V_SG,P itself moves
+by 0.57 mV, against 0.23 to 0.27 mV elsewhere.
+
+The PMOS-mode rows were read through the model by `signoff sim benches/blocks.toml pmos_rows --corner C
+--schematic --at temp=0 -j 2` at commit c42f68f, with vthp_ref from its schematic. The table below gives the two
+rows that the cell sets.
+
+| Corner, 0 C | pmos_reading_nfet_shift_mv | pmos_shift_error_mv |
+|---|---|---|
+| tt | -1.45 to +1.40 | -2.08 to +2.17 |
+| ss_cold | -1.85 to +1.48 | -3.64 to +1.00 |
+| fs_low | -1.94 to +1.32 | -3.63 to +1.19 |
+
+A delvto of -40 mV raises |V_TH,P|, because the pfet's threshold voltage is negative. The sense current is
+within 0.06 % of the sink's, because the sink and its twin sit at the same drain voltage.
 
 The corners that set the headroom and the highest current were run in transient with every PFET of the cell
 shifted, through the benches' parameter dvtp (`--at dvtp=D`, added to each device's own delvto). The table below
-gives them, from the same commits and commands.
+gives them, from the same commit and commands.
 
 | Case | IBVP | V_SG,P | Cell current | EN_P low | Start-up | Recovery | Phase margin |
 |---|---|---|---|---|---|---|---|
-| ss_cold, 0 C, delvto -40 mV | 21.9 nA | 1016 mV | 71.9 nA | 64 pA | 44 us | 171 us | 87.9 deg |
-| fs_low, 70 C, delvto -40 mV | 20.8 nA | 819 mV | 67.5 nA | 41 pA | 55 us | 53 us | 85.2 deg |
-| ff_hot, 0 C, delvto -40 mV | 30.1 nA | 1010 mV | 97.8 nA | 40 pA | 75 us | 57 us | 79.7 deg |
-| ff_hot, 70 C, delvto -40 mV | 26.0 nA | 861 mV | 84.1 nA | 51 pA | 44 us | 38 us | 81.6 deg |
-| ff_hot, 0 C, delvto +40 mV | 27.6 nA | 925 mV | 89.6 nA | 40 pA | 57 us | 64 us | 80.5 deg |
-| ff_hot, 70 C, delvto +40 mV | 23.3 nA | 773 mV | 75.4 nA | 52 pA | 37 us | 28 us | 87.3 deg |
+| ss_cold, 0 C, delvto -40 mV | 22.0 nA | 1017 mV | 71.3 nA | 109 pA | 64 us | 60 us | 85.7 deg |
+| fs_low, 70 C, delvto -40 mV | 20.4 nA | 818 mV | 66.0 nA | 72 pA | 78 us | 62 us | 83.1 deg |
+| ff_hot, 0 C, delvto -40 mV | 29.7 nA | 1010 mV | 96.0 nA | 66 pA | 78 us | 50 us | 77.3 deg |
+| ff_hot, 70 C, delvto -40 mV | 25.2 nA | 859 mV | 81.6 nA | 82 pA | 58 us | 45 us | 80.2 deg |
+| ff_hot, 0 C, delvto +40 mV | 27.2 nA | 925 mV | 87.9 nA | 67 pA | 67 us | 81 us | 78.3 deg |
+| ff_hot, 70 C, delvto +40 mV | 22.6 nA | 771 mV | 73.1 nA | 83 pA | 59 us | 34 us | 86.6 deg |
 
 Start-up is the time to 5 % of IBVP after EN_P rises (vthp_startup, settle_us), recovery the time to 5 % after
 release from the collapse (vthp_recovery, recover_us), and V_SG,P is read by vthp_loop. In every case IBVP after
 the collapse is within 0.08 % of its value before it. The highest current is reached with |V_TH,P| raised at
-ff_hot, 0 C, where the cell draws 97.8 nA against its 100 nA. The opposite shift (delvto +40 mV) lowers the
+ff_hot, 0 C, where the cell draws 96.0 nA against its 100 nA. The opposite shift (delvto +40 mV) lowers the
 current at ff_hot.
 
 ## 2. Pins

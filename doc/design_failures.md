@@ -454,6 +454,27 @@ at 0.68 V at fs_low, 70 C with delvto +40 mV and at 0.98 V at ss_cold, 0 C with 
 moves IBVP by -5.6 % for -44.1 mV of V_SG,P at fs_low, 70 C (vthp_dc at commit cc5729d). The lvt diode's error had partly covered the twin's DIBL deficit, so the sense current now reads 2.1 to
 4.8 % below the sink's (vthp_loop, sense_sink_pct).
 
+**The copies, not V_SG,P, followed the supply and the NFET threshold.** Before commit c42f68f, vthp_dc at tt,
+0 C read IBVP 0.97 % higher at 1.98 V than at 1.62 V and 0.62 % lower with every NFET at +40 mV, while V_SG,P
+moved by 0.03 mV and 0.25 mV. The sense device's own V_SD therefore did not matter, because the loop divides its
+error by V_SG,P / n U_T. The operating points, printed from the deck that `signoff sim` wrote, showed three
+ratios that moved. XPH over XPQ grew from 1.004 to 1.011 from 1.62 to 1.98 V, because XPH sat at VDDA - V(H)
+and XPQ at its own V_SG. IBVP over the sense current grew from 1.013 to 1.018, because the output's lower
+devices sat at 76 to 79 mV against 68 mV under the sense diode, about 3 U_T at 0 C, where their current still
+follows V_DS. The twin XMT sat one lvt V_GS under the sink's drain, which an NFET shift moved. The sink now has
+the twin's cascode, XPQ and XPH are self-cascoded, and the lvt self-cascodes have a larger W/L.
+
+**A W/L ratio of 24 in the lvt self-cascodes left IBVP 0.49 % over the supply range.** With only the sink's
+cascode and the PMOS self-cascode in place, vthp_dc at tt, 0 C read 0.49 % from 1.62 to 1.98 V and 0.10 % for
+the NFET shift. IBVP also rose from 24.4 to 25.5 nA, because the twin's DIBL deficit was gone, so R_VP was made
+75 units to keep the ff_hot, 0 C total with delvto -40 mV under 100 nA.
+
+**Cascodes of W/L 6 at L = 1 um slowed start-up to 320 us at ss_cold, 0 C.** These (w = 6 um) held IBVP within
+0.18 % over the supply at tt, 0 C, but 21 of them load d with several times the gate area, and vthp_startup read
+settle_us = 319.5 against 300. At w = 2.1 um, L = 0.35 um start-up took 56 us, but the short cascodes' DIBL
+moved IBVP by 0.45 % over the supply, and w = 3 um, L = 0.5 um gave 0.28 %. The cascodes are w = 5 um,
+L = 0.5 um, W/L 160 times the lower unit.
+
 **A shift loop that wrote $p[delvto] crashed ngspice.** ngspice takes `$p[...]` as an index into the control
 variable p and exited with a segmentation fault before the first analysis. The decks write the model name as
 `{$p}`, as vthp_dc does.
