@@ -456,5 +456,5 @@ same form. Covers that belong to parts not built yet are listed in ``signoff/pen
      - medium
      - The mode rows are cheap benches, and the budget is shown in a CI log first.
      - ``.ci/run`` prints the CPU time, which misses 9000 s before the modes land (``ci_cpu_time`` in
-       ``signoff/pending``). Drawn into bias_core, vthp_ref's 72 resistor units would make each time point of
+       ``signoff/pending``). Drawn into bias_core, vthp_ref's 75 resistor units would make each time point of
        the monitor about 1.8 times as costly (``doc/ci_budget.md`` section 6).

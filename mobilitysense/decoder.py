@@ -26,7 +26,7 @@ BOLTZMANN_OVER_Q = 8.617333262e-5
 K_RATIO = 8.0
 R_V_UNITS = 33
 R_P_UNITS = 5
-R_VP_UNITS = 72
+R_VP_UNITS = 75
 
 # V(R_P) / U_T of the beta multiplier. The kit's model leaves part of the slope
 # factor in it, so it is 1.19 ln K rather than ln K (refs_dc at tt, 27 C).

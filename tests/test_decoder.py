@@ -147,7 +147,7 @@ def test_resolution_per_count():
 
 HZ_PER_AMP = 93.0e3 / 25e-9
 UNITS_P = 5
-UNITS_VP = 72
+UNITS_VP = 75
 VR_OVER_UT = 2.470
 N_P = 2.23
 VSG_0C = 0.9726
@@ -200,7 +200,7 @@ def test_pmos_shift_known(temp_c, shift_mv):
 
 
 @pytest.mark.parametrize("name, value", [("SLOPE_N_P", decoder.SLOPE_N), ("SLOPE_N_P", 1.0),
-                                         ("R_VP_UNITS", 71), ("R_VP_UNITS", decoder.R_V_UNITS)])
+                                         ("R_VP_UNITS", 74), ("R_VP_UNITS", decoder.R_V_UNITS)])
 def test_pmos_known_answer_sees_a_wrong_constant(monkeypatch, name, value):
     monkeypatch.setattr(decoder, name, value)
     assert max(abs(pmos_error_mv(temp_c, shift)) for temp_c in (0.0, 70.0) for shift in (40.0, -40.0)) > 0.3

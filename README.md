@@ -33,7 +33,7 @@ The blocks are listed in the following table.
 | Mirror bank | `cells/mirror_bank.spice` | cascoded PMOS copies, enable on the cascode gates; drawn by `layout/mirror_bank.py` |
 | Relaxation oscillator | `cells/relax_osc.spice` | 0.52 pF MIM ramp to VREF through an NMOS-and-MIM filter, comparator biased from its own channel; drawn once by `layout/relax_osc.py` and placed twice |
 | Output buffer | `cells/out_buffer.spice` | first stage tripping at an NMOS V_GS with its pull-up switched off through the pulse, then inverters; drawn by `layout/out_buffer.py` |
-| PMOS threshold reference | `cells/vthp_ref.spice` | V_SG/R source on a pfet_01v8, I_VP = V_SG,P / R_VP, R_VP = 72 units, enabled by EN_P, with its own start-up; on the schematic, not yet in bias_core or the analog top |
+| PMOS threshold reference | `cells/vthp_ref.spice` | V_SG/R source on a pfet_01v8, I_VP = V_SG,P / R_VP, R_VP = 75 units, enabled by EN_P, with its own start-up; on the schematic, not yet in bias_core or the analog top |
 | Conversion control | `rtl/mobilitysense_ctrl.sv` | warm-up, 2^N-cycle window, hold registers, done, and the threshold channel's mode (MODE, mode_p, mode_out) |
 | Decoder and trim | `mobilitysense/decoder.py` | temperature from the PTAT code, NMOS or PMOS threshold shift from the code ratio, each mode with its own trim |
 | Model | `mobilitysense/model.py` | references, channels, codes, trim and noise from block figures at the same corner |

@@ -127,7 +127,7 @@ temperatures of a corner, which the sign-off's benches do not allow today.
 ## 6. Cost of the PMOS reference's resistor
 
 The PMOS threshold reference was planned with R_VP of about 36 MOhm, 68 units of the core's unit resistor, and
-vthp_ref has 72 (`cells/vthp_ref.spice`). Once the reference is drawn into bias_core, every unit is simulated in
+vthp_ref has 75 (`cells/vthp_ref.spice`). Once the reference is drawn into bias_core, every unit is simulated in
 every whole-monitor run, enabled or not. The conversion deck of the clean-clone CI of d382fd9 at
 tt was run for its first 300 us under the sign-off's .spiceinit, once as it is and once with 68 units in
 series from VDDA to a node held by an off NMOS, as a disabled R_VP would sit. The table below gives both.
@@ -138,4 +138,4 @@ series from VDDA to a node held by an off NMOS, as a disabled R_VP would sit. Th
 | the same with 68 more units | 5425 | 18323 | 90.1 s |
 
 The time points stay the same, and each costs 75 % more, so with R_VP drawn as 68 units every transient of the
-monitor would take about 1.75 times as long, and with 72 units about 1.8 times. Fewer and longer strips would cost in proportion to their number.
+monitor would take about 1.75 times as long, and with 75 units about 1.8 times. Fewer and longer strips would cost in proportion to their number.

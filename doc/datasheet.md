@@ -23,7 +23,7 @@ The monitor is made of the blocks in the table below.
 | Mirror bank (drawn) | `cells/mirror_bank.spice`, `layout/mirror_bank.py` | cascoded lvt PMOS copies for both ramps and both comparators, enable on the cascode gates |
 | Relaxation oscillator (drawn) | `cells/relax_osc.spice`, `layout/relax_osc.py` | MIM ramp, comparator biased from its own channel, latch and reset, local VREF filter |
 | Output buffer (drawn) | `cells/out_buffer.spice`, `layout/out_buffer.py` | first stage tripping at an NMOS V_GS, its pull-up off through the pulse, inverters into the logic |
-| PMOS threshold reference (schematic) | `cells/vthp_ref.spice` | I_VP = V_SG,P / R_VP (R_VP = 72 units) on a pfet_01v8 of W/L 4/3, enabled by EN_P, with its own start-up. Not yet in bias_core |
+| PMOS threshold reference (schematic) | `cells/vthp_ref.spice` | I_VP = V_SG,P / R_VP (R_VP = 75 units) on a pfet_01v8 of W/L 4/3, enabled by EN_P, with its own start-up. Not yet in bias_core |
 | Analog top | `cells/mobilitysense.spice` | the blocks above with the wire loads between them (`doc/floorplan.md`) |
 | Conversion control | `rtl/mobilitysense_ctrl.sv` | warm-up, window, oscillator-domain counters and hold registers, done |
 | Decoder and trim | `mobilitysense/decoder.py` | temperature and threshold shift from the two codes |
@@ -242,11 +242,11 @@ PTAT readings. A reading is decoded as follows:
 A code of 0 (stopped oscillator) or 4095 (saturated) is rejected by the decoder.
 
 In PMOS mode the threshold oscillator runs from I_VP = V_SG,P / R_VP, where V_SG,P is the source-gate voltage of
-vthp_ref's sense device (a standard-Vt pfet_01v8, W/L = 4/3 um, one finger) and R_VP is 72 units. The temperature
+vthp_ref's sense device (a standard-Vt pfet_01v8, W/L = 4/3 um, one finger) and R_VP is 75 units. The temperature
 is still read from f_P. PMOS mode has a trim of its own, with both codes read in PMOS mode at 10 and 60 C, 1.8 V.
 A PMOS-mode reading is decoded by steps 1 and 2 above, followed by these:
 
-3. V_SG,P = (f_VP / f_P) (R_VP / R_P) 2.470 U_T, with R_VP / R_P = 72 / 5.
+3. V_SG,P = (f_VP / f_P) (R_VP / R_P) 2.470 U_T, with R_VP / R_P = 75 / 5.
 4. The PMOS threshold shift is (V_SG,P - L_P(T)) - 2.23 U_T ln(V_SG,P / L_P(T)), where L_P(T) is the straight
    line through the V_SG,P values found at the two PMOS trim points and 2.23 is the PMOS slope factor n_p.
 
@@ -297,7 +297,7 @@ temperatures. Its transistor runs take a 25 ns step and a relative tolerance of 
 50 ns and 1e-3, because the agreement allows only 0.5 C (`doc/ci_budget.md`). The model's own records (`make model-records`) run the blocks from 0 to 70 C in 10 C steps at
 each corner and supply, and read the model in 1 C steps. The model has no start-up figure.
 
-In PMOS mode the reference gives I_VP = V_SG,P(T) / R_VP(T), with R_VP the card's 72 units, coefficient
+In PMOS mode the reference gives I_VP = V_SG,P(T) / R_VP(T), with R_VP the card's 75 units, coefficient
 included, and the threshold oscillator runs from I_VP. V_SG,P is rebuilt from vthp_ref's output current at each
 simulated temperature and taken on straight lines between them, as V_GS is. The threshold oscillator keeps the
 mirror ratio, trip offset and delay share of its NMOS-mode block runs, because the same bank copies and
