@@ -450,7 +450,9 @@ same form. Covers that belong to parts not built yet are listed in ``signoff/pen
        reads dV_SG,P / dT = -2.03 mV/K at every corner, steeper than the plan's 1.5 mV/K, so the sensitivity
        is 5.8 mV/K rather than 5.3 mV/K and 1.0 C costs 5.8 mV of the 10 mV limit.
      - ``tests/test_decoder.py`` checks the decoder's response to a temperature error against the expression,
-       and ``benches/refs_p_dc.sp`` gives the slope (datasheet section 6). The row itself is not built.
+       and ``benches/refs_p_dc.sp`` gives the slope (datasheet section 6). ``benches/pmos_rows.py`` prints the
+       decoded temperature beside each PMOS reading outside CI (datasheet section 1.1). The row is not in the
+       sign-off yet.
    * - H5
      - The CPU budget does not hold the mode rows.
      - medium

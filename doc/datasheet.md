@@ -90,14 +90,15 @@ IBVP over the supply at ss_cold, 70 C is 0.252 %, just over the cell's aim of 0.
 by 0.57 mV, against 0.23 to 0.27 mV elsewhere.
 
 The PMOS-mode rows were read through the model by `signoff sim benches/blocks.toml pmos_rows --corner C
---schematic --at temp=0 -j 2` at commit c42f68f, with vthp_ref from its schematic. The table below gives the two
-rows that the cell sets.
+--schematic --at temp=0 -j 2` at commit 4605609, whose decoder takes R_VP as the cell's 75 units, with vthp_ref
+from its schematic. The table below gives every figure of the bench at the three points that it ran, each as its
+-40 mV and +40 mV cases.
 
-| Corner, 0 C | pmos_reading_nfet_shift_mv | pmos_shift_error_mv |
-|---|---|---|
-| tt | -1.45 to +1.40 | -2.08 to +2.17 |
-| ss_cold | -1.85 to +1.48 | -3.64 to +1.00 |
-| fs_low | -1.94 to +1.32 | -3.63 to +1.19 |
+| Corner, 0 C | pmos_shift_error_mv | pmos_reading_nfet_shift_mv | pmos_temp_error_c | nmos_reading_pfet_shift_mv |
+|---|---|---|---|---|
+| tt | -0.40 to +0.49 | -1.51 to +1.47 | -0.05 to +0.14 | -0.36 to +0.33 |
+| ss_cold | -2.03 to -0.73 | -1.93 to +1.55 | -0.26 to +0.03 | -0.49 to +0.44 |
+| fs_low | -2.01 to -0.54 | -2.02 to +1.37 | -0.23 to +0.06 | -0.53 to +0.59 |
 
 A delvto of -40 mV raises |V_TH,P|, because the pfet's threshold voltage is negative. The sense current is
 within 0.06 % of the sink's, because the sink and its twin sit at the same drain voltage.
