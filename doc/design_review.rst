@@ -396,7 +396,7 @@ table below lists the findings in the same form.
        trim rows run at a 50 ns step, chosen from a comparison of trimmed figures at 25 and 50 ns.
      - ``.ci/run`` prints the CPU time of the whole run beside its wall time, and ``doc/ci_budget.md`` holds
        the comparison and the budget.
-       The clean-clone CI of d382fd9 printed 34108 s of CPU, so ``ci_cpu_time`` stays in ``signoff/pending``.
+       The clean-clone CI of 1b4cb17 printed 37911 s of CPU, so ``ci_cpu_time`` stays in ``signoff/pending``.
    * - G5
      - The F1 row said that the supply shift at fs_low was 1.79 C and pending, while the landed run read 0.68 C
        at worst.

@@ -186,14 +186,14 @@ temperature that the condition names.
 | Larger code at N = 10 | 1056 |  | 1928 | count | every corner, supply and shift | X |
 | Code against the periods of the same run |  |  | 0.87 | count | every corner, N = 4 | X |
 | First done after a 100 us supply ramp |  | 1.175 | 1.5 (limit) | ms | N = 4, start held high | X |
-| First codes against their final value |  |  | 1.69 | % | every corner, 0 and 70 C, N = 4 | X |
+| First codes against their final value |  |  | 1.77 | % | every corner, 0 and 70 C, N = 4 | X |
 | Reference start-up to 5 % |  |  | 166.5 | us | every corner, 0 and 70 C | X |
 | PTAT loop return ratio at DC |  |  | 0.337 |  | every corner | X |
 | Threshold loop phase margin | 70.3 |  |  | deg | every corner | X |
 | Temperature resolution per count | 0.128 | | 4.06 | C | tt, 1.8 V, 27 C, N = 10 and 4 | M |
 | Temperature noise, rms | 0.066 | | 0.144 | C | tt, 1.8 V, 27 C, N = 10 and 4 | E |
-| Conversion control, core area |  | 12212 |  | um2 | sky130_fd_sc_hd, 534 cells | flow |
-| Conversion control, worst slack | 0.157 |  |  | ns | hold, fast corner, 5 % derate | flow |
+| Conversion control, core area |  | 12262 |  | um2 | sky130_fd_sc_hd, 533 cells | flow |
+| Conversion control, worst slack | 0.106 |  |  | ns | hold, fast corner, 5 % derate | flow |
 | Analog top, placed |  | 248 x 136 |  | um | four drawn cells | layout |
 
 ## 5. Conversion sequence
@@ -404,10 +404,10 @@ The figures above come from the runs in the table below.
 
 | Source | Run |
 |---|---|
-| X, the model's agreement (tt), the mismatch spread at tt, the start-up table, the logic and the flow | `.ci/run` on a clean clone of commit d382fd9, 2026-12-23 (README, section 4) |
+| X, the model's agreement (tt), the mismatch spread at tt, the start-up table, the logic and the flow | `.ci/run` on a clean clone of commit 1b4cb17, 2026-12-23 (README, section 4) |
 | M, the errors in 1 C steps, the resolution, and E, the noise | `make model-records` on the tree of commit 64ba676, whose oscillators, bank and start-ups are those before the changes below |
 | M, the mismatch spread at every corner | `make mismatch-corners` on commit 58b31ad, whose mismatch bench is that of be10afb (`doc/records/mismatch_corners.csv`) |
-| Curves | `doc/plots.py` on the sign-off run of commit d382fd9 for the transistor points and the model records above for the lines |
+| Curves | `doc/plots.py` on the sign-off run of commit 1b4cb17 for the transistor points and the model records above for the lines |
 
 Since the model records were made, both references gained a start-up that senses their running current, the
 comparator's load and second stage became identical lvt units, and the mirror bank's output cascode gates are
