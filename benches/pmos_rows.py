@@ -79,11 +79,7 @@ class VthpRun:
 
 def design_devices(text, kind):
     """ngspice paths of the kind's devices below the top level; the bench's own switches stay put."""
-    found = netlist.devices(text, kind.models)
-    count = netlist.device_count(text, kind.models)
-    if len(found) != count:
-        raise netlist.NetlistError(f"{len(found)} {kind.label} found by the hierarchy walk, but the netlist holds {count}")
-    paths = [path for path, parent, _ in found if parent]
+    paths = [path for path, parent, _ in shift.checked_devices(text, kind) if parent]
     if not paths:
         raise netlist.NetlistError(f"no {kind.label} below the top level to shift")
     return paths

@@ -52,16 +52,22 @@ def alter_lines(paths, shift, kind=NMOS):
     return lines + [f"let {kind.counter} = {len(paths)}"]
 
 
+def checked_devices(text, kind=NMOS):
+    """(path, parent, model) of every device of the kind, once the hierarchy walk agrees with a line count."""
+    found = netlist.devices(text, kind.models)
+    count = netlist.device_count(text, kind.models)
+    if len(found) != count:
+        raise netlist.NetlistError(f"{len(found)} {kind.label} found by the hierarchy walk,"
+                                   f" but the netlist holds {count}")
+    return found
+
+
 def write_script(deck, cells, folder, shift, kind=NMOS):
     """Write the shift script for a deck and return the devices it moves."""
     path = Path(folder) / SCRIPT
     path.unlink(missing_ok=True)
     text = Path(cells).read_text() + "\n" + rails.read_deck(deck)
-    paths = netlist.device_paths(text, kind.models)
-    count = netlist.device_count(text, kind.models)
-    if len(paths) != count:
-        raise netlist.NetlistError(f"{len(paths)} {kind.label} found by the hierarchy walk,"
-                                   f" but the netlist holds {count}")
+    paths = [found for found, _, _ in checked_devices(text, kind)]
     path.write_text("\n".join(["*ng_script", *alter_lines(paths, shift, kind)]) + "\n")
     return paths
 
