@@ -460,3 +460,9 @@ same form. Covers that belong to parts not built yet are listed in ``signoff/pen
      - ``.ci/run`` prints the CPU time, which misses 9000 s before the modes land (``ci_cpu_time`` in
        ``signoff/pending``). Drawn into bias_core, vthp_ref's 75 resistor units would make each time point of
        the monitor about 1.8 times as costly (``doc/ci_budget.md`` section 6).
+   * - H6
+     - vthp_ref's IBVP swings between near zero and microamperes after EN_P rises at tt, 70 C and ff_hot, 0 C;
+       the block benches' 1 us step cap hides it.
+     - high
+     - Not found yet.
+     - Open: vthp_ref_rows in ``signoff/pending``, datasheet section 1.1.

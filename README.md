@@ -39,11 +39,12 @@ The blocks are listed in the following table.
 | Model | `mobilitysense/model.py` | references, channels, codes, trim and noise from block figures at the same corner |
 | Logic flow | `flow/`, `benches/flow_bench.py` | Yosys and OpenROAD's stock flow on sky130hd at the slow and fast corners |
 
-The PMOS threshold mode is partly built. The conversion control samples MODE and drives mode_p, the decoder
-and the model read the PMOS channel, and vthp_ref meets its start-up, loop and recovery targets on the schematic
-in its block benches (`make blocks`). It is not yet drawn into bias_core, the mirror bank has no IBV and IBVP
-selection, and the analog top has no MODE_P, so every conversion runs in NMOS mode and the mode's rows are in
-`signoff/pending`.
+The PMOS threshold mode is partly built. The conversion control samples MODE and drives mode_p, and the decoder
+and the model read the PMOS channel. vthp_ref is a schematic with its own block benches (`make blocks`), and it
+does not yet settle after EN_P rises at every corner: at tt, 70 C and at ff_hot, 0 C its output swings between
+near zero and microamperes (datasheet section 1.1). It is not yet drawn into bias_core, the mirror bank has no
+IBV and IBVP selection, and the analog top has no MODE_P, so every conversion runs in NMOS mode and the mode's
+rows are in `signoff/pending`.
 
 With EN low the oscillator and buffer outputs are clamped to VSSA, so the monitor draws only the bias core's
 current between conversions. EN may also be held high through the supply ramp, and both oscillators then start

@@ -8,10 +8,16 @@ each into a relaxation oscillator, whose 0.52 pF MIM ramp is reset to ground eac
 VREF = 0.5 V. The conversion control counts both oscillators over 2^N cycles of a 32.768 kHz clock, and the
 decoder turns the two codes into die temperature and threshold shift after a two-point trim.
 
-Every figure below names its source: **X** is a transistor simulation with every analog block drawn and
-extracted by Magic and the wires between the blocks estimated from the floorplan, **M** is the model, fed by block
+Every figure below names its source: **X** is a transistor simulation with every analog block drawn and extracted
+by Magic and the wires between the blocks estimated from the floorplan, **M** is the model, fed by block
 simulations at the same corner, and **E** is an estimate from ngspice's .noise, which has no periodic noise
-analysis. The runs are named in section 11.
+analysis. The runs are named in section 11. ngspice drops the body temperature coefficient of res_xhigh_po, so a
+unit reads the same at every temperature. Every transistor run behind a temperature or threshold-shift figure, in
+the trim, model and mismatch benches, restores the card's coefficient through the sheet-resistance parameter and
+checks one unit against the card, and a simulation without it does not reproduce those figures: run with the kit as
+ngspice reads it, trimmed at 10 and 60 C and decoded by section 6, the monitor misses the supply-shift and
+threshold-shift rows. The other transistor benches (conversion, start-up, power-up, loop and comparator trip) and
+the block benches of `benches/blocks.toml` run the resistor as ngspice reads it.
 
 ## 1. Blocks
 
@@ -57,14 +63,28 @@ supply does. R_VP is 75 units. A 0.2 pF MIM capacitor from H to g compensates th
 lvt NMOS copy of the sense diode, whose cascodes (W/L 160 times the lower unit) hold the lower devices near
 5 U_T, so IBVP does not follow its own drain voltage. With EN_P low, H and the kick gate are held at VSSA and the
 pull-up is switched off. The start-up's pull-up draws its current from g through R_VP and is gated by the sink's
-gate line, so it lifts kg while g sits near VDDA, and the kick feeds H from g. The cell is met on the schematic
-only, and is still to be drawn into bias_core.
+gate line, so it lifts kg while g sits near VDDA, and the kick feeds H from g. The cell is a schematic only, and
+is still to be drawn into bias_core.
+
+The cell does not yet settle after EN_P rises at every corner. At tt, 70 C and at ff_hot, 0 C, IBVP does not settle after EN_P
+rises once the transient step is capped well below the 1 us of the block benches: it swings without end between
+near zero and microamperes, the start-up's kick and a state with microamperes in XMP taking turns. The swing
+stays as the step shrinks, under gear and under the trapezoidal rule, and every res_xhigh_po node of the cell
+stays within the rails, so it is the circuit's own and not a false solution of the resistor model. Started from
+its operating point with EN_P low, the cell also swings at ss with the highest supply over part of the
+temperature range. The 1 us step cap of the block benches damps the swing and hides it, and every transient
+figure of this section comes from that cap. At the finer step, the six other points of the first table (ss_cold
+and fs_low at 0 and 70 C, tt at 0 C, ff_hot at 70 C) settle after EN_P rises. The return ratio and phase margin
+are small-signal figures at the operating point and do not show the swing.
 
 Every figure below comes from the schematic, made by `signoff sim benches/blocks.toml BENCH --corner C
 --schematic --at temp=T` with the bench named in the table, at tt, ss_cold, ff_hot and fs_low, 0 and 70 C, at
 commit c42f68f. The ngspice resistor has no temperature coefficient, so the spread over temperature is that of
 V_SG,P alone. The supply figures are read by vthp_dc in one DC sweep from 1.62 to 1.98 V at the corner's
-temperature, and are the change of IBVP from the 1.62 V to the 1.98 V point, relative to 1.8 V.
+temperature, and are the change of IBVP from the 1.62 V to the 1.98 V point, relative to 1.8 V. The rows from
+vthp_startup and vthp_recovery are transient figures of the benches' 1 us step cap, and their ranges leave out
+tt, 70 C and ff_hot, 0 C, where IBVP does not settle at a finer step. Where a range's end lay at one of those two
+points, it is withdrawn.
 
 | Figure | Min | Max | Where | Bench |
 |---|---|---|---|---|
@@ -76,11 +96,11 @@ temperature, and are the change of IBVP from the 1.62 V to the 1.98 V point, rel
 | IBVP moved by every PFET at delvto = +40 mV | -5.7 % | -4.4 % | fs_low, 70 C and ss_cold, 0 C | vthp_dc |
 | V_SG,P moved by every PFET at delvto = -40 mV | +42.7 mV | +43.9 mV | ss_cold, 0 C and fs_low, 70 C | vthp_dc |
 | Pull-up current, running | 1.1 pA | 8.1 pA | ss_cold, 0 C and ff_hot, 70 C | vthp_dc |
-| Cell current enabled, IBVP included | 57.5 nA | 91.9 nA | ss_cold, 70 C and ff_hot, 0 C | vthp_startup |
+| Cell current enabled, IBVP included | 57.5 nA | withdrawn | ss_cold, 70 C; the maximum lay at ff_hot, 0 C | vthp_startup |
 | Supply current with EN_P low | 63 pA | 117 pA | fs_low, 0 C and ss_cold, 70 C | vthp_startup |
 | Time to 5 % of IBVP after EN_P rises | 59 us | 88 us | ff_hot, 70 C and ss_cold, 70 C | vthp_startup |
 | Time to 5 % from the start of a 100 us supply ramp, EN_P high | 115 us | 126 us | ff_hot, 70 C and ss_cold, 0 C | vthp_startup |
-| Time to 5 % after release from a 100 us collapse | 41 us | 207 us | ff_hot, 0 C and ss_cold, 0 C | vthp_recovery |
+| Time to 5 % after release from a 100 us collapse | withdrawn | 207 us | ss_cold, 0 C; the minimum lay at ff_hot, 0 C | vthp_recovery |
 | IBVP 380 to 400 us after release, against before | 0.014 % | 0.091 % | ff_hot, 70 C and ss_cold, 70 C | vthp_recovery |
 | Return ratio at 1 Hz | 89.0 dB | 92.3 dB | ff_hot, 70 C and ss_cold, 0 C | vthp_loop |
 | Phase margin | 77.8 deg | 86.4 deg | ff_hot, 0 C and ss_cold, 70 C | vthp_loop |
@@ -105,22 +125,25 @@ within 0.06 % of the sink's, because the sink and its twin sit at the same drain
 
 The corners that set the headroom and the highest current were run in transient with every PFET of the cell
 shifted, through the benches' parameter dvtp (`--at dvtp=D`, added to each device's own delvto). The table below
-gives them, from the same commit and commands.
+gives them, from the same commit and commands. Its cell current, EN_P-low, start-up and recovery columns are
+figures of the benches' 1 us step cap, and at ff_hot, 0 C, where IBVP does not settle at a finer step, the cell
+current, start-up and recovery are withdrawn.
 
 | Case | IBVP | V_SG,P | Cell current | EN_P low | Start-up | Recovery | Phase margin |
 |---|---|---|---|---|---|---|---|
 | ss_cold, 0 C, delvto -40 mV | 22.0 nA | 1017 mV | 71.3 nA | 109 pA | 64 us | 60 us | 85.7 deg |
 | fs_low, 70 C, delvto -40 mV | 20.4 nA | 818 mV | 66.0 nA | 72 pA | 78 us | 62 us | 83.1 deg |
-| ff_hot, 0 C, delvto -40 mV | 29.7 nA | 1010 mV | 96.0 nA | 66 pA | 78 us | 50 us | 77.3 deg |
+| ff_hot, 0 C, delvto -40 mV | 29.7 nA | 1010 mV | withdrawn | 66 pA | withdrawn | withdrawn | 77.3 deg |
 | ff_hot, 70 C, delvto -40 mV | 25.2 nA | 859 mV | 81.6 nA | 82 pA | 58 us | 45 us | 80.2 deg |
-| ff_hot, 0 C, delvto +40 mV | 27.2 nA | 925 mV | 87.9 nA | 67 pA | 67 us | 81 us | 78.3 deg |
+| ff_hot, 0 C, delvto +40 mV | 27.2 nA | 925 mV | withdrawn | 67 pA | withdrawn | withdrawn | 78.3 deg |
 | ff_hot, 70 C, delvto +40 mV | 22.6 nA | 771 mV | 73.1 nA | 83 pA | 59 us | 34 us | 86.6 deg |
 
 Start-up is the time to 5 % of IBVP after EN_P rises (vthp_startup, settle_us), recovery the time to 5 % after
-release from the collapse (vthp_recovery, recover_us), and V_SG,P is read by vthp_loop. In every case IBVP after
-the collapse is within 0.08 % of its value before it. The highest current is reached with |V_TH,P| raised at
-ff_hot, 0 C, where the cell draws 96.0 nA against its 100 nA. The opposite shift (delvto +40 mV) lowers the
-current at ff_hot.
+release from the collapse (vthp_recovery, recover_us), and V_SG,P is read by vthp_loop. In the four cases away
+from ff_hot, 0 C, IBVP after the collapse is within 0.08 % of its value before it. The highest cell current of
+the cases was read with |V_TH,P| raised at ff_hot, 0 C, where IBVP does not settle at a finer step, so the
+cell's highest current against its 100 nA is not known. At ff_hot, 70 C, the opposite shift (delvto +40 mV) draws less than delvto
+-40 mV.
 
 ## 2. Pins
 
@@ -231,8 +254,10 @@ a conversion, that conversion completes and en falls after its done.
 
 The PTAT oscillator runs at f_P = a (T + b) / r(T), with T in kelvin and r(T) the card's temperature curve of
 the res_xhigh_po body relative to 25 C, r(T) = 1 + tc1 (T - 25 C) + 2.7e-6 (T - 25 C)^2 with
-tc1 = -1.47e-3 - 5e-7 R_sheet. The trim reads both codes at 10 and 60 C, 1.8 V, and finds a and b from the two
-PTAT readings. A reading is decoded as follows:
+tc1 = -1.47e-3 - 5e-7 R_sheet. The decoder takes R_sheet as the card's nominal 2000 ohm/sq whatever the die,
+because it does not know the die's sheet value: at ss_cold and ff_hot, whose resistor corners are high and low,
+the transistors run with 2300 and 1700 ohm/sq and are still decoded with 2000. The trim reads both codes at 10
+and 60 C, 1.8 V, and finds a and b from the two PTAT readings. A reading is decoded as follows:
 
 1. f = code x 32768 / 2^N, times 2 at N = 10.
 2. T solves a (T + b) = f_P r(T), by Newton steps from the straight-line guess.
@@ -422,8 +447,9 @@ benches. The routed logic has had
 the router's own check and the flow's antenna check, but no DRC or LVS of its own and no gate-level simulation.
 
 The PMOS threshold mode is not yet usable on silicon. The conversion control, the decoder and the model handle
-it, and vthp_ref is designed on the schematic (section 1.1), but vthp_ref is not drawn into bias_core, the mirror
-bank has no selection of IBV or IBVP, and the analog top has no MODE_P pin, so every conversion runs in NMOS mode
-whatever MODE says. mode_out still reports the mode sampled, so MODE must be held at 0 until the mode is
-complete. The PMOS-mode rows are read outside CI by `benches/pmos_rows.py`, through the model from
-schematic block runs, and are listed with their figures in `signoff/pending`.
+it, and vthp_ref is designed on the schematic (section 1.1), but it does not yet settle after EN_P rises at every
+corner. vthp_ref is not drawn into bias_core, the mirror bank has no selection of IBV or IBVP, and the analog top
+has no MODE_P pin, so every conversion runs in NMOS mode whatever MODE says. mode_out still reports the mode
+sampled, so MODE must be held at 0 until the mode is complete. The PMOS-mode rows are read outside CI by
+`benches/pmos_rows.py`, through the model from schematic block runs, and are listed with their figures in
+`signoff/pending`.

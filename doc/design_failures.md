@@ -482,3 +482,11 @@ variable p and exited with a segmentation fault before the first analysis. The d
 **A recovery time measured through a `let` with `>` was voided.** ngspice's control language takes `>` as output
 redirection, so the error vector was never made and the measure failed. The comparison is written with `gt` and
 `le`.
+
+**IBVP swings without end after EN_P rises at tt, 70 C and ff_hot, 0 C.** With the transient step capped well
+below the block benches' 1 us, IBVP swings between near zero and microamperes, the start-up's kick and a state
+with microamperes in XMP taking turns, under gear and under the trapezoidal rule alike, with every res_xhigh_po
+node within the rails. The benches' 1 us cap damps the swing, so vthp_startup and vthp_recovery passed there.
+Cause: not yet found beyond those two states taking turns. Fix: none yet. The cell's start-up is open in
+`signoff/pending` (vthp_ref_rows), and the transient figures at those two points are withdrawn from datasheet
+section 1.1.
