@@ -155,8 +155,17 @@ The analog top has the pins in the table below.
 | VSSA | supply | 0 V | analog ground |
 | VREF | input | 0.5 V, from a source of 10 kOhm or less | comparator reference of both oscillators, filtered inside each |
 | EN | input | VSSA or VDDA | high while converting; low clamps both oscillator outputs to VSSA |
-| OSC_P | output | VSSA to VDDA, 5 fF load | PTAT oscillator, 57 to 149 kHz |
-| OSC_V | output | VSSA to VDDA, 5 fF load | threshold oscillator, 73 to 122 kHz |
+| OSC_P | output | VSSA to VDDA, 5 fF load | PTAT oscillator, 49.2 to 123.4 kHz |
+| OSC_V | output | VSSA to VDDA, 5 fF load | threshold oscillator, 57.0 to 110.0 kHz |
+
+The oscillator ranges are those of the sign-off's trim runs in `.ci/run` on a clean clone of commit 64aea27
+(section 11, X): every corner at 0, 35 and 70 C, each read at 1.62, 1.8 and 1.98 V and with every NMOS shifted by
+-40 and +40 mV at 1.8 V, and the trim pair at 10 and 60 C, 1.8 V. f_P is lowest at ss_cold, 0 C, +40 mV and
+highest at ff_hot, 70 C, -40 mV, and f_V is lowest at ss_cold, 70 C, -40 mV and highest at ff_hot, 70 C, +40 mV.
+The trim bench prints the frequencies of its supply reads (f_p_khz, f_v_khz). Those of the shifted runs and the
+trim pair are recovered from the run's printed trim and each run's printed decoded temperature and shift through
+the equations of section 6, and at every point the largest N = 10 count recovered this way equals the
+code_max_n10 that the bench printed. No shifted run was made at 1.62 or 1.98 V.
 
 The conversion control has the pins in the table below. It is synthesised into sky130_fd_sc_hd cells on the
 digital supply.
@@ -433,6 +442,7 @@ The figures above come from the runs in the table below.
 | M, the errors in 1 C steps, the resolution, and E, the noise | `make model-records` on the tree of commit 64ba676, whose oscillators, bank and start-ups are those before the changes below |
 | M, the mismatch spread at every corner | `make mismatch-corners` on commit 58b31ad, whose mismatch bench is that of be10afb (`doc/records/mismatch_corners.csv`) |
 | Curves | `doc/plots.py` on the sign-off run of commit 1b4cb17 for the transistor points and the model records above for the lines |
+| X, the oscillator ranges of section 2 | `.ci/run` on a clean clone of commit 64aea27, 2026-12-24, whose rows printed the same figures as those of 1b4cb17 (README, section 4) |
 
 Since the model records were made, both references gained a start-up that senses their running current, the
 comparator's load and second stage became identical lvt units, and the mirror bank's output cascode gates are
