@@ -13,11 +13,11 @@ by Magic and the wires between the blocks estimated from the floorplan, **M** is
 simulations at the same corner, and **E** is an estimate from ngspice's .noise, which has no periodic noise
 analysis. The runs are named in section 11. ngspice drops the body temperature coefficient of res_xhigh_po, so a
 unit reads the same at every temperature. Every transistor run behind a temperature or threshold-shift figure, in
-the trim, model and mismatch benches, restores the card's coefficient through the sheet-resistance parameter and
-checks one unit against the card, and a simulation without it does not reproduce those figures: run with the kit as
-ngspice reads it, trimmed at 10 and 60 C and decoded by section 6, the monitor misses the supply-shift and
-threshold-shift rows. The other transistor benches (conversion, start-up, power-up, loop and comparator trip) and
-the block benches of `benches/blocks.toml` run the resistor as ngspice reads it.
+the trim, model and mismatch benches and `benches/pmos_rows.py`, restores the card's coefficient through the
+sheet-resistance parameter and checks one unit against the card, and a simulation without it does not reproduce
+those figures: run with the kit as ngspice reads it, trimmed at 10 and 60 C and decoded by section 6, the monitor
+misses the supply-shift and threshold-shift rows. The other transistor benches (conversion, start-up, power-up,
+loop and comparator trip) and the block benches of `benches/blocks.toml` run the resistor as ngspice reads it.
 
 ## 1. Blocks
 
@@ -66,25 +66,24 @@ pull-up is switched off. The start-up's pull-up draws its current from g through
 gate line, so it lifts kg while g sits near VDDA, and the kick feeds H from g. The cell is a schematic only, and
 is still to be drawn into bias_core.
 
-The cell does not yet settle after EN_P rises at every corner. At tt, 70 C and at ff_hot, 0 C, IBVP does not settle after EN_P
-rises once the transient step is capped well below the 1 us of the block benches: it swings without end between
-near zero and microamperes, the start-up's kick and a state with microamperes in XMP taking turns. The swing
-stays as the step shrinks, under gear and under the trapezoidal rule, and every res_xhigh_po node of the cell
-stays within the rails, so it is the circuit's own and not a false solution of the resistor model. Started from
-its operating point with EN_P low, the cell also swings at ss with the highest supply over part of the
-temperature range. The 1 us step cap of the block benches damps the swing and hides it, and every transient
-figure of this section comes from that cap. At the finer step, the six other points of the first table (ss_cold
-and fs_low at 0 and 70 C, tt at 0 C, ff_hot at 70 C) settle after EN_P rises. The return ratio and phase margin
-are small-signal figures at the operating point and do not show the swing.
+The cell does not yet settle after EN_P rises at every corner. At tt, 70 C and at ff_hot, 0 C, once the transient
+step is capped well below the 1 us of the block benches, IBVP swings without end between near zero and
+microamperes, the start-up's kick and a state with microamperes in XMP taking turns. The swing stays as the step
+shrinks, under gear and under the trapezoidal rule, and every res_xhigh_po node of the cell stays within the rails,
+so it is the circuit's own and not a false solution of the resistor model. Started from its operating point with
+EN_P low, the cell also swings at ss with the highest supply over part of the temperature range. The 1 us step cap
+of the block benches damps the swing and hides it, and every transient figure of this section comes from that cap.
+At the finer step, the six other points of the first table (ss_cold and fs_low at 0 and 70 C, tt at 0 C, ff_hot at
+70 C) settle after EN_P rises. The return ratio and phase margin are small-signal figures at the operating point
+and do not show the swing.
 
-Every figure below comes from the schematic, made by `signoff sim benches/blocks.toml BENCH --corner C
---schematic --at temp=T` with the bench named in the table, at tt, ss_cold, ff_hot and fs_low, 0 and 70 C, at
-commit c42f68f. The ngspice resistor has no temperature coefficient, so the spread over temperature is that of
-V_SG,P alone. The supply figures are read by vthp_dc in one DC sweep from 1.62 to 1.98 V at the corner's
-temperature, and are the change of IBVP from the 1.62 V to the 1.98 V point, relative to 1.8 V. The rows from
-vthp_startup and vthp_recovery are transient figures of the benches' 1 us step cap, and their ranges leave out
-tt, 70 C and ff_hot, 0 C, where IBVP does not settle at a finer step. Where a range's end lay at one of those two
-points, it is withdrawn.
+Every figure below comes from the schematic, made by `signoff sim benches/blocks.toml BENCH --corner C --schematic
+--at temp=T` with the bench named in the table, at tt, ss_cold, ff_hot and fs_low, 0 and 70 C, at commit c42f68f.
+The ngspice resistor has no temperature coefficient, so the spread over temperature is that of V_SG,P alone. The
+supply figures are read by vthp_dc in one DC sweep from 1.62 to 1.98 V at the corner's temperature, and are the
+change of IBVP from the 1.62 V to the 1.98 V point, relative to 1.8 V. The ranges of the vthp_startup and
+vthp_recovery rows leave out tt, 70 C and ff_hot, 0 C, and where a range's end lay at one of those two points, it
+is withdrawn.
 
 | Figure | Min | Max | Where | Bench |
 |---|---|---|---|---|
@@ -125,9 +124,8 @@ within 0.06 % of the sink's, because the sink and its twin sit at the same drain
 
 The corners that set the headroom and the highest current were run in transient with every PFET of the cell
 shifted, through the benches' parameter dvtp (`--at dvtp=D`, added to each device's own delvto). The table below
-gives them, from the same commit and commands. Its cell current, EN_P-low, start-up and recovery columns are
-figures of the benches' 1 us step cap, and at ff_hot, 0 C, where IBVP does not settle at a finer step, the cell
-current, start-up and recovery are withdrawn.
+gives them, from the same commit and commands. At ff_hot, 0 C the cell current, start-up and recovery are
+withdrawn, for the reason above.
 
 | Case | IBVP | V_SG,P | Cell current | EN_P low | Start-up | Recovery | Phase margin |
 |---|---|---|---|---|---|---|---|
@@ -139,10 +137,10 @@ current, start-up and recovery are withdrawn.
 | ff_hot, 70 C, delvto +40 mV | 22.6 nA | 771 mV | 73.1 nA | 83 pA | 59 us | 34 us | 86.6 deg |
 
 Start-up is the time to 5 % of IBVP after EN_P rises (vthp_startup, settle_us), recovery the time to 5 % after
-release from the collapse (vthp_recovery, recover_us), and V_SG,P is read by vthp_loop. In the four cases away
-from ff_hot, 0 C, IBVP after the collapse is within 0.08 % of its value before it. The highest cell current of
-the cases was read with |V_TH,P| raised at ff_hot, 0 C, where IBVP does not settle at a finer step, so the
-cell's highest current against its 100 nA is not known. At ff_hot, 70 C, the opposite shift (delvto +40 mV) draws less than delvto
+release from the collapse (vthp_recovery, recover_us), and V_SG,P is read by vthp_loop. In the four cases away from
+ff_hot, 0 C, IBVP after the collapse is within 0.08 % of its value before it. The highest cell current of the cases
+was read with |V_TH,P| raised at ff_hot, 0 C, where IBVP does not settle at a finer step, so the cell's highest
+current against its 100 nA is not known. At ff_hot, 70 C, the opposite shift (delvto +40 mV) draws less than delvto
 -40 mV.
 
 ## 2. Pins
