@@ -117,12 +117,13 @@ false operating point, which d382fd9 repaired (`doc/design_failures.md`, section
 | d382fd9 | 34108 s | 4428 s | bias_core, mirror_bank, relax_osc, out_buffer, mobilitysense PASS, exit 0 |
 | 1b4cb17 | 37911 s | 4909 s | bias_core, mirror_bank, relax_osc, out_buffer, mobilitysense PASS, exit 0 |
 | 64aea27 | 16904 s | 2218 s | bias_core, mirror_bank, relax_osc, out_buffer, mobilitysense PASS, exit 0 |
+| 15da131 | 14900 s | 1952 s | bias_core, mirror_bank, relax_osc, out_buffer, mobilitysense PASS, exit 0 |
 
 The runs of d382fd9 and 1b4cb17 simulate the same analog netlists. 1b4cb17 adds the logic's MODE pins, tied
 low in the conversion deck, and otherwise changes the decoder and cells and benches that CI does not simulate. The 11 % between their CPU times is the machine's own
 spread: the 300 us conversion deck of section 6 took 51.3 s of CPU and, run alone an hour later, 107.9 s.
-64aea27 changes only documents after 1b4cb17, and its run printed the same figure in every row, so its CPU time,
-under half of 1b4cb17's, does not come from the design. What made the machine that much faster was not traced.
+64aea27 and 15da131 change only documents after 1b4cb17, and their runs printed the same figure in every row, so
+their CPU times, under half of 1b4cb17's, do not come from the design. What made the machine that much faster was not traced.
 
 The budget of 9000 s is not met. Four cuts were made and measured: runs that end once their periods are in,
 with a 30 us settling time (section 3), a 50 ns step for the trim rows (under 10 % of their CPU), a 1e-3

@@ -440,7 +440,7 @@ The figures above come from the runs in the table below.
 | M, the errors in 1 C steps, the resolution, and E, the noise | `make model-records` on the tree of commit 64ba676, whose oscillators, bank and start-ups are those before the changes below |
 | M, the mismatch spread at every corner | `make mismatch-corners` on commit 58b31ad, whose mismatch bench is that of be10afb (`doc/records/mismatch_corners.csv`) |
 | Curves | `doc/plots.py` on the sign-off run of commit 1b4cb17 for the transistor points and the model records above for the lines |
-| X, the oscillator ranges of section 2 | `.ci/run` on a clean clone of commit 64aea27, 2026-12-24, whose rows printed the same figures as those of 1b4cb17 (README, section 4) |
+| X, the oscillator ranges of section 2 | `.ci/run` on a clean clone of commit 64aea27, 2026-12-24, whose rows printed the same figures as those of 1b4cb17; the run of 15da131 (README, section 4) gave the same ranges |
 
 Since the model records were made, both references gained a start-up that senses their running current, the
 comparator's load and second stage became identical lvt units, and the mirror bank's output cascode gates are
